@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Figures of the nentsd benches, read from the tables that the decks write with wrdata."""
+
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# TABLES
+
+def read_table(path):
+    """Columns of a wrdata file written with wr_singlescale and wr_vecnames."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    with open(path) as handle:
+        lines = [line.split() for line in handle if line.strip()]
+    if len(lines) < 2:
+        raise MeasureError(f"{path}: no data")
+    names = lines[0]
+    columns = {name: [] for name in names}
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields, header has {len(names)}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: not a number") from None
+        for name, value in zip(names, values):
+            if math.isnan(value):
+                raise MeasureError(f"{path}:{number}: nan in {name}")
+            columns[name].append(value)
+    return columns
+
+
+def column(table, name):
+    if name not in table:
+        raise MeasureError(f"column {name} missing")
+    return table[name]
+
+
+def value_at(xs, ys, x0):
+    """Linear interpolation of ys at x0 inside the swept range."""
+    for k in range(len(xs) - 1):
+        low, high = sorted((xs[k], xs[k + 1]))
+        if low <= x0 <= high:
+            if xs[k + 1] == xs[k]:
+                return ys[k]
+            share = (x0 - xs[k]) / (xs[k + 1] - xs[k])
+            return ys[k] + share * (ys[k + 1] - ys[k])
+    raise MeasureError(f"{x0} outside the sweep")
+
+
+def tail_mean(times, values, window):
+    """Mean over the last `window` seconds of a transient, weighted by the time steps."""
+    start = times[-1] - window
+    if start < times[0]:
+        raise MeasureError("transient shorter than the window")
+    area = 0.0
+    for k in range(len(times) - 1):
+        if times[k + 1] <= start:
+            continue
+        t0 = max(times[k], start)
+        area += 0.5 * (values[k] + values[k + 1]) * (times[k + 1] - t0)
+    return area / window
+
+
+# FIGURES
+
+def sink(table, range_hi):
+    """LED current at the end of a settling transient against its nominal value."""
+    nominal = 10.0 if range_hi else 2.0
+    current = 1e3 * tail_mean(column(table, "time"), column(table, "iled"), 2e-6)
+    return {"i_ma": current, "err_pct": 100.0 * abs(current - nominal) / nominal}
+
+
+def tempco(table):
+    temps, current = column(table, "temp-sweep"), column(table, "iled")
+    room = value_at(temps, current, 27.0)
+    if room <= 0:
+        raise MeasureError("no sink current at 27 C")
+    return {"i27_ma": 1e3 * room,
+            "dev_pct": 100.0 * max(abs(i - room) for i in current) / room}
+
+
+def derate(table, vdd):
+    temps, current = column(table, "temp-sweep"), column(table, "iled")
+    flag = column(table, "otp")
+    if temps[0] > 27.0 or temps[-1] < 150.0 or temps[1] <= temps[0]:
+        raise MeasureError("derate needs a rising sweep from 27 C to 150 C")
+    room = value_at(temps, current, 27.0)
+    if room <= 0:
+        raise MeasureError("no sink current at 27 C")
+    onset = next((k for k, i in enumerate(current) if i < 0.98 * room), None)
+    if onset is None:
+        raise MeasureError("no derating onset")
+    rises = sum(1 for k in range(onset, len(current) - 1)
+                if current[k + 1] - current[k] > 1e-3 * room)
+    figures = {"onset_c": temps[onset],
+               "i120_pct": 100.0 * value_at(temps, current, 120.0) / room,
+               "rises": rises}
+    tripped = [i for i, level in zip(current, flag) if level > 0.5 * vdd]
+    if tripped:
+        figures["ioff_ua"] = 1e6 * max(tripped)
+    return figures
+
+
+def edges(levels, vdd):
+    states = [level > 0.5 * vdd for level in levels]
+    return [k for k in range(1, len(states)) if states[k] != states[k - 1]]
+
+
+def otp(rising, falling, vdd):
+    up_temps, up_flag = column(rising, "temp-sweep"), column(rising, "otp")
+    down_temps, down_flag = column(falling, "temp-sweep"), column(falling, "otp")
+    if up_temps[1] <= up_temps[0] or down_temps[1] >= down_temps[0]:
+        raise MeasureError("otp needs a rising then a falling sweep")
+    up, down = edges(up_flag, vdd), edges(down_flag, vdd)
+    figures = {"edges_up": len(up), "edges_down": len(down)}
+    trip = next((k for k in up if up_flag[k] > 0.5 * vdd), None)
+    release = next((k for k in down if down_flag[k] < 0.5 * vdd), None)
+    if trip is not None:
+        figures["trip_c"] = up_temps[trip]
+    if release is not None:
+        figures["release_c"] = down_temps[release]
+    if trip is not None and release is not None:
+        figures["hyst_c"] = up_temps[trip] - down_temps[release]
+    return figures
+
+
+def margin(freqs, gains):
+    """Unity-gain frequency and phase margin of a loop gain T (closed loop T/(1+T))."""
+    if abs(gains[0]) <= 1.0:
+        raise MeasureError("loop gain below 1 at the lowest frequency")
+    if abs(cmath.phase(gains[0])) > math.pi / 2:
+        raise MeasureError("positive feedback at the lowest frequency")
+    phase = 0.0
+    previous = cmath.phase(gains[0])
+    for k in range(1, len(gains)):
+        step = cmath.phase(gains[k]) - previous
+        step -= 2 * math.pi * round(step / (2 * math.pi))
+        phase += step
+        previous = cmath.phase(gains[k])
+        if abs(gains[k]) <= 1.0:
+            low, high = math.log(abs(gains[k - 1])), math.log(abs(gains[k]))
+            share = low / (low - high) if low != high else 1.0
+            ugf = math.exp(math.log(freqs[k - 1]) + share * (math.log(freqs[k]) - math.log(freqs[k - 1])))
+            start = math.degrees(cmath.phase(gains[0]))
+            return {"ugf_hz": ugf, "pm_deg": 180.0 + start + math.degrees(phase - step * (1 - share))}
+    raise MeasureError("loop gain never falls to 1")
+
+
+def tian(table):
+    """Loop gain from a Tian probe: a series source (+ at the load side y) and a current into the driver side x.
+
+    The voltage run gives v(x) and v(y); the current run gives i through the series source, from y to x.
+    """
+    gains = []
+    names = ("vxre", "vxim", "vyre", "vyim", "ire", "iim")
+    for vxre, vxim, vyre, vyim, ire, iim in zip(*(column(table, name) for name in names)):
+        through = complex(ire, iim)
+        if complex(vyre, vyim) == 0 or through == 0:
+            raise MeasureError("probe reading of zero")
+        voltage = -complex(vxre, vxim) / complex(vyre, vyim)
+        current = (1 + through) / -through
+        gains.append((voltage * current - 1) / (voltage + current + 2))
+    return margin(column(table, "frequency"), gains)
+
+
+def follower_loop(table):
+    """Loop gain of a unity-feedback follower from its closed-loop response H = T/(1+T)."""
+    gains = []
+    for re, im in zip(column(table, "hre"), column(table, "him")):
+        closed = complex(re, im)
+        if closed == 1:
+            raise MeasureError("closed-loop gain exactly 1")
+        gains.append(closed / (1 - closed))
+    return margin(column(table, "frequency"), gains)
+
+
+def settle(table, reference, vdd):
+    """Time from the supply at 90 % until the PTAT current stays within 1 % of the DC solution."""
+    times, supply, current = column(table, "time"), column(table, "supply"), column(table, "ip")
+    if reference <= 0:
+        raise MeasureError("DC reference current not positive")
+    ramp = next((t for t, v in zip(times, supply) if v >= 0.9 * vdd), None)
+    if ramp is None:
+        raise MeasureError("supply never reaches 90 %")
+    figures = {"final_err_pct": 100.0 * abs(current[-1] - reference) / reference}
+    if figures["final_err_pct"] <= 1.0:
+        last = max((k for k, i in enumerate(current) if abs(i - reference) > 0.01 * reference), default=-1)
+        settled = times[last + 1] if last >= 0 else times[0]
+        figures["settle_us"] = 1e6 * max(0.0, settled - ramp)
+    return figures
+
+
+def overshoot(table, nominal, after, before=math.inf):
+    """Excursion past the nominal value after a step at `after`, in the step's direction, and settling to 2 %."""
+    times, current = column(table, "time"), column(table, "iled")
+    prior = [i for t, i in zip(times, current) if t < after]
+    window = [(t, i) for t, i in zip(times, current) if after <= t < before]
+    if not prior or len(window) < 2:
+        raise MeasureError("no samples around the event")
+    sign = 1.0 if prior[-1] < nominal else -1.0
+    beyond = [sign * (i - nominal) for _, i in window]
+    crossed = next((k for k, excess in enumerate(beyond) if excess >= 0), None)
+    peak = max(beyond[crossed:]) if crossed is not None else 0.0
+    figures = {"overshoot_pct": 100.0 * peak / nominal}
+    if abs(window[-1][1] - nominal) <= 0.02 * nominal:
+        outside = [t for t, i in window if abs(i - nominal) > 0.02 * nominal]
+        figures["settle_us"] = 1e6 * ((outside[-1] if outside else after) - after)
+    return figures
+
+
+def restart(table, vdd, nominal):
+    """Current while held tripped, then the recovery after the flag falls."""
+    times, current, flag = column(table, "time"), column(table, "iled"), column(table, "otp")
+    figures = {}
+    if flag[0] > 0.5 * vdd:
+        release = next((k for k, level in enumerate(flag) if level < 0.5 * vdd), None)
+        figures["ioff_ua"] = 1e6 * max(current[:release])
+        if release is not None:
+            final = tail_mean(times, current, 5e-6)
+            figures.update(overshoot(table, final, times[release]))
+            figures["final_err_pct"] = 100.0 * abs(final - nominal) / nominal
+    return figures
+
+
+def range_steps(table):
+    """RANGE up at 20 us (2 mA to 10 mA) and down at 60 us; for the fall, overshoot is the dip below 2 mA."""
+    figures = {}
+    for name, nominal, after, before in (("up", 10e-3, 20e-6, 60e-6), ("down", 2e-3, 60e-6, math.inf)):
+        for key, value in overshoot(table, nominal, after, before).items():
+            figures[f"{name}_{key}"] = value
+    return figures
+
+
+# COMMAND LINE
+
+def main(argv):
+    if len(argv) < 2:
+        raise MeasureError("usage: measure.py BENCH")
+    bench = argv[1]
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
+    path = lambda name: os.path.join(folder, name)
+    if vdd != vdd and bench in ("derate", "otp", "startup", "restart"):
+        raise MeasureError("SIGNOFF_VDD not set")
+    if bench == "sink":
+        figures = sink(read_table(path("sink.dat")), int(float(os.environ["SIGNOFF_RANGE_HI"])))
+    elif bench == "tempco":
+        figures = tempco(read_table(path("tempco.dat")))
+    elif bench == "derate":
+        figures = derate(read_table(path("derate.dat")), vdd)
+    elif bench == "otp":
+        figures = otp(read_table(path("otp_up.dat")), read_table(path("otp_down.dat")), vdd)
+    elif bench == "loop":
+        figures = tian(read_table(path("loop.dat")))
+    elif bench == "startup":
+        reference = read_table(path("startup_dc.dat"))
+        figures = settle(read_table(path("startup.dat")), column(reference, "ip")[0], vdd)
+    elif bench == "derate_loop":
+        figures = {}
+        for name in ("buffer", "follower"):
+            for key, value in follower_loop(read_table(path(f"derate_loop_{name}.dat"))).items():
+                figures[f"{name}_{key}"] = value
+    elif bench == "restart":
+        nominal = 10e-3 if int(float(os.environ["SIGNOFF_RANGE_HI"])) else 2e-3
+        figures = restart(read_table(path("restart.dat")), vdd, nominal)
+    elif bench == "range":
+        figures = range_steps(read_table(path("range.dat")))
+    else:
+        raise MeasureError(f"unknown bench {bench}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError) as error:
+        print(f"measure: {error}", file=sys.stderr)
+        sys.exit(1)

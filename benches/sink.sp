@@ -1,0 +1,17 @@
+nentsd sink: LED current settled at the row's temperature
+.param rsel={range_hi} iref_a=10u
+vsup vdd_s 0 {vdd}
+rsup vdd_s VDD 0.1
+.include benches/harness.inc
+
+.control
+optran 0 0 0 100n 10u 0
+op
+echo "otp_start = $&v(otp)"
+tran 20n 20u
+let iled = -i(vled)
+set wr_singlescale
+set wr_vecnames
+wrdata sink.dat iled
+.endc
+.end

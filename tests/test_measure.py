@@ -1,0 +1,293 @@
+import cmath
+import math
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+
+
+def write(path, names, rows):
+    with open(path, "w") as handle:
+        handle.write(" ".join(names) + "\n")
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+    return str(path)
+
+
+def sweep(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return [start + k * step for k in range(count)]
+
+
+# TABLES
+
+def test_missing_file_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_table(str(tmp_path / "none.dat"))
+
+
+def test_garbled_number_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time iled\n0 1e-3\n1e-6 abc\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(str(path))
+
+
+def test_short_row_fails(tmp_path):
+    path = tmp_path / "bad.dat"
+    path.write_text("time iled\n0 1e-3\n1e-6\n")
+    with pytest.raises(MeasureError):
+        measure.read_table(str(path))
+
+
+def test_missing_column_fails(tmp_path):
+    table = measure.read_table(write(tmp_path / "t.dat", ["time", "x"], [[0, 1], [1, 2]]))
+    with pytest.raises(MeasureError):
+        measure.sink(table, 1)
+
+
+def test_command_fails_without_data(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "derate"],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+# SINK AND TEMPCO
+
+def test_sink_error():
+    times = sweep(0, 20e-6, 1e-7)
+    table = {"time": times, "iled": [9.9e-3] * len(times)}
+    figures = measure.sink(table, 1)
+    assert figures["i_ma"] == pytest.approx(9.9)
+    assert figures["err_pct"] == pytest.approx(1.0)
+    assert measure.sink({"time": times, "iled": [1e-3] * len(times)}, 0)["err_pct"] == pytest.approx(50.0)
+
+
+def test_sink_mean_uses_the_end():
+    times = sweep(0, 20e-6, 1e-7)
+    current = [20e-3 if t < 10e-6 else 10e-3 for t in times]
+    assert measure.sink({"time": times, "iled": current}, 1)["i_ma"] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("cold, hot, worst", [(1.02, 0.99, 2.0), (0.99, 1.03, 3.0)])
+def test_tempco_worst_either_end(cold, hot, worst):
+    temps = sweep(-40, 80, 0.5)
+    current = [1e-2 * (cold + (1 - cold) * (t + 40) / 67) if t <= 27 else 1e-2 * (1 + (hot - 1) * (t - 27) / 53)
+               for t in temps]
+    figures = measure.tempco({"temp-sweep": temps, "iled": current})
+    assert figures["dev_pct"] == pytest.approx(worst, rel=1e-6)
+
+
+# DERATE AND OTP
+
+def derating(slope=0.015, trip=130.0, glitch=None):
+    temps = sweep(27, 150, 0.5)
+    current, flag = [], []
+    for t in temps:
+        level = 1.0 if t < 90 else 1.0 - slope * (t - 90)
+        if glitch is not None and abs(t - glitch) < 0.25:
+            level += 0.01
+        tripped = t >= trip
+        current.append(1e-9 if tripped else 1e-2 * level)
+        flag.append(1.8 if tripped else 0.0)
+    return {"temp-sweep": temps, "iled": current, "otp": flag}
+
+
+def test_derate_known_curve():
+    figures = measure.derate(derating(), 1.8)
+    assert figures["onset_c"] == pytest.approx(91.5)
+    assert figures["i120_pct"] == pytest.approx(55.0)
+    assert figures["rises"] == 0
+    assert figures["ioff_ua"] == pytest.approx(1e-3)
+
+
+def test_derate_counts_a_rise():
+    assert measure.derate(derating(glitch=110.0), 1.8)["rises"] == 1
+
+
+def test_derate_output_left_on_after_trip():
+    table = derating()
+    table["iled"] = [i if level < 0.9 else 3.7e-3 for i, level in zip(table["iled"], table["otp"])]
+    assert measure.derate(table, 1.8)["ioff_ua"] == pytest.approx(3700.0)
+
+
+def test_derate_rising_current_has_no_onset():
+    with pytest.raises(MeasureError):
+        measure.derate(derating(slope=-0.015, trip=200.0), 1.8)
+
+
+def flag_sweep(temps, edges_at, start):
+    level, flag = start, []
+    for t in temps:
+        if any(abs(t - e) < 1e-9 for e in edges_at):
+            level = 1 - level
+        flag.append(1.8 * level)
+    return {"temp-sweep": temps, "otp": flag}
+
+
+def test_otp_trip_and_release():
+    rising = flag_sweep(sweep(-40, 150, 0.5), [130.0], 0)
+    falling = flag_sweep(sweep(150, -40, -0.5), [100.0], 1)
+    figures = measure.otp(rising, falling, 1.8)
+    assert (figures["trip_c"], figures["release_c"], figures["hyst_c"]) == (130.0, 100.0, 30.0)
+    assert (figures["edges_up"], figures["edges_down"]) == (1, 1)
+
+
+def test_otp_chatter_counts_every_edge():
+    rising = flag_sweep(sweep(-40, 150, 0.5), [128.0, 128.5, 130.0], 0)
+    falling = flag_sweep(sweep(150, -40, -0.5), [100.0], 1)
+    figures = measure.otp(rising, falling, 1.8)
+    assert figures["edges_up"] == 3
+    assert figures["trip_c"] == 128.0
+
+
+def test_otp_no_trip_gives_no_trip_figure():
+    rising = flag_sweep(sweep(-40, 150, 0.5), [], 0)
+    falling = flag_sweep(sweep(150, -40, -0.5), [], 0)
+    figures = measure.otp(rising, falling, 1.8)
+    assert "trip_c" not in figures and "hyst_c" not in figures
+    assert figures["edges_up"] == 0
+
+
+def test_otp_swapped_sweeps_fail():
+    rising = flag_sweep(sweep(-40, 150, 0.5), [130.0], 0)
+    falling = flag_sweep(sweep(150, -40, -0.5), [100.0], 1)
+    with pytest.raises(MeasureError):
+        measure.otp(falling, rising, 1.8)
+
+
+# LOOPS
+
+FREQS = [10 ** (1 + k / 50) for k in range(351)]
+
+
+def two_pole(gain, pole):
+    return [gain / (1 + 1j * f / pole) ** 2 for f in FREQS]
+
+
+def tian_readings(drive, source, load):
+    """Probe readings of a loop whose driver emf is -a v(y) behind source, into load, at each frequency."""
+    rows = []
+    for f, a in zip(FREQS, drive):
+        zo, zl = source(f), load(f)
+        vy = 1 / (1 + a + zo / zl)
+        vx = vy - 1
+        v = 1 / (1 / zl + (1 + a) / zo)
+        through = -v / zl
+        rows.append([f, vx.real, vx.imag, vy.real, vy.imag, through.real, through.imag])
+    names = ["frequency", "vxre", "vxim", "vyre", "vyim", "ire", "iim"]
+    return {name: [row[k] for row in rows] for k, name in enumerate(names)}
+
+
+def test_margin_two_equal_poles():
+    figures = measure.margin(FREQS, two_pole(10.0, 1e3))
+    assert figures["ugf_hz"] == pytest.approx(3e3, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(180 - 2 * math.degrees(math.atan(3)), abs=0.2)
+
+
+def test_margin_one_pole():
+    gains = [50 / (1 + 1j * f / 1e3) for f in FREQS]
+    figures = measure.margin(FREQS, gains)
+    assert figures["pm_deg"] == pytest.approx(180 - math.degrees(math.atan(math.sqrt(50 ** 2 - 1))), abs=0.2)
+
+
+def test_margin_positive_feedback_fails():
+    with pytest.raises(MeasureError):
+        measure.margin(FREQS, [-g for g in two_pole(10.0, 1e3)])
+
+
+def test_margin_without_crossing_fails():
+    with pytest.raises(MeasureError):
+        measure.margin(FREQS, [0.5] * len(FREQS))
+
+
+def test_tian_matches_the_loop():
+    # emf -a v(y) behind 10 kohm into 1 kohm || 1 nF: T = a zl / (zo + zl)
+    drive = [2000 / (1 + 1j * f / 1e3) for f in FREQS]
+    source = lambda f: 1e4
+    load = lambda f: 1 / (1e-3 + 2j * math.pi * f * 1e-9)
+    truth = measure.margin(FREQS, [a * load(f) / (source(f) + load(f)) for f, a in zip(FREQS, drive)])
+    figures = measure.tian(tian_readings(drive, source, load))
+    assert figures["pm_deg"] == pytest.approx(truth["pm_deg"], abs=0.05)
+    assert figures["ugf_hz"] == pytest.approx(truth["ugf_hz"], rel=1e-3)
+    assert 20 < truth["pm_deg"] < 80
+
+
+def test_follower_loop_from_closed_loop():
+    gains = two_pole(10.0, 1e3)
+    closed = [g / (1 + g) for g in gains]
+    table = {"frequency": FREQS, "hre": [c.real for c in closed], "him": [c.imag for c in closed]}
+    assert measure.follower_loop(table)["pm_deg"] == pytest.approx(measure.margin(FREQS, gains)["pm_deg"], abs=1e-6)
+
+
+# TRANSIENTS
+
+def startup(final, tau=2e-6):
+    times = sweep(0, 40e-6, 1e-8)
+    supply = [min(1.62, 1.62 * t / 1e-6) for t in times]
+    current = [0.0 if t < 1e-6 else final * (1 - math.exp(-(t - 1e-6) / tau)) for t in times]
+    return {"time": times, "supply": supply, "ip": current}
+
+
+def test_settle_known_time():
+    figures = measure.settle(startup(4e-6), 4e-6, 1.62)
+    assert figures["settle_us"] == pytest.approx(0.1 + 2 * math.log(100), abs=0.02)
+    assert figures["final_err_pct"] == pytest.approx(0.0, abs=1e-3)
+
+
+def test_settle_stuck_low_is_not_settled():
+    figures = measure.settle(startup(4e-6 / 3), 4e-6, 1.62)
+    assert "settle_us" not in figures
+    assert figures["final_err_pct"] == pytest.approx(66.67, abs=0.01)
+
+
+def test_range_steps():
+    times = sweep(0, 100e-6, 1e-8)
+    current = []
+    for t in times:
+        if t < 20e-6:
+            current.append(2e-3)
+        elif t < 60e-6:
+            current.append(10e-3 * (1 + 0.2 * math.exp(-(t - 20e-6) / 1e-6)))
+        elif t < 60.5e-6:
+            current.append(10e-3 - 8.2e-3 * (t - 60e-6) / 0.5e-6)
+        else:
+            current.append(2e-3 * (1 - 0.1 * math.exp(-(t - 60.5e-6) / 1e-6)))
+    figures = measure.range_steps({"time": times, "iled": current})
+    assert figures["up_overshoot_pct"] == pytest.approx(20.0, abs=0.01)
+    assert figures["up_settle_us"] == pytest.approx(math.log(10), abs=0.02)
+    assert figures["down_overshoot_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["down_settle_us"] == pytest.approx(0.5 + math.log(5), abs=0.02)
+
+
+def test_step_without_crossing_has_no_overshoot():
+    times = sweep(0, 40e-6, 1e-8)
+    current = [2e-3 if t < 20e-6 else 10e-3 * (1 - math.exp(-(t - 20e-6) / 1e-6)) for t in times]
+    figures = measure.overshoot({"time": times, "iled": current}, 10e-3, 20e-6)
+    assert figures["overshoot_pct"] == 0.0
+    assert figures["settle_us"] == pytest.approx(math.log(50), abs=0.02)
+
+
+def test_restart_off_then_on():
+    times = sweep(0, 60e-6, 1e-8)
+    flag = [1.8 if t < 5e-6 else 0.0 for t in times]
+    current = [2e-9 if t < 5e-6 else 9.8e-3 * (1 + 0.1 * math.exp(-(t - 5e-6) / 1e-6)) for t in times]
+    figures = measure.restart({"time": times, "iled": current, "otp": flag}, 1.8, 10e-3)
+    assert figures["ioff_ua"] == pytest.approx(2e-3)
+    assert figures["overshoot_pct"] == pytest.approx(10.0, abs=0.01)
+    assert figures["final_err_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_restart_never_released():
+    times = sweep(0, 60e-6, 1e-8)
+    figures = measure.restart({"time": times, "iled": [1e-9] * len(times), "otp": [1.8] * len(times)}, 1.8, 10e-3)
+    assert set(figures) == {"ioff_ua"}
