@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 sweep:
 	signoff sim signoff/nentsd.toml derate --corner typical
-	signoff sim signoff/nentsd.toml otp --corner typical
+	signoff sim signoff/nentsd.toml otp --corner typical --samples 0
 	$(PYTHON) scripts/curve.py build/signoff/nentsd.sim.derate/spec/derate
 
 test: unit signoff

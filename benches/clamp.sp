@@ -14,18 +14,29 @@ iinj 0 vg dc 0 ac 0
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-rlc ipc vss 150k
+vmc ipc ipc_m 0
+rlc ipc_m vss 150k
 rlh iph vss 120k
 rlt ipt vss 300k
 rld ipd vss 300k
 rle ipe vss 300k
 rls ips vss 1.2meg
 
-.nodeset v(vg)=0.55 v(out)=0.55 v(va)=0.7 v(vb)=0.7
-
 .control
 optran 0 0 0 100n 10u 0
-save v(vg) v(out) i(vinj)
+save v(vg) v(out) v(va) v(vb) i(vinj) i(vmc)
+
+* OPERATING POINT
+* With this optran every operating point is a 10 us power-up transient, not a Newton solution,
+* so the loop is judged only where the clamp has settled: |VA - VB| below 2 mV, Ip above 1 uA.
+op
+let vos_mv = (v(va) - v(vb)) * 1e3
+let ip_ua = i(vmc) * 1e6
+let settled = 0
+if abs(vos_mv) < 2 and ip_ua > 1
+  let settled = 1
+end
+echo "operating point: va-vb $&vos_mv mV, ip $&ip_ua uA"
 
 * VOLTAGE INJECTION
 alter @vinj[acmag] = 1
@@ -37,7 +48,7 @@ let tv = -v(out) / v(vg)
 alter @vinj[acmag] = 0
 alter @iinj[acmag] = 1
 ac dec 40 10 100meg
-let ti = ac2.i(vinj) / (1 - ac2.i(vinj))
+let ti = i(vinj) / (1 - i(vinj))
 
 * LOOP GAIN
 let tloop = (ac1.tv * ti - 1) / (ac1.tv + ti + 2)
@@ -47,13 +58,11 @@ let ugf = -1
 let phu = 1e3
 meas ac ugf when tmag=1 fall=1
 meas ac phu find tph when tmag=1 fall=1
-if ugf > 0 and phu < 1e3
+if op1.settled > 0 and ugf > 0 and phu < 1e3
   let pm_deg = 180 + phu
   let ugf_hz = ugf
   echo "pm_deg = $&pm_deg"
   echo "ugf_hz = $&ugf_hz"
 end
-let t0 = tmag[0]
-echo "dc loop gain: $&t0"
 .endc
 .end

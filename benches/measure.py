@@ -216,14 +216,16 @@ def overshoot(table, nominal, after, before=math.inf):
     return figures
 
 
-def restart(table, vdd, nominal):
-    """Current while held tripped, then the recovery after the flag falls."""
+def restart(table, vdd, nominal, settled=10e-6):
+    """Current while held tripped (from `settled` on), then the recovery after the flag falls."""
     times, current, flag = column(table, "time"), column(table, "iled"), column(table, "otp")
     figures = {}
     if flag[0] > 0.5 * vdd:
-        release = next((k for k, level in enumerate(flag) if level < 0.5 * vdd), None)
-        figures["ioff_ua"] = 1e6 * max(current[:release])
-        if release is not None:
+        release = next((k for k, level in enumerate(flag) if level < 0.5 * vdd), len(flag))
+        held = [i for t, i in zip(times[:release], current[:release]) if t >= settled]
+        if held:
+            figures["ioff_ua"] = 1e6 * max(held)
+        if release < len(flag):
             final = tail_mean(times, current, 5e-6)
             figures.update(overshoot(table, final, times[release]))
             figures["final_err_pct"] = 100.0 * abs(final - nominal) / nominal

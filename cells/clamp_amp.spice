@@ -9,11 +9,10 @@ xmb4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 
 * BIAS FILTER
 * IB is a copy of VG, so the second-stage current moves with OUT: a positive local loop of
-* about 0.7 that eats the phase margin. The mirror gates are low-passed at 160 kHz to cut it.
-xrf IB IBF sky130_fd_pr__res_generic_po w=0.5 l=921                  $ 100 kohm, 1 us with the caps
+* about 0.7 that eats the phase margin. The mirror gates are low-passed at 240 kHz to cut it.
+xrf IB IBF sky130_fd_pr__res_generic_po w=0.5 l=921                  $ 100 kohm, 0.67 us with the caps
 xcf1 VSS IBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 3.3 pF each; lvt stays inverted at slow, -40 C
 xcf2 VSS IBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xcf3 VSS IBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmt1 TAIL IBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INPUT PAIR
@@ -44,7 +43,7 @@ xm7e OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 xm7f OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * COMPENSATION
-xcc X CZ sky130_fd_pr__cap_mim_m3_1 w=40 l=40                    $ 3.2 pF Miller
-xrz CZ OUT sky130_fd_pr__res_generic_po w=1 l=3000               $ 150 kohm, zero near the crossover for phase lead
+xcc X CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35                    $ 2.45 pF Miller
+xrz CZ OUT sky130_fd_pr__res_generic_po w=1 l=4200               $ 215 kohm: LHP zero near the crossover for phase lead
 
 .ends clamp_amp

@@ -64,26 +64,31 @@ xmp1 IPB VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps
 xmp2 IPB VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xme1 IPE VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xme2 IPE VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xms1 IPS VG VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=11 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ half unit, Ip/8
+xms1 IPS VG MS VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58        $ two units in series, Ip/8
+xms2 MS VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * START-UP
 * Pulling VG down from outside leaves the Miller cap holding X low, so the clamp then pulls VG
 * back up and the core collapses. The leg therefore drives the clamp instead: it biases the
 * clamp through IPB and lifts VA above VB, and the clamp slews VG down with X in place.
-xsw1 SW1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ always on, about 0.2 uA
+xsw1 SW1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ six in series, always on, about 0.18 uA
 xsw2 SW2 VSS SW1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsw3 SW3 VSS SW2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsw4 XS VSS SW3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xsd XS XS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2                 $ short L keeps XS fast
-xsn PD XS VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58        $ 20 times the weak current
-xsp PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xsb IPB PD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58       $ clamp bias, about 10 uA while starting
-xsa VA PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ about 1.3 uA into Q1
+xsw4 SW4 VSS SW3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw5 SW5 VSS SW4 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsw6 XS VSS SW5 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xsd XS XS VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.15 as=0.15 pd=2 ps=2               $ small gates keep XS fast
+xsn PD XS VSS VSS sky130_fd_pr__nfet_01v8 w=7.5 l=0.5 ad=2.18 as=2.18 pd=15.58 ps=15.58    $ 15 times the weak current
+xsp PD PD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsb IPB PD VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58     $ clamp bias, 120 times the weak current
+xsa VA PD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ a quarter of PD into Q1
 
 * DETECTOR
-* Once 4 Ip/32 exceeds the weak current (Ip about 1 uA), XS is starved and the leg turns off.
-xdc DM VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=11 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ Ip/32
-xdm DM DM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xdk XS DM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Once 8 times the copy exceeds the weak current (Ip 0.7 to 2.3 uA over the corners), XS is
+* starved and the leg turns off; the weak current and the copy are all that flow afterwards.
+xdc1 DM VG DC VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58       $ two in series, about Ip/64
+xdc2 DC VG VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdm DM DM VSS VSS sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.15 as=0.15 pd=2 ps=2                 $ small gates: the copy current is only tens of nA
+xdk XS DM VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 .ends ptat

@@ -138,23 +138,19 @@ xpg3a G3M ENB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58
 xpg3b SEL2 RNG G3M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xng3a SEL2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng3b SEL2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpi5 SEL10B SEL10 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ SEL10B
-xni5 SEL10B SEL10 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpi6 SEL2B SEL2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ SEL2B
-xni6 SEL2B SEL2 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* GATE SWITCHES
-xntg10 GATE SEL10 G10 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ about 300 ohm with the PMOS: pole far above the loop
-xptg10 GATE SEL10B G10 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnpd10 G10 SEL10B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ gate pull-down, minimum size
-xntg2 GATE SEL2 G2 VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xptg2 GATE SEL2B G2 VDD sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xnpd2 G2 SEL2B VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* SHUTDOWN
 xnpdg GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ holds GATE low in shutdown, sinks the 10 uA pull-up
 
-* OUTPUT DEVICES
-xo10 LED G10 S10 VSS sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=80 ad=1160 as=1160 pd=8046 ps=8046    $ W/L 8000: gate 1.22 V at slow, -40 C, 10 mA
-xo2 LED G2 S2 VSS sky130_fd_pr__nfet_g5v0d10v5 w=800 l=0.5 nf=16 ad=232 as=232 pd=1609 ps=1609    $ one fifth
+* OUTPUT DEVICE
+* One device for both ranges: a range change only moves FB, so no gate charge is shared
+xo LED GATE S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=80 ad=1160 as=1160 pd=8046 ps=8046    $ W/L 8000: gate 1.22 V at slow, -40 C, 10 mA
+
+* RANGE SWITCHES
+* In series with the sense arrays, inside the Kelvin loop; both open in shutdown, which blocks the
+* output device's leakage at 150 C
+xsw10 S SEL10 S10 VSS sky130_fd_pr__nfet_01v8 w=200 l=0.15 nf=20 ad=58 as=58 pd=440 ps=440    $ about 3 ohm at slow, -40 C: 30 mV of headroom at 10 mA
+xsw2 S SEL2 S2 VSS sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=4 ad=11.6 as=11.6 pd=88 ps=88    $ about 15 ohm: 30 mV at 2 mA
 
 * SENSE ARRAYS
 xrs10_001 S10 VSS sky130_fd_pr__res_generic_po w=2 l=60.5    $ 15 ohm, 100 units: 0.15 V at 10 mA

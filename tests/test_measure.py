@@ -279,12 +279,20 @@ def test_step_without_crossing_has_no_overshoot():
 
 def test_restart_off_then_on():
     times = sweep(0, 60e-6, 1e-8)
-    flag = [1.8 if t < 5e-6 else 0.0 for t in times]
-    current = [2e-9 if t < 5e-6 else 9.8e-3 * (1 + 0.1 * math.exp(-(t - 5e-6) / 1e-6)) for t in times]
+    flag = [1.8 if t < 20e-6 else 0.0 for t in times]
+    current = [3e-5 if t < 1e-6 else 2e-9 if t < 20e-6 else 9.8e-3 * (1 + 0.1 * math.exp(-(t - 20e-6) / 1e-6))
+               for t in times]
     figures = measure.restart({"time": times, "iled": current, "otp": flag}, 1.8, 10e-3)
     assert figures["ioff_ua"] == pytest.approx(2e-3)
     assert figures["overshoot_pct"] == pytest.approx(10.0, abs=0.01)
     assert figures["final_err_pct"] == pytest.approx(2.0, abs=0.01)
+
+
+def test_restart_output_left_on_while_held():
+    times = sweep(0, 60e-6, 1e-8)
+    flag = [1.8 if t < 20e-6 else 0.0 for t in times]
+    figures = measure.restart({"time": times, "iled": [9.8e-3] * len(times), "otp": flag}, 1.8, 10e-3)
+    assert figures["ioff_ua"] == pytest.approx(9800.0)
 
 
 def test_restart_never_released():

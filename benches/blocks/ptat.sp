@@ -20,18 +20,14 @@ rld ipd vss 300k
 rle ipe vss 300k
 rls ips vss 1.2meg
 
-* Every operating point here is a 10 us transient from these values (optran below), so they
-* start the loop near its running state; the start-up run ignores them (uic).
-.nodeset v(vg)={vdd-1.25} v(va)=0.7 v(vb)=0.7 v(xptat.e2)=0.62 v(xptat.xs)=0 v(xptat.pd)={vdd}
-+ v(xptat.dm)=0.6 v(xclamp.x)={vdd-0.5} v(xclamp.d1)={vdd-0.6} v(xclamp.tail)=0.35
-+ v(ipb)=0.65 v(xclamp.ibf)=0.65
-
 .control
 optran 0 0 0 100n 10u 0
 save v(vdd) v(sup) i(vmc) v(va) v(vb)
 
 * TEMPERATURE SWEEP
-dc temp -40 150 1
+* With this optran the first point is a 10 us power-up transient and later points start from
+* the previous one; two lead-in points below -40 C leave margin for that first settling.
+dc temp -42 150 1
 let ip = i(vmc)
 let vab = v(va) - v(vb)
 let vfin = v(sup)[0]

@@ -1,0 +1,111 @@
+# nentsd
+
+nentsd is a constant-current LED sink for a microcontroller's GPIO bank on SKY130 (sky130A),
+designed at transistor level as hand-written SPICE. It sinks 2 mA or 10 mA into its LED pin,
+chosen by the RANGE pin, from a flat 10 uA bench reference. Above about 90 C it subtracts a
+PTAT-derived current from its set point, so the LED current falls as the die heats; near 130 C
+a hysteretic comparator shuts the output down and raises OTP, and the sink restarts once the die
+has cooled by about 30 C. Every block runs from a 1.62-1.98 V control supply; the LED pin may sit
+anywhere from 1.0 V to 3.6 V.
+
+## Block diagram
+
+```
+ VDD ─┬──────────────────────────────────────────────────────────────────────┐
+      │  ptat: Q1 (1) / Q2 (24) pnp, R1, PMOS pair, start-up leg, PTAT copies │
+      │  clamp_amp: two-stage Miller, holds VA = VB                           │
+      │        │IPC   │IPH  │IPT               │IPD          │IPE   │IPS      │
+      │        v      v     v                  v             v      v         │
+      │  otp_cmp: VP = Ip Rp against Q3 + Ron ─ VON ─ Rth ladder ──────────────┼──> OTP
+      │           Ih steered top/VON by OTP, 5T pair + inverter + buffer       │
+      │        │VP  │VON                                                       │
+      │        v    v                                                          │
+      │  derate: VON buffer, OTA + follower put VP on Rdeg:                     │
+      │          Iex = max(0, (VP - VON) / Rdeg) ──> ISUB                       │
+      │                                               │                         │
+ IREF ──> sink: NMOS input diode, set chain (Iex subtracted at its PMOS diode)  │
+      │         Iset into Rset -> SET; Ix copy -> otp_cmp ladder                │
+      │         err_amp (two-stage Miller): SET against FB -> GATE             │
+ LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
+      │         sense arrays, Kelvin FB mux, shutdown on OTP or IREF absent     │
+ VSS ─┴─────────────────────────────────────────────────────────────────────────┘
+```
+
+The LED current is Iset Rset / Rsense with Iset = 10 uA less the derating current, so sheet
+resistance and its temperature coefficient cancel in the ratio. The trip and the derating knee
+stand on the VBE of one pnp unit, and VP is a ratio of poly units, so neither moves far with the
+res corner.
+
+## Pins
+
+| pin | direction | range | function |
+|---|---|---|---|
+| VDD | supply | 1.62-1.98 V | control supply |
+| VSS | supply | 0 V | ground, substrate, pnp collectors |
+| LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
+| IREF | input | 10 uA | bench reference pushed into the pin |
+| RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
+| OTP | output | CMOS at VDD | 1 while shut down |
+
+## Results
+
+Figures from `signoff sim signoff/nentsd.toml BENCH --corner typical` (tt, 1.8 V, 27 C unless the
+row sets another temperature, LED at 2.0 V) on the schematic; no layout has been extracted yet.
+The limits are the specification's, in `signoff/nentsd.limits.toml`; rows marked (project) are the
+project's own, in `signoff/nentsd.toml`.
+
+| row | limit | typical | bench |
+|---|---|---|---|
+| sink_typical | error <= 2 % | 0.07 % (2.0014 mA, 10.007 mA) | sink |
+| sink_flat | <= 3 % from -40 to 80 C | 0.05 % | tempco |
+| derate_onset_min/max | 80-100 C | 91 C | derate |
+| derate_120 | <= 70 % | 53.7 % | derate |
+| derate_monotonic | 0 rising steps | 0 | derate |
+| trip | 115-145 C | 132 C | otp |
+| hysteresis | 20-40 C | 30.5 C | otp |
+| edges_rising / edges_falling | exactly 1 | 1 / 1 | otp |
+| error_loop_pm | >= 50 deg | 65.0 deg (10 mA, -40 C) | loop |
+| clamp_loop_pm | >= 45 deg | 69.8 deg (-40 C) | clamp |
+| ptat_startup | <= 20 us | 9.8 us (-40 C, 1.62 V) | startup |
+| iq | <= 90 uA | 66.7 uA | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.53 C (30 samples) | otp |
+| model_trip, model_sink | <= 2 C, <= 2 % | not built | model |
+| shutdown_off (project) | <= 10 uA | 1.2 uA | derate |
+| startup_final (project) | <= 1 % | 0.0001 % | startup |
+| restart_off / overshoot / final (project) | 10 uA / 10 % / 5 % | 2.1 uA / 0 % / 0.24 % (85 C) | restart |
+| iref_off (project) | <= 1 uA | 0.017 uA | iref_off |
+| derate_buffer_pm / follower_pm (project) | >= 45 deg | 72.7 / 79.6 deg (120 C) | derate_loop |
+
+The slow and fast corners, the mismatch rows and the rows still open are in `signoff/pending`,
+which CI prints after every run.
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
+runs every bench at the typical, slow and fast corners and holds each figure to its limit. Only a
+last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed
+in `signoff/pending`. `signoff/nentsd.limits.toml` is the specification's locked copy and is not
+edited here.
+
+## Use
+
+Two commands do everything from a fresh clone (ngspice, signoff and sky130A under PDK_ROOT must
+be on the machine; `.ci/run` also installs pytest):
+
+- `make` runs the whole circuit's typical temperature sweep and prints the LED current against
+  temperature in both ranges, then the trip and release.
+- `make test` runs the measurement tests and `signoff run` on every configuration in `signoff/`,
+  then prints `signoff/pending`. This is what CI runs.
+
+`make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing.
+
+## Files
+
+| path | contents |
+|---|---|
+| cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, sink, and the top nentsd |
+| benches/ | the ngspice decks, their shared surroundings (`*.inc`) and `measure.py`, which turns their tables into figures |
+| benches/blocks/ | short benches of each block alone, used while designing |
+| signoff/ | sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code |
+| doc/ | design review table and design failures |

@@ -1,0 +1,67 @@
+# Design failures
+
+Each entry is a failure met while building the first cut: what failed, its cause, and the fix.
+
+## Derating block bias left open
+The first derate bench showed no Iex at any VP. The bias diode had been drawn on an internal
+net while the port was IB, so every tail and mirror in the block was off. The diode now sits on
+the IB port.
+
+## Standard PMOS has no headroom at 1.62 V
+With pfet_01v8 loads and mirrors the derating follower saturated at 3 uA and the set chain's ISUB
+node fell to 0.34 V. The cause is the kit's standard PMOS threshold: VSG is 1.0 V at 1 uA
+(W 4, L 1) at 55 C and 1.15 V at -40 C, where pfet_01v8_lvt needs 0.46-0.63 V. Mirrors,
+loads and switches that sit in a headroom path are lvt now. The error amplifier keeps its
+standard input pair on purpose (its input sits near VSS).
+
+## VON buffer offset from its NMOS output stage
+A two-stage VON buffer with an NMOS common-source output put its first-stage output near 0.5 V
+against a load diode near 1.3 V. The systematic offset was 8.5 mV, which moves the derating knee
+by 2.3 C. The output stage is now a PMOS common source with a PTAT sink, so both first-stage
+nodes sit one lvt VSG below VDD (0.4 mV left). Rdeg grew to 83 kohm with a 1:1 mirror so that
+the sink only has to absorb 2.7 uA at 150 C.
+
+## Plain NMOS mirrors move with output voltage
+In the sink a plain NMOS mirror at L 16 moved 2.5 % per volt of output voltage. Each mirror unit
+is now a long bottom device with an lvt device stacked on top, which holds the bottom VDS and
+leaves about 0.3 % from 0.45 V to 1.2 V.
+
+## Error amplifier offset
+The error amplifier's offset was 1.1 mV sigma with a W 4, L 8 load (0.7 % of the sink current).
+A W 2, L 16 load gives 0.78 mV for about 4 degrees of phase margin.
+
+## Hysteresis switches on standard PMOS
+Standard pfet steering switches in the comparator put IPH at 1.32-1.35 V at -40 C, which left
+the PTAT copy 0.3 V of headroom at 1.62 V. The switches are lvt, so IPH sits within 20 mV of the
+ladder.
+
+## Comparator bench on a flat Ip
+The comparator's own bench first fed IPC from a formula that held Ip fixed while Rp moved with the
+res corner, and missed the trip by 25 C at slow and fast (the R0 failure inside a bench). The bench
+now makes Ip from a PTAT voltage across three kit R1 units, as the core does.
+
+## Start-up reference taken from an operating point
+The start-up deck first took its reference from `op`. Under `optran 0 0 0 100n 10u 0` the
+operating point is itself a 10 us transient from zero with the PWL supply at its time-zero value,
+so the reference came out at 0 V, and a Newton operating point of the whole circuit does not
+converge even with gmin and source stepping. The reference is now a 40 us run at full supply with
+the PMOS gates pulled down for the first 2 us, so it does not depend on the start-up leg.
+
+## Restart bench held by .ic
+Holding the comparator tripped with `.ic v(OTP)` did not survive the transient operating point:
+the flag started low and the LED was on from the start. The bench now pulls 10 uA out of the
+ladder top for 20 us, which trips the comparator through its own input, and then lets go.
+
+## Output current collapses on a range change
+Switching RANGE from 2 mA to 10 mA connects the 5 pF gate of the large device, held at 0 V, to the
+amplifier output: the gate voltage collapses, the LED current drops to zero for 0.2 us, the
+amplifier winds up and the current peaks at 18 mA (typical). Still open; see signoff/pending.
+
+## Current spike at the trip step of the DC sweep
+The derate sweep showed a rising step at the trip point (typical, 2 mA range) and up to 12 uA of
+LED current at the first tripped point, although a transient showed the output off within 0.3 us.
+Each DC point that Newton cannot reach is solved by a 10 us transient with 100 ns steps
+(`optran 0 0 0 100n 10u 0`), and the trapezoidal rule rings on the LED pin's 1 ohm and 20 pF
+(a 20 ps time constant) at those steps, so the current read at the trip step was ringing of the
+pin capacitor. The configuration now sets Gear integration for every run; the first tripped
+point then reads 0.48 uA.
