@@ -6,7 +6,8 @@ specification and the plan. Each finding below was worked as a concrete case and
 fixed in the plan; the table says where the fix sits in the circuit and which row,
 bench or run covers it. Rows are those of ``signoff/nentsd.limits.toml`` (locked) and
 ``signoff/nentsd.toml`` (the project's own). A second reading of the plan added the
-cases marked S1-S3; they were checked by simulation of the whole circuit.
+cases marked S1-S3; each was run on the whole circuit at the typical corner, and each held for the
+plan as written.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +66,11 @@ cases marked S1-S3; they were checked by simulation of the whole circuit.
    * - R8
      - A failed operating point replays power-up and loses the comparator state.
      - minor
-     - Every deck sets ``optran 0 0 0 100n 10u 0`` and prints ``otp_start``.
+     - Every deck sets ``optran 0 0 0 100n 10u 0`` and prints ``otp_start``. Note that this
+       setting skips Newton for ``op``: the operating point is a 10 us transient from zero (a
+       power-up), so ``.nodeset`` and ``.ic`` do not hold there. DC sweep points still continue
+       from the previous point, which keeps the hysteresis. Benches that need a state force it
+       through a circuit node (restart) or start from where power-up lands (loop, derate_loop).
      - every bench's run.log
    * - R9
      - 10 ohm of LED source resistance puts the pin below 1.0 V at 10 mA.
@@ -91,8 +96,8 @@ cases marked S1-S3; they were checked by simulation of the whole circuit.
    * - R13
      - A derating mirror at twice its ratio deepens derating, which every row accepts.
      - minor
-     - The planted fault halves the mirror instead (not built yet).
-     - pending: faults
+     - The planted fault halves the mirror instead: I(120) rises from 52.5 % to 73 % (typical).
+     - derate_120; fault derate_mirror_half
    * - R14
      - Slopes and delta-VBE in the plan were rough.
      - minor
@@ -103,15 +108,22 @@ cases marked S1-S3; they were checked by simulation of the whole circuit.
        passes while the LED carries mA after the trip.
      - serious
      - Row on the LED current wherever OTP is high, both ranges, every corner; restart also
-       requires the current off before release and at its value after it.
-     - shutdown_off, restart_off, restart_final
+       requires the current off before release and at its value after it. Run with the enable
+       patched to ignore OTP (typical): onset 90.5 C, I(120) 52.5 %, no rise, and 3.63 mA in the
+       LED after the trip, which only shutdown_off fails. That patch is kept as a planted fault.
+     - shutdown_off, restart_off, restart_final; fault shutdown_ignores_otp
    * - S2
      - A PTAT core stuck in a low state passes a settling figure taken against its own final value.
      - serious
-     - The start-up figure is taken against the DC solution at the same supply and temperature.
-     - ptat_startup, startup_final
+     - The reference is the state reached at the same supply and temperature with the start-up
+       leg held off and the core started from outside; a Newton operating point of the whole
+       circuit does not converge, so a 40 us run stands in for the DC solution. With the leg
+       patched never to release, the core ends 1.28 % off the reference (typical), which
+       startup_final fails; that patch is kept as a planted fault.
+     - ptat_startup, startup_final; fault startup_leg_stuck
    * - S3
      - Neither feedback loop of ``derate`` has a stability check.
      - serious
-     - Both loops probed in the whole circuit just above the onset and just below the trip.
+     - Both loops probed in the whole circuit at 95 C and 120 C, every corner, from their
+       closed-loop responses (a test current into VON or VP, T = H / (1 - H)).
      - derate_buffer_pm, derate_follower_pm

@@ -56,25 +56,27 @@ project's own, in `signoff/nentsd.toml`.
 
 | row | limit | typical | bench |
 |---|---|---|---|
-| sink_typical | error <= 2 % | 0.07 % (2.0014 mA, 10.007 mA) | sink |
+| sink_typical | error <= 2 % | 0.20 % (1.9961 mA, 9.9801 mA) | sink |
 | sink_flat | <= 3 % from -40 to 80 C | 0.05 % | tempco |
-| derate_onset_min/max | 80-100 C | 91 C | derate |
-| derate_120 | <= 70 % | 53.7 % | derate |
+| derate_onset_min/max | 80-100 C | 90.5 C | derate |
+| derate_120 | <= 70 % | 52.5 % | derate |
 | derate_monotonic | 0 rising steps | 0 | derate |
-| trip | 115-145 C | 132 C | otp |
-| hysteresis | 20-40 C | 30.5 C | otp |
+| trip | 115-145 C | 131 C (release 100 C) | otp |
+| hysteresis | 20-40 C | 31 C | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | otp |
-| error_loop_pm | >= 50 deg | 65.0 deg (10 mA, -40 C) | loop |
-| clamp_loop_pm | >= 45 deg | 69.8 deg (-40 C) | clamp |
-| ptat_startup | <= 20 us | 9.8 us (-40 C, 1.62 V) | startup |
-| iq | <= 90 uA | 66.7 uA | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.53 C (30 samples) | otp |
+| error_loop_pm | >= 50 deg | 71.9 deg (2 mA, -40 C) | loop |
+| clamp_loop_pm | >= 45 deg | 69.1 deg (-40 C) | clamp |
+| ptat_startup | <= 20 us | 7.9 us (-40 C, 1.62 V) | startup |
+| iq | <= 90 uA | 66.3 uA | iq |
+| trip_mismatch | 115-145 C, 30 samples at slow | see signoff/pending and the CI log | otp |
+| trip_spread (stretch) | sigma <= 2 C | see the CI log | otp |
 | model_trip, model_sink | <= 2 C, <= 2 % | not built | model |
-| shutdown_off (project) | <= 10 uA | 1.2 uA | derate |
-| startup_final (project) | <= 1 % | 0.0001 % | startup |
-| restart_off / overshoot / final (project) | 10 uA / 10 % / 5 % | 2.1 uA / 0 % / 0.24 % (85 C) | restart |
-| iref_off (project) | <= 1 uA | 0.017 uA | iref_off |
-| derate_buffer_pm / follower_pm (project) | >= 45 deg | 72.7 / 79.6 deg (120 C) | derate_loop |
+| shutdown_off (project) | <= 10 uA | 0.32 uA | derate |
+| startup_final (project) | <= 1 % | 0.0002 % | startup |
+| restart_off / overshoot / final (project) | 10 uA / 10 % / 5 % | 0.009 uA / 0 % / 0.24 % (85 C) | restart |
+| range_overshoot / settle, up and down (project) | 10 % / 20 us | 0 % / 0.43 us, 0.20 % / 0.40 us | range |
+| iref_off (project) | <= 1 uA | 0.006 uA | iref_off |
+| derate_buffer_pm / follower_pm (project) | >= 45 deg | 72.8 / 79.7 deg (120 C) | derate_loop |
 
 The slow and fast corners, the mismatch rows and the rows still open are in `signoff/pending`,
 which CI prints after every run.

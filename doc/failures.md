@@ -53,9 +53,12 @@ the flag started low and the LED was on from the start. The bench now pulls 10 u
 ladder top for 20 us, which trips the comparator through its own input, and then lets go.
 
 ## Output current collapses on a range change
-Switching RANGE from 2 mA to 10 mA connects the 5 pF gate of the large device, held at 0 V, to the
-amplifier output: the gate voltage collapses, the LED current drops to zero for 0.2 us, the
-amplifier winds up and the current peaks at 18 mA (typical). Still open; see signoff/pending.
+The first sink had one output device for each range, with the unselected gate held at 0 V.
+Switching RANGE from 2 mA to 10 mA connected the 5 pF gate of the large device to the amplifier
+output: the gate voltage collapsed, the LED current dropped to zero for 0.2 us, the amplifier wound
+up and the current peaked at 18 mA (typical). The sink now has one output device for both ranges
+and switches the sense array instead, with the switch inside the Kelvin loop; a range change only
+moves FB, and the step settles in 0.4 us with no overshoot (range bench, typical).
 
 ## Current spike at the trip step of the DC sweep
 The derate sweep showed a rising step at the trip point (typical, 2 mA range) and up to 12 uA of
