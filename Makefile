@@ -3,7 +3,7 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 
-.PHONY: sweep test unit signoff sim clean
+.PHONY: sweep test unit signoff sim blocks clean
 
 sweep:
 	signoff sim signoff/nentsd.toml derate --corner typical
@@ -26,6 +26,12 @@ signoff:
 # one bench at one corner while designing: make sim BENCH=sink CORNER=typical
 sim:
 	signoff sim signoff/nentsd.toml $(BENCH) --corner $(or $(CORNER),typical)
+
+# each block alone with its own short bench
+blocks:
+	for block in ptat otp_cmp derate sink; do \
+	  signoff sim benches/blocks/blocks.toml blk_$$block --corner $(or $(CORNER),typical) || exit 1; \
+	done
 
 clean:
 	rm -rf build

@@ -1,4 +1,4 @@
-derate block: Iex against VP - VON, and both loops
+derate block: Iex out of ISUB against VP, with VON held at 0.70 V
 vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ib 2u
@@ -16,8 +16,8 @@ let x = v(xdut.x)
 print v(vp) x v(xdut.vonb) iex
 meas dc i50 find iex when v(vp)=0.75
 meas dc i100 find iex when v(vp)=0.80
-let g = (i100 - i50)/0.05
-let rdeg_eff = 4/g
+* ISUB copies Iex 1:1, so the slope of ISUB against VP is 1/Rdeg
+let rdeg_eff = 1e-3*0.05/abs(i100 - i50)
 echo "rdeg_eff_kohm = $&rdeg_eff"
 .endc
 .end

@@ -36,7 +36,7 @@ iprobe 0 GATE dc 0 ac 0
 
 .control
 optran 0 0 0 100n 10u 0
-save i(vled) i(vdd) i(vprobe) v(AOUT) v(GATE) v(SET) v(FB) v(xsink.G10) v(xsink.G2)
+save i(vled) i(vdd) i(vprobe) v(AOUT) v(GATE) v(SET) v(FB)
 
 * 10 MA RANGE
 tran 0.1u 40u
@@ -44,7 +44,7 @@ let iled = -i(vled)
 let isup = -i(vdd)
 meas tran i10 avg iled from=30u to=40u
 meas tran iq avg isup from=30u to=40u
-meas tran vg10 avg v(xsink.G10) from=30u to=40u
+meas tran vg10 avg v(GATE) from=30u to=40u
 let i10_ma = i10*1e3
 let iq_ua = iq*1e6
 echo "i10_ma = $&i10_ma"
@@ -77,7 +77,7 @@ alter @iprobe[acmag] = 0
 tran 0.1u 40u
 let iled = -i(vled)
 meas tran i2 avg iled from=30u to=40u
-meas tran vg2 avg v(xsink.G2) from=30u to=40u
+meas tran vg2 avg v(GATE) from=30u to=40u
 let i2_ma = i2*1e3
 echo "i2_ma = $&i2_ma"
 echo "vgate2_v = $&vg2"

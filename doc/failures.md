@@ -21,6 +21,35 @@ by 2.3 C. The output stage is now a PMOS common source with a PTAT sink, so both
 nodes sit one lvt VSG below VDD (0.4 mV left). Rdeg grew to 83 kohm with a 1:1 mirror so that
 the sink only has to absorb 2.7 uA at 150 C.
 
+## Start-up leg that pulls VG relaxes
+A start-up leg that pulled the PMOS gates (VG) down made the core relax in a loop: the clamp's Miller
+capacitor dragged its first-stage output down with VG, so after release the clamp pulled VG back up
+and the core collapsed. The leg now feeds the clamp instead: it injects bias into IPB and about
+0.65 uA into VA, and the clamp slews VG down itself.
+
+## Clamp loop at 7 degrees
+The first clamp had 7 degrees of phase margin. Its bias IPB is a copy of VG, so the second-stage
+current followed the output (a local positive loop), and the load mirror added a pole. An RC filter
+on the mirror gates and a 215 kohm zero resistor give 59-81 degrees over the corners.
+
+## Clamp offset when hot
+The clamp offset was 1.7 mV at 27 C and 13 mV at fast, 150 C: a W/L 48 output device pushed the
+first-stage output to within 0.14 V of VDD. A 16/2 device gives 0.2-0.8 mV.
+
+## Model bins without parameters
+ngspice stopped with a BSIM4 fatal error (Pclm < 0) at the ss and ff corners for pfet 0.42/20 and
+0.55/12, which fall in bins that are bad there. Narrow long devices use W = 1 now. Likewise
+nfet_01v8 has no model above L = 20.2 um.
+
+## PTAT copies with short L ran high
+Bias copies with a shorter L than the core's PMOS ran 35 % high, since the threshold moves with L.
+Every copy is built from the core's own 8/11 unit.
+
+## Start-up detector released late
+The detector released late and drew 0.5-0.7 uA: its long copy's gate kicked its drain node negative
+as VG fell. A smaller copy with an 8:1 steal mirror and small gates releases at Ip of 0.7-2.3 uA and
+draws 133-342 nA.
+
 ## Plain NMOS mirrors move with output voltage
 In the sink a plain NMOS mirror at L 16 moved 2.5 % per volt of output voltage. Each mirror unit
 is now a long bottom device with an lvt device stacked on top, which holds the bottom VDS and
