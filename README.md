@@ -31,7 +31,7 @@ anywhere from 1.0 V to 3.6 V.
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
 ```
 
-The LED current is Iset Rset / Rsense with Iset = 10 uA less the derating current, so sheet
+The LED current is Iset Rset / Rsense with Iset = 4 (IREF/4 - Iex), where Iex is the derating current, so sheet
 resistance and its temperature coefficient cancel in the ratio. The trip and the derating knee
 stand on the VBE of one pnp unit, and VP is a ratio of poly units, so neither moves far with the
 res corner.
