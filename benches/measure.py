@@ -183,10 +183,10 @@ def follower_loop(table):
 
 
 def settle(table, reference, vdd):
-    """Time from the supply at 90 % until the PTAT current stays within 1 % of the DC solution."""
+    """Time from the supply at 90 % until the PTAT current stays within 1 % of the reference run's value."""
     times, supply, current = column(table, "time"), column(table, "supply"), column(table, "ip")
     if reference <= 0:
-        raise MeasureError("DC reference current not positive")
+        raise MeasureError("reference current not positive")
     ramp = next((t for t, v in zip(times, supply) if v >= 0.9 * vdd), None)
     if ramp is None:
         raise MeasureError("supply never reaches 90 %")
@@ -263,7 +263,7 @@ def main(argv):
     elif bench == "loop":
         figures = tian(read_table(path("loop.dat")))
     elif bench == "startup":
-        reference = read_table(path("startup_dc.dat"))
+        reference = read_table(path("startup_ref.dat"))
         figures = settle(read_table(path("startup.dat")), column(reference, "ip")[0], vdd)
     elif bench == "derate_loop":
         figures = {}

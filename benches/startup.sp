@@ -18,7 +18,7 @@ set wr_vecnames
 tran 10n 40u
 let ip = v(xdut.vp)[length(v(xdut.vp)) - 1]
 let vfull = v(vdd)[length(v(vdd)) - 1]
-wrdata startup_dc.dat ip
+wrdata startup_ref.dat ip
 alter @vsup[pwl] = [ 0 0 1e-6 $&vfull ]
 alter @ikick[pwl] = [ 0 0 1 0 ]
 alter @ilift[pwl] = [ 0 0 1 0 ]
