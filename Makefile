@@ -2,15 +2,20 @@
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
+PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: sweep test unit signoff sim blocks clean
+.PHONY: sweep test unit layout signoff sim blocks crossings clean
 
-sweep:
+sweep: layout
 	signoff sim signoff/nentsd.toml derate --corner typical
 	signoff sim signoff/nentsd.toml otp --corner typical --samples 0
 	$(PYTHON) scripts/curve.py build/signoff/nentsd.sim.derate/spec/derate
 
-test: unit signoff
+test: unit layout signoff
+
+# the drawn core: build/gds/{ptat,clamp_amp,otp_cmp}.gds
+layout:
+	$(PYTHON_EXE) layout/core.py
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -24,7 +29,7 @@ signoff:
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=sink CORNER=typical
-sim:
+sim: layout
 	signoff sim signoff/nentsd.toml $(BENCH) --corner $(or $(CORNER),typical)
 
 # each block alone with its own short bench
@@ -32,6 +37,20 @@ blocks:
 	for block in ptat otp_cmp derate sink; do \
 	  signoff sim benches/blocks/blocks.toml blk_$$block --corner $(or $(CORNER),typical) || exit 1; \
 	done
+
+# each block's shortest bench once at the crossings of the specification's ranges (outside CI);
+# figures go to build/crossings/, recorded in doc/crossings.md
+CROSSINGS := ss_cold_rlow ff_hot_lowvdd_rhigh ss_hot_led1v0 ff_cold_led3v6
+crossings:
+	@mkdir -p build/crossings
+	@status=0; for corner in $(CROSSINGS); do \
+	  for block in ptat clamp otp_cmp derate sink; do \
+	    echo "== blk_$$block at $$corner"; \
+	    signoff sim benches/blocks/crossings.toml blk_$$block --corner $$corner \
+	      > build/crossings/$$block.$$corner.log 2>&1 || status=1; \
+	    grep -v '^Not a sign-off' build/crossings/$$block.$$corner.log; \
+	  done; \
+	done; exit $$status
 
 clean:
 	rm -rf build

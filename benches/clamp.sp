@@ -7,23 +7,22 @@ vss vss 0 0
 
 * CORE AND CLAMP
 * The probe sits between the clamp output and the VG net: vinj in series, iinj into the VG side.
-xptat vdd vss va vb vg ipc iph ipt ipd ipb ipe ips ptat
+xptat vdd vss va vb vg vp iph ipt ipd ipb ipe ips ptat
 xclamp vdd vss vb va out ipb clamp_amp
 vinj vg out dc 0 ac 0
 iinj 0 vg dc 0 ac 0
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-vmc ipc ipc_m 0
-rlc ipc_m vss 150k
 rlh iph vss 120k
-rlt ipt vss 300k
+vmc ipt ipt_m 0
+rlt ipt_m vss 300k    $ two units: Ip / 2
 rld ipd vss 300k
 rle ipe vss 300k
 rls ips vss 1.2meg
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 save v(vg) v(out) v(va) v(vb) i(vinj) i(vmc)
 
 * OPERATING POINT
@@ -31,7 +30,7 @@ save v(vg) v(out) v(va) v(vb) i(vinj) i(vmc)
 * so the loop is judged only where the clamp has settled: |VA - VB| below 2 mV, Ip above 1 uA.
 op
 let vos_mv = (v(va) - v(vb)) * 1e3
-let ip_ua = i(vmc) * 1e6
+let ip_ua = 2 * i(vmc) * 1e6
 let settled = 0
 if abs(vos_mv) < 2 and ip_ua > 1
   let settled = 1

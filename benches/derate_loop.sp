@@ -9,11 +9,12 @@ ivp 0 VP dc 0 ac 0
 .nodeset v(OTP)=0
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(vp)"
 alter ivon acmag=1
 ac dec 20 10 1g
 let hre = real(v(xder.vonb)/v(von))

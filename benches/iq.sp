@@ -5,9 +5,10 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(xdut.vp)"
 tran 50n 40u
 meas tran iq avg i(vsup) from=20u to=40u
 let iq_ua = -1e6*iq

@@ -5,9 +5,10 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(xdut.vp)"
 tran 50n 20u
 meas tran ileak_min min i(vled) from=10u to=20u
 let iled_ua = -1e6*ileak_min

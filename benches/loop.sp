@@ -7,9 +7,10 @@ rsup vdd_s VDD 0.1
 .nodeset v(OTP)=0
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(vp)"
 alter vinj acmag=1
 ac dec 20 10 1g
 alter vinj acmag=0

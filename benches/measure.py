@@ -241,6 +241,17 @@ def range_steps(table):
     return figures
 
 
+def iref_recovery(reference, late, gap, window=10e-6):
+    """Settled LED current after a late and after an interrupted IREF, against IREF present throughout."""
+    settled = lambda table: tail_mean(column(table, "time"), column(table, "iled"), window)
+    base = settled(reference)
+    if base <= 0:
+        raise MeasureError("no LED current with IREF present")
+    return {"iref_ma": 1e3 * base,
+            "late_err_pct": 100.0 * abs(settled(late) - base) / base,
+            "gap_err_pct": 100.0 * abs(settled(gap) - base) / base}
+
+
 # COMMAND LINE
 
 def main(argv):
@@ -273,6 +284,8 @@ def main(argv):
     elif bench == "restart":
         nominal = 10e-3 if int(float(os.environ["SIGNOFF_RANGE_HI"])) else 2e-3
         figures = restart(read_table(path("restart.dat")), vdd, nominal)
+    elif bench == "iref_late":
+        figures = iref_recovery(*(read_table(path(f"iref_{name}.dat")) for name in ("ref", "late", "gap")))
     elif bench == "range":
         figures = range_steps(read_table(path("range.dat")))
     else:

@@ -5,11 +5,12 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(xdut.vp)"
 dc temp -40 150 0.5
 let otp = v(otp)
 wrdata otp_up.dat otp

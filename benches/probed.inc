@@ -1,10 +1,25 @@
 * The top cell's wiring in its bench surroundings, with a Tian probe splitting the GATE net.
 .include benches/sources.inc
-xptat VDD 0 VA VB VG IPC IPH IPT IPD IPB IPE IPS ptat
+xptat VDD 0 VA VB VG VP IPH IPT IPD IPB IPE IPS ptat
 xclamp VDD 0 VB VA VG IPB clamp_amp
-xcmp VDD 0 IPC IPH IX IPT VP VON OTP otp_cmp
+xcmp VDD 0 VP IPH IX IPT OK VON OTP otp_cmp
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE err_amp
-xsink VDD 0 LED IREF RANGE OTP ISUB IX IPS SET FB GATE sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK sink
 vinj GATE GATEA dc 0 ac 0
 iinj 0 GATEA dc 0 ac 0
+
+* wiring estimates of the top cell
+rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
+cvp VP 0 60f
+cvon VON 0 40f
+cix IX 0 60f
+cisub ISUB 0 60f
+cset SET 0 30f
+cfb FB 0 30f
+cgate GATE 0 40f
+cbias1 IPD 0 40f
+cbias2 IPE 0 60f
+cbias3 IPS 0 60f
+cok OK 0 30f
+cwotp OTP 0 40f

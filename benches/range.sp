@@ -13,12 +13,14 @@ xdut VDD 0 LED IREF RANGE OTP nentsd
 .include cells/nentsd.spice
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 tran 10n 100u
 let otp0 = v(otp)[0]
 echo "otp_start = $&otp0"
+let vp0 = v(xdut.vp)[0]
+echo "vp_start = $&vp0"
 let iled = -i(vled)
 wrdata range.dat iled
 .endc

@@ -7,12 +7,14 @@ rsup vdd_s VDD 0.1
 ihold xdut.ix 0 pwl(0 10u 20u 10u 20.1u 0)
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 set wr_singlescale
 set wr_vecnames
 tran 10n 80u
 let otp0 = v(otp)[0]
 echo "otp_start = $&otp0"
+let vp0 = v(xdut.vp)[0]
+echo "vp_start = $&vp0"
 let iled = -i(vled)
 let otp = v(otp)
 wrdata restart.dat iled otp

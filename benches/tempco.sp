@@ -5,9 +5,10 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 op
 echo "otp_start = $&v(otp)"
+echo "vp_start = $&v(xdut.vp)"
 dc temp -40 80 0.5
 let iled = -i(vled)
 set wr_singlescale

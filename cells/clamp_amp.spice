@@ -10,7 +10,9 @@ xmb4 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.
 * BIAS FILTER
 * IB is a copy of VG, so the second-stage current moves with OUT: a positive local loop of
 * about 0.7 that eats the phase margin. The mirror gates are low-passed at 240 kHz to cut it.
-xrf IB IBF sky130_fd_pr__res_generic_po w=0.5 l=921                  $ 100 kohm, 0.67 us with the caps
+* high_po units of 53.7 kohm (0.59 kohm heads + 47.8 um of 0.35 um poly): 20 times shorter than generic poly
+xrf1 IB RF1 VSS sky130_fd_pr__res_high_po_0p35 l=47.8                 $ 107 kohm in two units, 0.7 us with the caps
+xrf2 RF1 IBF VSS sky130_fd_pr__res_high_po_0p35 l=47.8
 xcf1 VSS IBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58    $ 3.3 pF each; lvt stays inverted at slow, -40 C
 xcf2 VSS IBF VSS VSS sky130_fd_pr__nfet_01v8_lvt w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmt1 TAIL IBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -44,6 +46,9 @@ xm7f OUT IBF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=
 
 * COMPENSATION
 xcc X CZ sky130_fd_pr__cap_mim_m3_1 w=35 l=35                    $ 2.45 pF Miller
-xrz CZ OUT sky130_fd_pr__res_generic_po w=1 l=4200               $ 215 kohm: LHP zero near the crossover for phase lead
+xrz1 CZ RZ1 VSS sky130_fd_pr__res_high_po_0p35 l=47.8            $ 215 kohm in four units: LHP zero near the crossover for phase lead
+xrz2 RZ1 RZ2 VSS sky130_fd_pr__res_high_po_0p35 l=47.8
+xrz3 RZ2 RZ3 VSS sky130_fd_pr__res_high_po_0p35 l=47.8
+xrz4 RZ3 OUT VSS sky130_fd_pr__res_high_po_0p35 l=47.8
 
 .ends clamp_amp

@@ -1,16 +1,33 @@
-.subckt nentsd VDD VSS LED IREF RANGE OTP
+.subckt nentsd VDD VSS LED IREF RANGE OTP lret=40
 
 * PTAT CORE
-xptat VDD VSS VA VB VG IPC IPH IPT IPD IPB IPE IPS ptat
+xptat VDD VSS VA VB VG VP IPH IPT IPD IPB IPE IPS ptat
 xclamp VDD VSS VB VA VG IPB clamp_amp
 
 * OVER-TEMPERATURE
-xcmp VDD VSS IPC IPH IX IPT VP VON OTP otp_cmp
+xcmp VDD VSS VP IPH IX IPT OK VON OTP otp_cmp
 
 * DERATING
 xder VDD VSS VP VON IPD ISUB derate
 
 * SINK
 xerr VDD VSS SET FB GATE IPE err_amp
-xsink VDD VSS LED IREF RANGE OTP ISUB IX IPS SET FB GATE sink
+xsink VDD VSS PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK sink
+
+* WIRING ESTIMATES
+* From the floorplan in doc/floorplan.md. Only the sense return carries more than tens of uA, so it
+* alone gets a resistance: a metal 4 strap from the array's Kelvin point to the VSS pad.
+rret PGND VSS sky130_fd_pr__res_generic_m4 w=20 l={lret}    $ 0.09 ohm at 40 um
+cvp VP VSS 60f         $ core to comparator and derating, 300 um
+cvon VON VSS 40f
+cix IX VSS 60f         $ sink to ladder top
+cisub ISUB VSS 60f
+cset SET VSS 30f
+cfb FB VSS 30f
+cgate GATE VSS 40f     $ error amplifier to the output gate bus
+cbias1 IPD VSS 40f
+cbias2 IPE VSS 60f
+cbias3 IPS VSS 60f
+cok OK VSS 30f
+cotp OTP VSS 40f
 .ends nentsd

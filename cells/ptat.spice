@@ -1,4 +1,4 @@
-.subckt ptat VDD VSS VA VB VG IPC IPH IPT IPD IPB IPE IPS
+.subckt ptat VDD VSS VA VB VG VP IPH IPT IPD IPB IPE IPS
 
 * CORE PNP, 1:24
 xq1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -27,10 +27,33 @@ xq2_22 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_23 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 xq2_24 VSS VSS E2 sky130_fd_pr__pnp_05v5_W3p40L3p40
 
-* R1, three 6.95 kohm units
+* R1 AND RP, ONE ARRAY
+* 23 units of 6.95 kohm drawn in one interdigitated row, so VP = Ip Rp = (20/3) dVBE rests on a
+* ratio of neighbours. Heads: 5 contacts an end at w 1.7, 2 x 29 ohm = 0.8 % of a unit, the same
+* in R1 and Rp, so they cancel in the ratio.
 xr1_1 VB R1A sky130_fd_pr__res_generic_po w=1.7 l=237
 xr1_2 R1A R1B sky130_fd_pr__res_generic_po w=1.7 l=237
 xr1_3 R1B E2 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp1 VP RP1 sky130_fd_pr__res_generic_po w=1.7 l=237    $ VP is read at the string top, where the copy enters
+xrp2 RP1 RP2 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp3 RP2 RP3 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp4 RP3 RP4 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp5 RP4 RP5 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp6 RP5 RP6 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp7 RP6 RP7 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp8 RP7 RP8 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp9 RP8 RP9 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp10 RP9 RP10 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp11 RP10 RP11 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp12 RP11 RP12 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp13 RP12 RP13 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp14 RP13 RP14 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp15 RP14 RP15 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp16 RP15 RP16 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp17 RP16 RP17 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp18 RP17 RP18 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp19 RP18 RP19 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp20 RP19 VSS sky130_fd_pr__res_generic_po w=1.7 l=237
 
 * CORE PMOS PAIR
 * main unit 8/11 carries Ip/4; 352 um2 per copy for 0.35 % matching
@@ -44,10 +67,10 @@ xmb3 VB VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=
 xmb4 VB VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * MATCHED COPIES
-xmc1 IPC VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc2 IPC VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc3 IPC VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmc4 IPC VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc1 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc2 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc3 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmc4 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh1 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh2 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh3 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -127,3 +127,70 @@ plan as written.
      - Both loops probed in the whole circuit at 95 C and 120 C, every corner, from their
        closed-loop responses (a test current into VON or VP, T = H / (1 - H)).
      - derate_buffer_pm, derate_follower_pm
+
+Review of the first cut
+-----------------------
+
+A second reading hunted the first cut (schematic, every locked row met at three corners) for
+faults that no row caught, by reading the netlists and with single-corner runs. The findings
+D1-D6 and their fixes:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - IREF arriving 20 us after VDD, or interrupted, at 120 C: with Ix missing the untripped
+       threshold falls about 16 C, the comparator trips and holds the LED dark until the die
+       cools below the release (first cut: 31 nA instead of 5.24 mA, typical).
+     - serious
+     - ``sink`` drives OK, which follows IREF-present (DET) down within 0.1 us and up 2-8 us
+       later; in ``otp_cmp`` the inverter after the pair is a NAND with OK, so OTP stays low and
+       Ih stays at the ladder top until Ix and the pair's decision have settled. With the OK
+       input tied high (typical, 10 mA) the LED stays dark in both cases (99.999 % off);
+       that slip is kept as a planted fault on the OK driver.
+     - iref_late, iref_gap (120 C, both ranges, every corner); fault ok_stuck_high
+   * - D2
+     - Sense path with no wire or return resistance: 0.1 ohm between the 10 mA array and the
+       ground of Rset and the error amplifier moves the LED current by 0.68 %.
+     - serious
+     - Four-terminal sense: FB tapped at the middle of the array's top bus, Rset returned on its
+       own line to the middle of the bottom bus (``sink`` port PGND), the strap to the VSS pad
+       outside the loop. Wire resistance and capacitance from the floorplan (``doc/floorplan.md``)
+       in ``sink`` and the top cell; the drawn cells carry their extraction.
+     - ground_return (0.3 ohm strap, both ranges, every corner), sink rows
+   * - D3
+     - Contact heads of the 766 ohm Ron and Rth units (about 70 ohm a unit) put the ladder 7-11 %
+       high on silicon, about +4.5 C of trip, which the schematic did not show.
+     - serious
+     - Ron and Rth are now 2 and 5 units of 3.06 kohm, w 4, l 254: 11 contacts an end, heads
+       0.9 % of a unit. R1, Rp and Rdeg units (w 1.7, l 237) take 5 contacts an end, 0.8 %, and
+       share their unit, so the heads cancel in VP and Iex. Rset and the sense units (w 2, 3.9 %)
+       carry their heads in the schematic as the kit's contact resistor (mrcp1), and share the
+       unit, so the heads cancel in the current ratio.
+     - trip, hysteresis, derate rows at every corner
+   * - D4
+     - R1 in ``ptat`` and Rp in ``otp_cmp`` cannot be interdigitated: a 1 % gradient between them
+       moves the trip by about 2 C.
+     - serious
+     - The VP string moved into ``ptat``: R1 and Rp are one interdigitated row of 23 units with
+       end dummies (drawn centroid distance in ``doc/layout.md``).
+     - trip, trip_mismatch on the extraction; layout/core.py
+   * - D5
+     - Rz of 4200 um and Rf of 921 um of 1 um poly in the clamp: about 0.7 pF spread along Rz.
+     - minor
+     - Rz and Rf are res_high_po_0p35 units (4 and 2 units of 47.8 um, 215 and 107 kohm); the
+       clamp's phase margin is 57-73 deg over the corners on the schematic.
+     - clamp_loop_pm on the extraction
+   * - D6
+     - Every operating point is a 10 us power-up, and the core settles 9.3 us after its ramp at
+       slow, -40 C, 1.62 V: with extracted capacitance a sweep could start from an unsettled core.
+     - minor
+     - The operating-point window is 20 us in every deck (``optran 0 0 0 100n 20u 0``), and every
+       deck prints the VP level it starts from (``vp_start``).
+     - every bench's run.log; figures in ``doc/layout.md``

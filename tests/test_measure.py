@@ -299,3 +299,52 @@ def test_restart_never_released():
     times = sweep(0, 60e-6, 1e-8)
     figures = measure.restart({"time": times, "iled": [1e-9] * len(times), "otp": [1.8] * len(times)}, 1.8, 10e-3)
     assert set(figures) == {"ioff_ua"}
+
+
+# IREF RECOVERY
+
+def test_iref_recovery_known_answers():
+    times = sweep(0, 120e-6, 1e-7)
+    reference = {"time": times, "iled": [5e-3] * len(times)}
+    late = {"time": times, "iled": [0.0 if t < 25e-6 else 5.25e-3 for t in times]}
+    gap = {"time": times, "iled": [5e-3 if t < 40e-6 or t > 60e-6 else 0.0 for t in times]}
+    figures = measure.iref_recovery(reference, late, gap)
+    assert figures["iref_ma"] == pytest.approx(5.0)
+    assert figures["late_err_pct"] == pytest.approx(5.0)
+    assert figures["gap_err_pct"] == pytest.approx(0.0)
+
+
+def test_iref_recovery_latched_off_is_a_full_miss():
+    times = sweep(0, 120e-6, 1e-7)
+    reference = {"time": times, "iled": [5e-3] * len(times)}
+    dark = {"time": times, "iled": [3e-8] * len(times)}
+    figures = measure.iref_recovery(reference, dark, reference)
+    assert figures["late_err_pct"] == pytest.approx(99.9994, abs=1e-3)
+    swapped = measure.iref_recovery(reference, reference, dark)
+    assert swapped["gap_err_pct"] == pytest.approx(99.9994, abs=1e-3)
+    assert swapped["late_err_pct"] == 0.0
+
+
+def test_iref_recovery_reads_the_end_only():
+    times = sweep(0, 120e-6, 1e-7)
+    reference = {"time": times, "iled": [5e-3] * len(times)}
+    sagging = {"time": times, "iled": [5e-3 if t < 100e-6 else 2.5e-3 for t in times]}
+    assert measure.iref_recovery(reference, sagging, reference)["late_err_pct"] == pytest.approx(50.0)
+
+
+def test_iref_recovery_without_reference_current_fails():
+    times = sweep(0, 120e-6, 1e-7)
+    off = {"time": times, "iled": [0.0] * len(times)}
+    with pytest.raises(MeasureError):
+        measure.iref_recovery(off, off, off)
+
+
+def test_iref_recovery_command_fails_without_the_gap_run(tmp_path):
+    rows = [[k * 1e-6, 5e-3, 0.0] for k in range(121)]
+    for name in ("ref", "late"):
+        write(tmp_path / f"iref_{name}.dat", ["time", "iled", "otp"], rows)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "iref_late"],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert result.stdout == ""

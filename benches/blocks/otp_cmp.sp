@@ -16,16 +16,37 @@ xr1b r1b r1c sky130_fd_pr__res_generic_po w=1.7 l=237
 xr1c r1c 0 sky130_fd_pr__res_generic_po w=1.7 l=237
 bip 0 ip i = ip_kit_r1 * i(vr1) + (1 - ip_kit_r1) * 4u * (temper + 273.15) / 300.15 / (1 + 0.89e-3 * (temper - 27))
 vip ip 0 0
-fpc 0 ipc vip 1
+fpc 0 vp vip 1
+* Rp: 20 R1 units, as in ptat
+xrp1 vp rp1 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp2 rp1 rp2 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp3 rp2 rp3 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp4 rp3 rp4 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp5 rp4 rp5 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp6 rp5 rp6 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp7 rp6 rp7 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp8 rp7 rp8 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp9 rp8 rp9 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp10 rp9 rp10 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp11 rp10 rp11 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp12 rp11 rp12 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp13 rp12 rp13 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp14 rp13 rp14 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp15 rp14 rp15 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp16 rp15 rp16 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp17 rp16 rp17 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp18 rp17 rp18 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp19 rp18 rp19 sky130_fd_pr__res_generic_po w=1.7 l=237
+xrp20 rp19 0 sky130_fd_pr__res_generic_po w=1.7 l=237
 fph 0 iph vip 1.25
 fpt 0 it vip 0.5
 iix 0 ix 2u
 btemp t 0 v = temper
 
-xdut vdd 0 ipc iph ix it vp von otp otp_cmp
+xdut vdd 0 vp iph ix it vdd von otp otp_cmp
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 save v(vdd) v(t) v(vp) v(von) v(otp)
 
 * RISING

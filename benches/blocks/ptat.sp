@@ -7,28 +7,27 @@ rsup sup vdd 10
 vss vss 0 0
 
 * CORE AND CLAMP
-xptat vdd vss va vb vg ipc iph ipt ipd ipb ipe ips ptat
+xptat vdd vss va vb vg vp iph ipt ipd ipb ipe ips ptat
 xclamp vdd vss vb va vg ipb clamp_amp
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-vmc ipc ipc_m 0
-rlc ipc_m vss 150k
 rlh iph vss 120k
-rlt ipt vss 300k
+vmc ipt ipt_m 0
+rlt ipt_m vss 300k    $ two units: Ip / 2
 rld ipd vss 300k
 rle ipe vss 300k
 rls ips vss 1.2meg
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 save v(vdd) v(sup) i(vmc) v(va) v(vb)
 
 * TEMPERATURE SWEEP
 * With this optran the first point is a 10 us power-up transient and later points start from
 * the previous one; two lead-in points below -40 C leave margin for that first settling.
 dc temp -42 150 1
-let ip = i(vmc)
+let ip = 2 * i(vmc)
 let vab = v(va) - v(vb)
 let vfin = v(sup)[0]
 let ip_m40 = -1
@@ -59,7 +58,7 @@ end
 * START-UP
 alter @vsup[pwl] = [ 0 0 1u $&vfin ]
 tran 10n 40u uic
-let ip = i(vmc)
+let ip = 2 * i(vmc)
 let npt = length(ip)
 let ipf = ip[npt - 1]
 let vend = v(sup)[npt - 1]

@@ -25,7 +25,8 @@ rled LEDS LED 1
 cled LED 0 20p
 
 * DUT
-xsink VDD 0 LED IREF RANGE OTP ISUB IX IS SET FB GATE sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IS SET FB GATE OK sink
+rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 xamp VDD 0 SET FB AOUT IB err_amp
 
 * LOOP PROBE
@@ -35,7 +36,7 @@ vprobe AOUT GATE dc 0 ac 0
 iprobe 0 GATE dc 0 ac 0
 
 .control
-optran 0 0 0 100n 10u 0
+optran 0 0 0 100n 20u 0
 save i(vled) i(vdd) i(vprobe) v(AOUT) v(GATE) v(SET) v(FB)
 
 * 10 MA RANGE

@@ -1,0 +1,95 @@
+otp_cmp cell: trip, release and hysteresis of the comparator on its own ladder, VP swept
+
+* Ih = 5 uA steers from the ladder top to the tap once tripped, so the threshold at IX drops by
+* Ih Rth = 5 uA x 15.3 kohm, about 77 mV: hyst_mv reads that step through the comparator.
+* The currents come from Norton sources (100 Mohm in parallel) to ground, as a mirror's would.
+vsup vdd_s 0 {vdd}
+rsup vdd_s vdd 0.1
+
+vpin vp_s 0 0.3
+rvp vp_s vp 1k
+
+iiph 0 iph 5u
+riph iph 0 100meg
+iix 0 ix 2u
+rix ix 0 100meg
+iit 0 it 2u
+rit it 0 100meg
+
+rok vdd ok 1k
+cotp otp 0 50f
+
+xdut vdd 0 vp iph ix it ok von otp otp_cmp
+
+.control
+optran 0 0 0 100n 10u 0
+save v(vdd) v(vp) v(otp)
+
+* RISING: 0.3 V to 1.1 V in 1 mV steps, from the released state
+dc vpin 0.3 1.1 1m
+let n = length(v(vp))
+let whole = (n eq 801) and (v(vp)[0] lt 0.301)
+let half = 0.5 * v(vdd)[0]
+let state = v(otp) gt half
+let tripv = 999
+let k = 1
+while k < n
+  if state[k] gt state[k - 1]
+    if tripv gt 998
+      let tripv = v(vp)[k]
+    end
+  end
+  let k = k + 1
+end
+if state[0] gt 0.5
+  echo the rising sweep starts tripped
+  let tripv = 999
+end
+if whole eq 0
+  echo the rising sweep stopped early
+  let tripv = 999
+end
+set trip = $&tripv
+if tripv lt 998
+  echo trip_v = $&tripv
+else
+  echo no trip in the rising sweep
+end
+
+* FALLING: 1.1 V to 0.3 V, continuing from the tripped state
+dc vpin 1.1 0.3 -1m
+let n = length(v(vp))
+let whole = (n eq 801) and (v(vp)[0] gt 1.099)
+let half = 0.5 * v(vdd)[0]
+let state = v(otp) gt half
+let releasev = 999
+let k = 1
+while k < n
+  if state[k] lt state[k - 1]
+    if releasev gt 998
+      let releasev = v(vp)[k]
+    end
+  end
+  let k = k + 1
+end
+if state[0] lt 0.5
+  echo the falling sweep starts released
+  let releasev = 999
+end
+if whole eq 0
+  echo the falling sweep stopped early
+  let releasev = 999
+end
+if releasev gt 998
+  echo no release in the falling sweep
+end
+if releasev lt 998
+  echo release_v = $&releasev
+  let tripv = $trip
+  if tripv lt 998
+    let hystmv = 1000 * (tripv - releasev)
+    echo hyst_mv = $&hystmv
+  end
+end
+.endc
+.end

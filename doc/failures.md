@@ -97,3 +97,31 @@ Each DC point that Newton cannot reach is solved by a 10 us transient with 100 n
 (a 20 ps time constant) at those steps, so the current read at the trip step was ringing of the
 pin capacitor. The configuration now sets Gear integration for every run; the first tripped
 point then reads 0.48 uA.
+
+## Comparator cell row set at the corner temperature
+The first row on otp_cmp alone judged the hysteresis voltage at each corner's own temperature with
+limits of 60-95 mV. At slow (-40 C, 1.62 V) the ladder top sits at 1.01 V, beyond the pair's input
+range at that supply (the load diode holds D1 at 0.34 V and both inputs are in triode), so the cell
+never tripped and the row had no figure; at slow and 27 C it read 101 mV. The limits had also left
+out Rth's temperature coefficient (+9 % at 130 C). In the whole circuit the comparator only decides
+near 130 C, where VP and the ladder sit at 0.6-0.75 V, so the row now runs the cell at 130 C, with
+limits from Ih Rth over the res corners at that temperature (73-96 mV) and the pair's own
+hysteresis.
+
+## Dummy pnp units at 6.7 um pitch
+Placing the kit's pnp cell at its own 6.7 um size left 0.26 um between neighbouring collector
+rings, under the 0.27 um tap spacing in both decks, because the kit cell's ring sits 0.13 um from
+its edge. The units now share collector rings at a 6.44 um pitch.
+
+## PMOS array pitch from W
+The first PMOS array of ptat overlapped its units (thousands of DRC errors): the pitch had been
+computed from W instead of L. The pitch is now L + 2 x 0.29 + 1.0 um.
+
+## pnp bases split from VSS
+LVS found the bottom row of pnp bases on a net of their own: each base bar was joined only to the
+collector bar of the unit below. Metal 1 risers at both sides of the array now join them.
+
+## Clamp bench operating point through a 1 F capacitor
+The open-loop bench of the clamp closes its DC loop through 1 Gohm and 1 F. Under the transient
+operating point (`optran`) that capacitor stayed at 0 V, and the gain read -137 dB. The bench uses
+a Newton operating point instead.
