@@ -66,9 +66,9 @@ plan as written.
    * - R8
      - A failed operating point replays power-up and loses the comparator state.
      - minor
-     - Every deck sets ``optran 0 0 0 100n 10u 0`` and prints ``otp_start``. Note that this
-       setting skips Newton for ``op``: the operating point is a 10 us transient from zero (a
-       power-up), so ``.nodeset`` and ``.ic`` do not hold there. DC sweep points still continue
+     - Every deck sets ``optran 0 0 0 2u 20u 0`` (``100n 10u`` in the first cut, see D6) and
+       prints ``otp_start``. Note that this setting skips Newton for ``op``: the operating point
+       is a 20 us transient from zero (a power-up), so ``.nodeset`` and ``.ic`` do not hold there. DC sweep points still continue
        from the previous point, which keeps the hysteresis. Benches that need a state force it
        through a circuit node (restart) or start from where power-up lands (loop, derate_loop).
      - every bench's run.log
@@ -191,6 +191,6 @@ D1-D6 and their fixes:
      - Every operating point is a 10 us power-up, and the core settles 9.3 us after its ramp at
        slow, -40 C, 1.62 V: with extracted capacitance a sweep could start from an unsettled core.
      - minor
-     - The operating-point window is 20 us in every deck (``optran 0 0 0 100n 20u 0``), and every
+     - The operating-point window is 20 us in every deck (``optran 0 0 0 2u 20u 0``), and every
        deck prints the VP level it starts from (``vp_start``).
      - every bench's run.log; figures in ``doc/layout.md``

@@ -46,7 +46,7 @@ btemp t 0 v = temper
 xdut vdd 0 vp iph ix it vdd von otp otp_cmp
 
 .control
-optran 0 0 0 100n 20u 0
+optran 0 0 0 2u 20u 0
 save v(vdd) v(t) v(vp) v(von) v(otp)
 
 * RISING

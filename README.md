@@ -12,12 +12,13 @@ anywhere from 1.0 V to 3.6 V.
 
 ```
  VDD ─┬──────────────────────────────────────────────────────────────────────┐
-      │  ptat: Q1 (1) / Q2 (24) pnp, R1, PMOS pair, start-up leg, PTAT copies │
+      │  ptat: Q1 (1) / Q2 (24) pnp, R1 and Rp in one array, PMOS pair,       │
+      │        start-up leg, PTAT copies; VP = Ip Rp                          │
       │  clamp_amp: two-stage Miller, holds VA = VB                           │
-      │        │IPC   │IPH  │IPT               │IPD          │IPE   │IPS      │
+      │        │VP    │IPH  │IPT               │IPD          │IPE   │IPS      │
       │        v      v     v                  v             v      v         │
-      │  otp_cmp: VP = Ip Rp against Q3 + Ron ─ VON ─ Rth ladder ──────────────┼──> OTP
-      │           Ih steered top/VON by OTP, 5T pair + inverter + buffer       │
+      │  otp_cmp: VP against Q3 + Ron ─ VON ─ Rth ladder ──────────────────────┼──> OTP
+      │           Ih steered top/VON by OTP, 5T pair + NAND (OK) + buffer      │
       │        │VP  │VON                                                       │
       │        v    v                                                          │
       │  derate: VON buffer, OTA + follower put VP on Rdeg:                     │
@@ -27,14 +28,19 @@ anywhere from 1.0 V to 3.6 V.
       │         Iset into Rset -> SET; Ix copy -> otp_cmp ladder                │
       │         err_amp (two-stage Miller): SET against FB -> GATE             │
  LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
-      │         sense arrays, Kelvin FB mux, shutdown on OTP or IREF absent     │
+      │         sense arrays, Kelvin FB mux and Rset return (PGND),             │
+      │         shutdown on OTP or IREF absent, OK to the comparator            │
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
 ```
 
 The LED current is Iset Rset / Rsense with Iset = 4 (IREF/4 - Iex), where Iex is the derating current, so sheet
 resistance and its temperature coefficient cancel in the ratio. The trip and the derating knee
-stand on the VBE of one pnp unit, and VP is a ratio of poly units, so neither moves far with the
-res corner.
+stand on the VBE of one pnp unit, and VP is a ratio of poly units drawn in one interdigitated row,
+so neither moves far with the res corner. The ladder's bench-referenced part needs Ix, so the
+comparator is held cleared while IREF is absent and until a few microseconds after it returns;
+otherwise a trip taken with the threshold 16 C low would keep the LED dark down to the release.
+The sink is sensed on four terminals: FB at the sense array's top bus and the Rset return at its
+bottom bus, so the strap to the VSS pad lies outside the loop.
 
 ## Pins
 
@@ -45,7 +51,7 @@ res corner.
 | LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature; held at 0 while IREF is absent and for 2-8 us after it returns |
 
 ## Results
 
@@ -87,22 +93,29 @@ run.
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
-runs every bench at the typical, slow and fast corners and holds each figure to its limit. Only a
+runs every bench at the typical, slow and fast corners and holds each figure to its limit. There
+are two configurations: `signoff/nentsd.toml` (kind models) holds the whole circuit's rows, with the
+drawn cells simulated from their extraction, and `signoff/nentsd_core.toml` (kind analog) holds the
+drawn ptat, clamp_amp and otp_cmp to zero DRC errors in both decks, an LVS match and one row on
+each cell alone. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`. `signoff/nentsd.limits.toml` is the specification's locked copy and is not
 edited here.
 
 ## Use
 
-Two commands do everything from a fresh clone (ngspice, signoff and sky130A under PDK_ROOT must
-be on the machine; `.ci/run` also installs pytest):
+Two commands do everything from a fresh clone (ngspice, Magic, Netgen, KLayout's Python module in
+$PYTHON_EXE, signoff and sky130A under PDK_ROOT must be on the machine; `.ci/run` also installs
+pytest):
 
 - `make` runs the whole circuit's typical temperature sweep and prints the LED current against
   temperature in both ranges, then the trip and release.
-- `make test` runs the measurement tests and `signoff run` on every configuration in `signoff/`,
-  then prints `signoff/pending`. This is what CI runs.
+- `make test` runs the measurement tests, draws the core (`make layout`) and runs `signoff run` on
+  every configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs.
 
-`make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing.
+`make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing, `make blocks`
+each block's own bench, and `make crossings` each block's bench at the crossings of the
+specification's ranges (outside CI; results in `doc/crossings.md`).
 
 ## Files
 
@@ -110,7 +123,10 @@ be on the machine; `.ci/run` also installs pytest):
 |---|---|
 | cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, sink, and the top nentsd |
 | benches/ | the ngspice decks, their shared surroundings (`*.inc`) and `measure.py`, which turns their tables into figures |
-| benches/blocks/ | short benches of each block alone, used while designing |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code |
-| doc/ | design review table and design failures |
+| benches/blocks/ | short benches of each block alone, used while designing and at the crossings |
+| benches/core/ | the benches of the drawn cells alone, for `signoff/nentsd_core.toml` |
+| layout/core.py | the klayout.db script that draws ptat, clamp_amp and otp_cmp into build/gds/ |
+| scripts/ | the typical sweep printout and the layout pictures (`layout_png.py`, run with $PYTHON_EXE) |
+| signoff/ | sign-off configurations, the locked limits and the pending list |
+| tests/ | tests of the measurement code; planted faults in tests/faults/ |
+| doc/ | design review, failures, floorplan and wiring estimates, crossings, the drawn core and its pictures (generated by scripts/layout_png.py) |

@@ -125,3 +125,13 @@ collector bar of the unit below. Metal 1 risers at both sides of the array now j
 The open-loop bench of the clamp closes its DC loop through 1 Gohm and 1 F. Under the transient
 operating point (`optran`) that capacitor stayed at 0 V, and the gain read -137 dB. The bench uses
 a Newton operating point instead.
+
+## Temperature sweeps seven minutes long on the extraction
+With the drawn core extracted and the operating-point window lengthened to 20 us, one otp run
+(762 DC points) took about 7.5 minutes, which put the 63 otp runs of a sign-off near an hour.
+Every DC point is a transient operating point (`optran` skips Newton), and its 100 ns step cap
+made even a settled point take 200 steps. With a 2 us cap the steps still shrink wherever the
+circuit moves, the trip, release, onset and derating figures came out the same (otp at typical,
+derate at slow, both on the extraction), and one otp run takes about 2 minutes. Every deck now
+sets `optran 0 0 0 2u 20u 0`. Trying Newton first (`optran 1 ...`) was faster still but failed
+at slow on a singular matrix at a dummy pnp's emitter and then in the transient fallback.
