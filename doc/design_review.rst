@@ -192,5 +192,8 @@ D1-D6 and their fixes:
        slow, -40 C, 1.62 V: with extracted capacitance a sweep could start from an unsettled core.
      - minor
      - The operating-point window is 20 us in every deck (``optran 0 0 0 2u 20u 0``), and every
-       deck prints the VP level it starts from (``vp_start``).
-     - every bench's run.log; figures in ``doc/layout.md``
+       deck prints the VP level it starts from (``vp_start``). On the extraction the core settles
+       11.1 us after its ramp at slow, -40 C, 1.62 V (startup bench), so the first cut's 10 us
+       window would have been short. At that corner the loop bench starts from VP = 0.433706 V
+       against 0.433708 V in the startup bench's forced-start reference (0.0004 %).
+     - ptat_startup; every bench's run.log (``vp_start``)

@@ -55,40 +55,47 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 
 ## Results
 
-The typical column comes from `signoff sim signoff/nentsd.toml BENCH --corner typical` (tt, 1.8 V,
-27 C unless the row sets another temperature, LED at 2.0 V); the worst column is the worst of the
-typical, slow and fast corners in one whole `signoff run signoff/nentsd.toml` on a clean clone. All
-figures are on the schematic: no layout has been extracted yet. The limits are the specification's,
-in `signoff/nentsd.limits.toml`; rows marked (project) are the project's own, in
-`signoff/nentsd.toml`.
+Every figure below comes from one whole `signoff run signoff/nentsd.toml` with the drawn core
+(ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
+sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
+the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
+worst column is the worst of the typical, slow and fast corners. The limits are the
+specification's, in `signoff/nentsd.limits.toml`; rows marked (project) are the project's own,
+in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/layout.md`.
 
 | row | limit | typical | worst of three corners | bench |
 |---|---|---|---|---|
-| sink_typical / sink_corners | error <= 2 % / 5 % | 0.20 % (1.9961 mA, 9.9801 mA) | 0.34 % (slow) | sink |
-| sink_flat | <= 3 % from -40 to 80 C | 0.05 % | 0.10 % (fast) | tempco |
+| sink_typical / sink_corners | error <= 2 % / 5 % | 0.27 % (2 mA), 0.43 % (10 mA) | 0.57 % (slow, 10 mA) | sink |
+| sink_flat | <= 3 % from -40 to 80 C | 0.09 % | 0.13 % (fast) | tempco |
 | derate_onset_min/max | 80-100 C | 90.5 C | 88.5 C (fast), 93 C (slow) | derate |
-| derate_120 | <= 70 % | 52.5 % | 62.1 % (slow) | derate |
+| derate_120 | <= 70 % | 52.4 % | 61.9 % (slow) | derate |
 | derate_monotonic | 0 rising steps | 0 | 0 | derate |
-| trip | 115-145 C | 131 C (release 100 C) | 128.5 C (fast), 134.5 C (slow) | otp |
-| trip_mismatch | 115-145 C, 30 samples | slow only | 131-138 C (slow, 1.62 V) | otp |
-| hysteresis | 20-40 C | 31 C | 31.5 C (slow) | otp |
+| trip | 115-145 C | 130 C (release 100 C) | 127.5 C (fast), 133 C (slow) | otp |
+| trip_mismatch | 115-145 C, 30 samples | slow only | 130-135.5 C (slow, 1.62 V) | otp |
+| hysteresis | 20-40 C | 30 C | 30.5 C (slow) | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | 1 / 1 | otp |
-| error_loop_pm | >= 50 deg | 71.9 deg (2 mA, -40 C) | 67.7 deg (fast, 2 mA, -40 C) | loop |
-| clamp_loop_pm | >= 45 deg | 69.1 deg (-40 C) | 58.8 deg (fast, -40 C) | clamp |
-| ptat_startup | <= 20 us | 7.9 us (-40 C, 1.62 V) | 9.3 us (slow) | startup |
-| iq | <= 90 uA | 66.3 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.79 C (30 samples) | typical only | otp |
+| error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
+| clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.0 deg (fast, 27 C) | clamp |
+| ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
+| iq | <= 90 uA | 66.2 uA | typical only | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.12 C (30 samples, 127.5-132.5 C) | typical only | otp |
 | model_trip, model_sink | <= 2 C, <= 2 % | not built | not built | model |
 | shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
 | startup_final (project) | <= 1 % | 0.0002 % | 0.0002 % | startup |
-| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.009 uA / 0 % / 0.24 % | 0.009 uA / 0.0001 % / 0.38 % (slow) | restart |
-| range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.43 us | 0.20 % (fast) / 0.61 us (slow) | range |
-| range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.20 % / 0.40 us | 0.34 % / 0.55 us (slow) | range |
-| iref_off (project) | <= 1 uA | 0.006 uA | 0.34 uA (fast, 150 C) | iref_off |
-| derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 72.8 / 79.7 deg | 71.1 (slow) / 76.0 deg (fast) | derate_loop |
+| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.006 uA / 0 % / 0.50 % | 0.006 uA / 0.0002 % / 0.64 % (slow) | restart |
+| range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.43 us | 0.01 % (fast) / 0.62 us (slow) | range |
+| range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.27 % / 0.38 us | 0.41 % / 0.53 us (slow) | range |
+| iref_off (project) | <= 1 uA | 0.004 uA | 0.34 uA (fast, 150 C) | iref_off |
+| derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 73.4 / 79.5 deg | 72.0 / 75.8 deg (fast) | derate_loop |
+| iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.0001 % | below 0.0001 % | iref_late |
+| ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.62 % worst sample | typical only | sink |
+| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 87.5-93.5 C | typical only | derate |
 
 The rows still open and the parts not built yet are in `signoff/pending`, which CI prints after every
-run.
+run. A whole run takes about 47 minutes of simulation on 8 cores, three quarters of it in the 63
+temperature sweeps of the otp bench (762 transient operating points each), so CI runs over its
+30-minute aim.
 
 ## Sign-off
 

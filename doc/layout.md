@@ -14,6 +14,23 @@ capacitance extraction. The pictures below are made from the GDS by `scripts/lay
 | clamp_amp | 113.1 x 58.0 | 6561 | 33 devices, MIM and MOS caps, six high_po units |
 | otp_cmp | 301.9 x 40.8 | 12316 | Q3, seven poly units, 16 MOS |
 
+## Sign-off of the cells
+
+One whole `signoff run signoff/nentsd_core.toml` gives zero DRC errors in the kit's KLayout deck
+and in Magic's full rules for all three cells, an LVS match for each, and these rows on the
+extracted cells alone (benches in benches/core/):
+
+| row | limit | typical | slow | fast |
+|---|---|---|---|---|
+| ptat_cell_vp: VP at the core's balance against (20/3) (kT/q) ln 24 | 0.95-1.05 | 1.0173 | 1.0258 | 1.0122 |
+| clamp_cell_gain: open-loop gain at 10 Hz | >= 60 dB | 79.1 dB | 78.7 dB | 71.4 dB |
+| otp_cmp_hyst: trip less release of VP at 130 C | 60-110 mV | 86.0 mV | 100.0 mV | 75.0 mV |
+
+The planted layout fault `q2_emitter_open` (a patch to layout/core.py that leaves one Q2 emitter
+without its via stack) fails LVS of ptat, as it must. In the whole circuit the extracted core
+gives the figures in the README; the start-up at slow, -40 C, 1.62 V takes 11.1 us on the
+extraction against 9.3 us on the first cut's schematic.
+
 ## Matching
 
 - ptat: Q1 sits in the centre of a 5 x 5 array of pnp units with the 24 Q2 units round it, and
