@@ -134,4 +134,7 @@ made even a settled point take 200 steps. With a 2 us cap the steps still shrink
 circuit moves, the trip, release, onset and derating figures came out the same (otp at typical,
 derate at slow, both on the extraction), and one otp run takes about 2 minutes. Every deck now
 sets `optran 0 0 0 2u 20u 0`. Trying Newton first (`optran 1 ...`) was faster still but failed
-at slow on a singular matrix at a dummy pnp's emitter and then in the transient fallback.
+at slow on a singular matrix at a dummy pnp's emitter and then in the transient fallback. The KLU
+solver took 10 % off one otp run and was not adopted. ngspice holds each transient operating point
+to at least 50 steps (the step is set to a fiftieth of the window), so a whole sign-off still
+spends about 35 minutes of its 47 in the otp sweeps.
