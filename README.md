@@ -95,8 +95,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 The rows still open and the parts not built yet are in `signoff/pending`, which CI prints after every
 run. A whole run takes about 47 minutes of simulation on 8 cores, three quarters of it in the 63
 temperature sweeps of the otp bench (762 transient operating points each), and `.ci/run` took 55
-minutes on a clean clone, over its
-30-minute aim.
+minutes on a clean clone, over its 30-minute aim.
 
 ## Sign-off
 
