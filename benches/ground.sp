@@ -12,7 +12,6 @@ optran 0 0 0 2u 20u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-let vret = v(xdut.pgnd)
 tran 20n 20u
 let vret_mv = 1e3 * v(xdut.pgnd)[length(v(xdut.pgnd)) - 1]
 echo "vret_mv = $&vret_mv"

@@ -1,17 +1,8 @@
 nentsd iref_late: IREF arriving 20 us after VDD, and IREF interrupted for 10 us, against IREF present throughout
-.param rsel={range_hi}
+.param rsel={range_hi} iref_a=10u
 vsup vdd_s 0 {vdd}
 rsup vdd_s VDD 0.1
-iref 0 IREF dc 10u pwl(0 10u 1 10u)
-rref IREF 0 100meg
-vrange rng_s 0 dc {rsel*vdd}
-rrange rng_s RANGE 1k
-vled led_s 0 {vled}
-rled led_s LED 1
-cled LED 0 20p
-cotp OTP 0 50f
-xdut VDD 0 LED IREF RANGE OTP nentsd
-.include cells/nentsd.spice
+.include benches/harness.inc
 
 .control
 optran 0 0 0 2u 20u 0

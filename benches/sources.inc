@@ -1,6 +1,6 @@
 * Bench surroundings of the whole circuit: reference, range, LED pin and flag load.
 * The deck sets rsel (range pin level, 0 or 1) and iref_a (reference current), and drives net VDD.
-iref 0 IREF {iref_a}
+iref 0 IREF dc {iref_a} pwl(0 {iref_a} 1 {iref_a})    $ a PWL that benches may alter
 rref IREF 0 100meg
 vrange rng_s 0 dc {rsel*vdd}
 rrange rng_s RANGE 1k

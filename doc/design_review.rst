@@ -152,7 +152,8 @@ D1-D6 and their fixes:
      - ``sink`` drives OK, which follows IREF-present (DET) down within 0.1 us and up 2-8 us
        later; in ``otp_cmp`` the inverter after the pair is a NAND with OK, so OTP stays low and
        Ih stays at the ladder top until Ix and the pair's decision have settled. With the OK
-       input tied high (typical, 10 mA) the LED stays dark in both cases (99.999 % off);
+       input tied high the LED stays dark in both cases (99.999 % off; iref_late bench, typical,
+       10 mA, schematic);
        that slip is kept as a planted fault on the OK driver.
      - iref_late, iref_gap (120 C, both ranges, every corner); fault ok_stuck_high
    * - D2
@@ -185,7 +186,8 @@ D1-D6 and their fixes:
      - Rz of 4200 um and Rf of 921 um of 1 um poly in the clamp: about 0.7 pF spread along Rz.
      - minor
      - Rz and Rf are res_high_po_0p35 units (4 and 2 units of 47.8 um, 215 and 107 kohm); the
-       clamp's phase margin is 57-73 deg over the corners on the schematic.
+       clamp's phase margin is 57-73 deg over the corners on the schematic and 53-70 deg on the
+       extraction (clamp bench).
      - clamp_loop_pm on the extraction
    * - D6
      - Every operating point is a 10 us power-up, and the core settles 9.3 us after its ramp at

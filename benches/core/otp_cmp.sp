@@ -1,7 +1,7 @@
 otp_cmp cell: trip, release and hysteresis of the comparator on its own ladder, VP swept
 
 * Ih = 5 uA steers from the ladder top to the tap once tripped, so the threshold at IX drops by
-* Ih Rth = 5 uA x 15.3 kohm, about 77 mV: hyst_mv reads that step through the comparator.
+* Ih Rth = 5 uA x 15.3 kohm, about 77 mV at 27 C and 86 mV at 130 C: hyst_mv reads that step through the comparator.
 * The currents come from Norton sources (100 Mohm in parallel) to ground, as a mirror's would.
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1

@@ -121,6 +121,21 @@ computed from W instead of L. The pitch is now L + 2 x 0.29 + 1.0 um.
 LVS found the bottom row of pnp bases on a net of their own: each base bar was joined only to the
 collector bar of the unit below. Metal 1 risers at both sides of the array now join them.
 
+## Comparator cell: well, via and grid faults
+The first otp_cmp layout failed nwell.2a in both decks: its one well rectangle ended 0.1 um short
+of the devices' own wells after the MOS primitive moved its taps; the well now takes its extent
+from the tap boxes that the primitive returns. The m2 risers at the VON and IX ladder taps
+started at a via's centre (m2.4_a, Magic's met2.5), and now start 0.16 um past it; a riser
+placed at a midpoint fell off the 5 nm grid (via2.1a_b) and is now snapped to it.
+
+## pnp base of Q3 open
+LVS of otp_cmp found Q3's base on a net of its own: the VSS rail extension stopped at the
+collector strap. The rail now reaches the base strap.
+
+## Start-up drains off their nets
+LVS of ptat put the drains of xsb and xsa off IPB and VA: the IPB and VA columns crossed the
+start-up track band with no via2. The two vias were added.
+
 ## Clamp bench operating point through a 1 F capacitor
 The open-loop bench of the clamp closes its DC loop through 1 Gohm and 1 F. Under the transient
 operating point (`optran`) that capacitor stayed at 0 V, and the gain read -137 dB. The bench uses
