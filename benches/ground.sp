@@ -12,7 +12,7 @@ optran 0 0 0 2u 20u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-tran 20n 20u
+tran 20n 20u 0 200n
 let vret_mv = 1e3 * v(xdut.pgnd)[length(v(xdut.pgnd)) - 1]
 echo "vret_mv = $&vret_mv"
 let iled = -i(vled)

@@ -9,7 +9,7 @@ optran 0 0 0 2u 20u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-tran 50n 40u
+tran 50n 40u 0 200n
 meas tran iq avg i(vsup) from=20u to=40u
 let iq_ua = -1e6*iq
 echo "iq_ua = $&iq_ua"

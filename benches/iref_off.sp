@@ -9,7 +9,7 @@ optran 0 0 0 2u 20u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-tran 50n 20u
+tran 50n 20u 0 200n
 meas tran ileak_min min i(vled) from=10u to=20u
 let iled_ua = -1e6*ileak_min
 echo "iled_ua = $&iled_ua"

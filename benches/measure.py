@@ -88,6 +88,8 @@ def tempco(table):
 
 
 def derate(table, vdd):
+    """Onset, I(120) share, rises after the onset and current left on while tripped, from a rising
+    sweep over 27-150 C."""
     temps, current = column(table, "temp-sweep"), column(table, "iled")
     flag = column(table, "otp")
     if temps[0] > 27.0 or temps[-1] < 150.0 or temps[1] <= temps[0]:
@@ -109,16 +111,39 @@ def derate(table, vdd):
     return figures
 
 
+def derate_sample(room_table, table):
+    """Onset of a mismatch sample: the current at 27 C, then a rising sweep over 75-110 C that must
+    start above the onset level (98 % of the room current)."""
+    room_temps, room_current = column(room_table, "temp-sweep"), column(room_table, "iled")
+    temps, current = column(table, "temp-sweep"), column(table, "iled")
+    if len(room_temps) != 1 or room_temps[0] != 27.0:
+        raise MeasureError("a derate sample needs its room current at 27 C alone")
+    if temps[1] <= temps[0] or temps[0] > 75.0 or temps[-1] < 110.0:
+        raise MeasureError("a derate sample needs a rising sweep from 75 C to 110 C")
+    room = room_current[0]
+    if room <= 0:
+        raise MeasureError("no sink current at 27 C")
+    onset = next((k for k, i in enumerate(current) if i < 0.98 * room), None)
+    if onset is None:
+        raise MeasureError("no derating onset")
+    if onset == 0:
+        raise MeasureError(f"derating already begun at {temps[0]:g} C")
+    return {"onset_c": temps[onset]}
+
+
 def edges(levels, vdd):
     states = [level > 0.5 * vdd for level in levels]
     return [k for k in range(1, len(states)) if states[k] != states[k - 1]]
 
 
 def otp(rising, falling, vdd):
+    """Trip, release, hysteresis and edge counts of the corner sweeps, -40 to 150 C and back."""
     up_temps, up_flag = column(rising, "temp-sweep"), column(rising, "otp")
     down_temps, down_flag = column(falling, "temp-sweep"), column(falling, "otp")
     if up_temps[1] <= up_temps[0] or down_temps[1] >= down_temps[0]:
         raise MeasureError("otp needs a rising then a falling sweep")
+    if min(up_temps[0], down_temps[-1]) > -40.0 or max(up_temps[-1], down_temps[0]) < 150.0:
+        raise MeasureError("otp sweeps must span -40 C to 150 C")
     up, down = edges(up_flag, vdd), edges(down_flag, vdd)
     figures = {"edges_up": len(up), "edges_down": len(down)}
     trip = next((k for k in up if up_flag[k] > 0.5 * vdd), None)
@@ -130,6 +155,17 @@ def otp(rising, falling, vdd):
     if trip is not None and release is not None:
         figures["hyst_c"] = up_temps[trip] - down_temps[release]
     return figures
+
+
+def otp_sample(rising, vdd):
+    """Trip of a mismatch sample: its sweep rises from 85 C to 150 C and must start untripped."""
+    temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
+    if temps[1] <= temps[0] or temps[0] > 85.0 or temps[-1] < 150.0:
+        raise MeasureError("an otp sample needs a rising sweep from 85 C to 150 C")
+    if flag[0] > 0.5 * vdd:
+        raise MeasureError(f"otp sample already tripped at {temps[0]:g} C")
+    up = edges(flag, vdd)
+    return {"trip_c": temps[up[0]]} if up else {}
 
 
 def margin(freqs, gains):
@@ -261,14 +297,20 @@ def main(argv):
     folder = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "nan"))
     path = lambda name: os.path.join(folder, name)
+    # a mismatch sample (the decks sweep less there: see otp.sp and derate.sp)
+    sample = os.environ.get("SIGNOFF_SEED", "") != ""
     if vdd != vdd and bench in ("derate", "otp", "startup", "restart"):
         raise MeasureError("SIGNOFF_VDD not set")
     if bench == "sink":
         figures = sink(read_table(path("sink.dat")), int(float(os.environ["SIGNOFF_RANGE_HI"])))
     elif bench == "tempco":
         figures = tempco(read_table(path("tempco.dat")))
+    elif bench == "derate" and sample:
+        figures = derate_sample(read_table(path("derate_room.dat")), read_table(path("derate.dat")))
     elif bench == "derate":
         figures = derate(read_table(path("derate.dat")), vdd)
+    elif bench == "otp" and sample:
+        figures = otp_sample(read_table(path("otp_up.dat")), vdd)
     elif bench == "otp":
         figures = otp(read_table(path("otp_up.dat")), read_table(path("otp_down.dat")), vdd)
     elif bench == "loop":

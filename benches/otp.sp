@@ -3,6 +3,8 @@ nentsd otp: shutdown flag over a rising then a falling temperature sweep, 10 mA 
 vsup vdd_s 0 {vdd}
 rsup vdd_s VDD 0.1
 .include benches/harness.inc
+* 1 V in a mismatch sample (the kit's MC_MM_SWITCH), 0 at a corner
+vmm mm_flag 0 {MC_MM_SWITCH}
 
 .control
 optran 0 0 0 2u 20u 0
@@ -11,11 +13,21 @@ set wr_vecnames
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-dc temp -40 150 0.5
-let otp = v(otp)
-wrdata otp_up.dat otp
-dc temp 150 -40 -0.5
-let otp = v(otp)
-wrdata otp_down.dat otp
+let sample = v(mm_flag)
+if sample > 0.5
+* MISMATCH SAMPLE: the trip alone. Its rows read only the trip, so the sweep rises from 85 C,
+* below every release met at the corners (97.5 C and up), and measure.py checks that the flag is
+* still low there. The corners sweep the whole range both ways.
+  dc temp 85 150 0.5
+  let otp = v(otp)
+  wrdata otp_up.dat otp
+else
+  dc temp -40 150 0.5
+  let otp = v(otp)
+  wrdata otp_up.dat otp
+  dc temp 150 -40 -0.5
+  let otp = v(otp)
+  wrdata otp_down.dat otp
+end
 .endc
 .end

@@ -10,7 +10,7 @@ ihold xdut.ix 0 pwl(0 10u 20u 10u 20.1u 0)
 optran 0 0 0 2u 20u 0
 set wr_singlescale
 set wr_vecnames
-tran 10n 80u
+tran 10n 80u 0 100n
 let otp0 = v(otp)[0]
 echo "otp_start = $&otp0"
 let vp0 = v(xdut.vp)[0]

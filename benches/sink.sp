@@ -9,7 +9,7 @@ optran 0 0 0 2u 20u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-tran 20n 20u
+tran 20n 20u 0 200n
 let iled = -i(vled)
 set wr_singlescale
 set wr_vecnames

@@ -125,6 +125,56 @@ def test_derate_rising_current_has_no_onset():
         measure.derate(derating(slope=-0.015, trip=200.0), 1.8)
 
 
+def cut(table, low, high):
+    keep = [k for k, t in enumerate(table["temp-sweep"]) if low <= t <= high]
+    return {name: [values[k] for k in keep] for name, values in table.items()}
+
+
+def test_derate_sample_onset():
+    table = derating()
+    assert measure.derate_sample(cut(table, 27, 27), cut(table, 75, 110)) == {"onset_c": pytest.approx(91.5)}
+
+
+def test_derate_sample_onset_scales_with_the_room_current():
+    # a room current 3 % lower puts the 98 % level below the knee: the onset moves later
+    table, room = derating(), cut(derating(), 27, 27)
+    room["iled"] = [0.97 * room["iled"][0]]
+    assert measure.derate_sample(room, cut(table, 75, 110))["onset_c"] > 92.0
+
+
+def test_derate_sample_begun_before_its_sweep_fails():
+    table = derating()
+    with pytest.raises(MeasureError):
+        measure.derate_sample(cut(table, 27, 27), cut(table, 95, 110))
+    low = cut(table, 75, 110)
+    low["iled"] = [0.5 * i for i in low["iled"]]
+    with pytest.raises(MeasureError):
+        measure.derate_sample(cut(table, 27, 27), low)
+
+
+def test_derate_sample_needs_its_room_point():
+    table = derating()
+    with pytest.raises(MeasureError):
+        measure.derate_sample(cut(table, 27, 30), cut(table, 75, 110))
+    with pytest.raises(MeasureError):
+        measure.derate_sample(cut(table, 30, 30), cut(table, 75, 110))
+
+
+def test_command_derate_sample_without_room_record_fails(tmp_path):
+    table = cut(derating(), 75, 110)
+    write(tmp_path / "derate.dat", ["temp-sweep", "iled", "otp"],
+          list(zip(table["temp-sweep"], table["iled"], table["otp"])))
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_SEED="3")
+    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "derate"],
+                            env=env, capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+def test_derate_corner_sweep_cut_at_110_fails():
+    with pytest.raises(MeasureError):
+        measure.derate(cut(derating(), 27, 110), 1.8)
+
+
 def flag_sweep(temps, edges_at, start):
     level, flag = start, []
     for t in temps:
@@ -163,6 +213,51 @@ def test_otp_swapped_sweeps_fail():
     falling = flag_sweep(sweep(150, -40, -0.5), [100.0], 1)
     with pytest.raises(MeasureError):
         measure.otp(falling, rising, 1.8)
+
+
+def test_otp_sweeps_short_of_the_range_fail():
+    rising = flag_sweep(sweep(85, 150, 0.5), [130.0], 0)
+    falling = flag_sweep(sweep(150, 85, -0.5), [100.0], 1)
+    with pytest.raises(MeasureError):
+        measure.otp(rising, falling, 1.8)
+
+
+def test_otp_sample_trip():
+    assert measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [131.5], 0), 1.8) == {"trip_c": 131.5}
+
+
+def test_otp_sample_takes_the_first_edge():
+    figures = measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [129.0, 129.5, 133.0], 0), 1.8)
+    assert figures == {"trip_c": 129.0}
+
+
+def test_otp_sample_without_trip_has_no_figure():
+    assert measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [], 0), 1.8) == {}
+
+
+def test_otp_sample_starting_tripped_fails():
+    with pytest.raises(MeasureError):
+        measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [100.0], 1), 1.8)
+
+
+def test_otp_sample_falling_or_short_sweep_fails():
+    with pytest.raises(MeasureError):
+        measure.otp_sample(flag_sweep(sweep(150, 85, -0.5), [130.0], 0), 1.8)
+    with pytest.raises(MeasureError):
+        measure.otp_sample(flag_sweep(sweep(100, 150, 0.5), [130.0], 0), 1.8)
+
+
+def test_command_picks_the_sample_record(tmp_path):
+    rows = [[t, 1.8 if t >= 132.0 else 0.0] for t in sweep(85, 150, 0.5)]
+    write(tmp_path / "otp_up.dat", ["temp-sweep", "otp"], rows)
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_SEED="7")
+    run = lambda: subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "otp"],
+                                 env=env, capture_output=True, text=True)
+    result = run()
+    assert result.returncode == 0 and result.stdout == "trip_c = 132\n"
+    env["SIGNOFF_SEED"] = ""
+    result = run()
+    assert result.returncode != 0 and result.stdout == ""
 
 
 # LOOPS
