@@ -93,9 +93,12 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 87.5-93.5 C | typical only | derate |
 
 The rows still open and the parts not built yet are in `signoff/pending`, which CI prints after every
-run. A whole run takes about 47 minutes of simulation on 8 cores, three quarters of it in the 63
-temperature sweeps of the otp bench (762 transient operating points each), and `.ci/run` took 55
-minutes on a clean clone, over its 30-minute aim.
+run. A mismatch sample reads only what its rows need: an otp sample sweeps up from 85 C to its trip,
+and a derate sample takes its current at 27 C and its onset from a 75-110 C sweep (`benches/otp.sp`,
+`benches/derate.sp`; `measure.py` checks that a sample has neither tripped nor begun to derate where
+its sweep starts). The corners still sweep the whole range. On a clean clone with 8 cores `.ci/run`
+took 24 minutes: 19.5 of them in the rows of `signoff/nentsd.toml` and 4 in its faults. The 60 otp
+and 30 derate samples gave the same trips and onsets as the full sweeps of the run before.
 
 ## Sign-off
 
