@@ -157,8 +157,8 @@ spends about 35 minutes of its 47 in the otp sweeps.
 ## A sign-off of 55 minutes: every DC point an operating point
 CI took 55 minutes on 8 cores against its 30-minute aim, 35 of them in the otp sweeps. The
 cause is not the circuit: signoff runs ngspice with `ngbehavior=hsa`, and in that mode a `.dc`
-sweep solves every point with a full operating point (a one-resistor deck showed it: one
-transient operating point per point with `hsa`, one in all without it). With
+sweep solves every point with a full operating point (a deck of one resistor and one diode
+showed it: one transient operating point per point with `hsa`, one in all without it). With
 `optran 0 0 0 2u 20u 0` each point is thus a 20 us pseudo-transient of at least 50 steps, about
 0.25 s on the extracted circuit, of which the temperature update of the models is a third. Newton
 first does not help: it starts each point from the junction guesses, not from the previous point,
