@@ -97,10 +97,9 @@ run. A mismatch sample reads only what its rows need: an otp sample sweeps up fr
 and a derate sample takes its current at 27 C and its onset from a 75-110 C sweep (`benches/otp.sp`,
 `benches/derate.sp`; `measure.py` checks that a sample has neither tripped nor begun to derate where
 its sweep starts). The corners still sweep the whole range. On a clean clone with 8 cores `.ci/run`
-took 24 and 21 minutes in two runs: 19.5 and 16.7 of them in the rows of `signoff/nentsd.toml`, and
-about 4 in its faults. The 60 otp
-and 30 derate samples gave the same trips and onsets as the full sweeps had given in the previous
-whole run.
+took 24 and 21 minutes in two runs: 19.5 and 16.7 of them in the rows of `signoff/nentsd.toml`,
+and about 4 in its faults. The 60 otp and 30 derate samples gave the same trips and onsets as the
+full sweeps had given in the previous whole run.
 
 ## Sign-off
 

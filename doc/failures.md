@@ -171,5 +171,6 @@ their rows read only the trip: a sample now sweeps up from 85 C, below every rel
 corners, and measure.py checks that its flag is still low there (otp at typical: the same trip,
 130 C, and the same spread, sigma 1.12 C, over the 30 samples). The onset samples of derate stop
 at 110 C. Transients that only settle now cap their step at 100-200 ns instead of their 10-20 ns
-print step, which ngspice had taken as the cap. `.ci/run` on a clean clone then took 24 and 21 minutes in two runs,
-and every sample's trip and onset came out as in the full sweeps of the run before.
+print step, which ngspice had taken as the cap. `.ci/run` on a clean clone then took 24 and 21
+minutes in two runs, and every sample's trip and onset came out as in the full sweeps of the run
+before.
