@@ -87,6 +87,16 @@ def tempco(table):
             "dev_pct": 100.0 * max(abs(i - room) for i in current) / room}
 
 
+def onset_index(current, room):
+    """First point of a sweep below 98 % of the room current (27 C): the derating onset."""
+    if room <= 0:
+        raise MeasureError("no sink current at 27 C")
+    onset = next((k for k, i in enumerate(current) if i < 0.98 * room), None)
+    if onset is None:
+        raise MeasureError("no derating onset")
+    return onset
+
+
 def derate(table, vdd):
     """Onset, I(120) share, rises after the onset and current left on while tripped, from a rising
     sweep over 27-150 C."""
@@ -95,11 +105,7 @@ def derate(table, vdd):
     if temps[0] > 27.0 or temps[-1] < 150.0 or temps[1] <= temps[0]:
         raise MeasureError("derate needs a rising sweep from 27 C to 150 C")
     room = value_at(temps, current, 27.0)
-    if room <= 0:
-        raise MeasureError("no sink current at 27 C")
-    onset = next((k for k, i in enumerate(current) if i < 0.98 * room), None)
-    if onset is None:
-        raise MeasureError("no derating onset")
+    onset = onset_index(current, room)
     rises = sum(1 for k in range(onset, len(current) - 1)
                 if current[k + 1] - current[k] > 1e-3 * room)
     figures = {"onset_c": temps[onset],
@@ -120,12 +126,7 @@ def derate_sample(room_table, table):
         raise MeasureError("a derate sample needs its room current at 27 C alone")
     if temps[1] <= temps[0] or temps[0] > 75.0 or temps[-1] < 110.0:
         raise MeasureError("a derate sample needs a rising sweep from 75 C to 110 C")
-    room = room_current[0]
-    if room <= 0:
-        raise MeasureError("no sink current at 27 C")
-    onset = next((k for k, i in enumerate(current) if i < 0.98 * room), None)
-    if onset is None:
-        raise MeasureError("no derating onset")
+    onset = onset_index(current, room_current[0])
     if onset == 0:
         raise MeasureError(f"derating already begun at {temps[0]:g} C")
     return {"onset_c": temps[onset]}

@@ -21,6 +21,13 @@ def write(path, names, rows):
     return str(path)
 
 
+def run_measure(bench, folder, **env):
+    """measure.py BENCH as signoff runs it, on the records in folder."""
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8") | env
+    return subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), bench],
+                          env=env, capture_output=True, text=True)
+
+
 def sweep(start, stop, step):
     count = int(round((stop - start) / step)) + 1
     return [start + k * step for k in range(count)]
@@ -54,9 +61,7 @@ def test_missing_column_fails(tmp_path):
 
 
 def test_command_fails_without_data(tmp_path):
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "derate"],
-                            env=env, capture_output=True, text=True)
+    result = run_measure("derate", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
 
@@ -164,9 +169,7 @@ def test_command_derate_sample_without_room_record_fails(tmp_path):
     table = cut(derating(), 75, 110)
     write(tmp_path / "derate.dat", ["temp-sweep", "iled", "otp"],
           list(zip(table["temp-sweep"], table["iled"], table["otp"])))
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_SEED="3")
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "derate"],
-                            env=env, capture_output=True, text=True)
+    result = run_measure("derate", tmp_path, SIGNOFF_SEED="3")
     assert result.returncode != 0 and result.stdout == ""
 
 
@@ -250,13 +253,9 @@ def test_otp_sample_falling_or_short_sweep_fails():
 def test_command_picks_the_sample_record(tmp_path):
     rows = [[t, 1.8 if t >= 132.0 else 0.0] for t in sweep(85, 150, 0.5)]
     write(tmp_path / "otp_up.dat", ["temp-sweep", "otp"], rows)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8", SIGNOFF_SEED="7")
-    run = lambda: subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "otp"],
-                                 env=env, capture_output=True, text=True)
-    result = run()
+    result = run_measure("otp", tmp_path, SIGNOFF_SEED="7")
     assert result.returncode == 0 and result.stdout == "trip_c = 132\n"
-    env["SIGNOFF_SEED"] = ""
-    result = run()
+    result = run_measure("otp", tmp_path, SIGNOFF_SEED="")
     assert result.returncode != 0 and result.stdout == ""
 
 
@@ -438,8 +437,6 @@ def test_iref_recovery_command_fails_without_the_gap_run(tmp_path):
     rows = [[k * 1e-6, 5e-3, 0.0] for k in range(121)]
     for name in ("ref", "late"):
         write(tmp_path / f"iref_{name}.dat", ["time", "iled", "otp"], rows)
-    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_VDD="1.8")
-    result = subprocess.run([sys.executable, os.path.join(BENCHES, "measure.py"), "iref_late"],
-                            env=env, capture_output=True, text=True)
+    result = run_measure("iref_late", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
