@@ -199,3 +199,9 @@ D1-D6 and their fixes:
        window would have been short. At that corner the loop bench starts from VP = 0.433706 V
        against 0.433708 V in the startup bench's forced-start reference (0.0004 %).
      - ptat_startup; every bench's run.log (``vp_start``)
+
+The plan's review had checked the CI time (about 150 runs) and found no fault. On the extracted
+core the whole sign-off took 55 minutes on a clean clone, because signoff's ngspice mode solves
+every DC point with a full operating point. The mismatch samples of otp and derate now sweep only
+where their rows read, and ``.ci/run`` took 24 and 21 minutes on a clean clone
+(``doc/failures.md``).

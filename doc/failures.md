@@ -156,21 +156,24 @@ spends about 35 minutes of its 47 in the otp sweeps.
 
 ## A sign-off of 55 minutes: every DC point an operating point
 CI took 55 minutes on 8 cores against its 30-minute aim, 35 of them in the otp sweeps. The
-cause is not the circuit: signoff runs ngspice with `ngbehavior=hsa`, and in that mode a `.dc`
+cause is not the circuit. signoff runs ngspice with `ngbehavior=hsa`, and in that mode a `.dc`
 sweep solves every point with a full operating point (a deck of one resistor and one diode
 showed it: one transient operating point per point with `hsa`, one in all without it). With
-`optran 0 0 0 2u 20u 0` each point is thus a 20 us pseudo-transient of at least 50 steps, about
-0.25 s on the extracted circuit, of which the temperature update of the models is a third. Newton
-first does not help: it starts each point from the junction guesses, not from the previous point,
-so it would lose the comparator's state, and on the whole circuit at typical every point of a
-21-point sweep fell back to the transient anyway. A loose
-truncation tolerance (`trtol=1000`) cut the iterations of a point from 232 to 130 but the run time
-by only 5 %, and was not adopted.
+`optran 0 0 0 2u 20u 0` each point is thus a 20 us pseudo-transient of at least 50 steps. On the
+otp deck at typical with the extracted core, alone on the machine, a point took about 0.25 s, and
+a third of that was the temperature update of the models (the same deck swept over the LED
+voltage instead). Newton first does not help. It starts each point from the junction guesses, not
+from the previous point, so it would lose the comparator's state, and in a 21-point sweep of that
+deck every point fell back to the transient anyway. A loose truncation tolerance (`trtol=1000`)
+cut the iterations of a point in that sweep from 232 to 130, but full otp runs at the three
+corners (extracted core, three at once) only by 5 % in time, and it was not adopted.
+
 The fix is in the benches. The 60 mismatch samples of otp were full sweeps both ways although
-their rows read only the trip: a sample now sweeps up from 85 C, below every release met at the
-corners, and measure.py checks that its flag is still low there (otp at typical: the same trip,
-130 C, and the same spread, sigma 1.12 C, over the 30 samples). The onset samples of derate stop
-at 110 C. Transients that only settle now cap their step at 100-200 ns instead of their 10-20 ns
-print step, which ngspice had taken as the cap. `.ci/run` on a clean clone then took 24 and 21
-minutes in two runs, and every sample's trip and onset came out as in the full sweeps of the run
-before.
+their rows read only the trip. A sample now sweeps up from 85 C, below every release met at the
+corners, and measure.py checks that its flag is still low there. A derate sample takes its room
+current from one point at 27 C and its onset from a 75-110 C sweep, and measure.py checks that it
+has not begun to derate at 75 C. On `signoff sim` at typical (extracted core) the trip, 130 C,
+the spread, sigma 1.12 C, and the onsets, 87.5-93.5 C, came out as before. Transients that only
+settle now cap their step at 100-200 ns instead of their 10-20 ns print step, which ngspice had
+taken as the cap. `.ci/run` on a clean clone then took 24 and 21 minutes in two runs, and every
+sample's trip and onset came out as in the full sweeps of the whole run before.
