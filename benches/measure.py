@@ -192,6 +192,11 @@ def margin(freqs, gains):
 
 
 def tian(table):
+    """Margins of the loop gain from a Tian probe (tian_gains)."""
+    return margin(column(table, "frequency"), tian_gains(table))
+
+
+def tian_gains(table):
     """Loop gain from a Tian probe: a series source (+ at the load side y) and a current into the driver side x.
 
     The voltage run gives v(x) and v(y); the current run gives i through the series source, from y to x.
@@ -205,7 +210,7 @@ def tian(table):
         voltage = -complex(vxre, vxim) / complex(vyre, vyim)
         current = (1 + through) / -through
         gains.append((voltage * current - 1) / (voltage + current + 2))
-    return margin(column(table, "frequency"), gains)
+    return gains
 
 
 def follower_loop(table):

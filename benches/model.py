@@ -1,0 +1,331 @@
+#!/usr/bin/env python3
+"""The model bench: fits the real-number model (model/nentsd.sv) from block simulations at the corner
+that signoff runs it at, runs the model in Icarus over the otp and derate benches' sweeps, and holds
+it against the whole circuit simulated at the same corner.
+
+    core.sp   ptat, clamp_amp, otp_cmp and derate, 80-150 C: VP, Ih, the ladder, the comparator's
+              decision and Iex
+    sink.sp   sink and err_amp, -40-150 C, both ranges, with and without Iex: the set current, the
+              range ratio and Ix
+    whole.sp  the whole circuit, rising, 10 mA range: the LED current and the trip
+
+Figures: trip_err_c (model trip against the whole circuit's), isink_err_pct (largest 10 mA current
+difference from -40 C to 2 C below the whole circuit's trip, as a share of its I(27)), i120_pct
+(the model's I(120) share, the worse range), and the model's own trip, release and onset.
+Any failed simulation or fit ends the bench non-zero.
+"""
+
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from measure import MeasureError, column, derate, edges, otp, read_table, value_at  # noqa: E402
+
+T0 = 130.0          # C, centre of the fits around the trip (the model's T0)
+TK0 = 273.15
+T_SINK = 27.0       # C, centre of the sink fit
+IX_FIT = 2e-6       # A, Ix of core.sp (its iix)
+IEX_FIT = 1.25e-6   # A, the second Iex of sink.sp
+IREF_FIT = 10e-6    # A, IREF of sink.sp and whole.sp
+IEX_MIN = 0.1e-6    # A, Iex above which the derating fit reads the follower as linear
+DECKS = ("core", "sink", "whole")
+
+
+# LEAST SQUARES
+
+def solve(matrix, vector):
+    """Gaussian elimination with partial pivoting."""
+    n = len(vector)
+    rows = [list(matrix[k]) + [vector[k]] for k in range(n)]
+    for col in range(n):
+        pivot = max(range(col, n), key=lambda r: abs(rows[r][col]))
+        if abs(rows[pivot][col]) < 1e-300:
+            raise MeasureError("singular fit")
+        rows[col], rows[pivot] = rows[pivot], rows[col]
+        for r in range(col + 1, n):
+            share = rows[r][col] / rows[col][col]
+            for c in range(col, n + 1):
+                rows[r][c] -= share * rows[col][c]
+    x = [0.0] * n
+    for r in range(n - 1, -1, -1):
+        x[r] = (rows[r][n] - sum(rows[r][c] * x[c] for c in range(r + 1, n))) / rows[r][r]
+    return x
+
+
+def lstsq(basis, ys):
+    """Coefficients c minimising sum (y - sum c_j basis_j)^2; basis is one list of values a term.
+    Each term is scaled to unit size first, so volts, amps and kelvins mix without losing digits."""
+    if not basis or any(len(b) != len(ys) for b in basis) or len(ys) < len(basis):
+        raise MeasureError("too few points for the fit")
+    scales = [max(abs(v) for v in b) or 1.0 for b in basis]
+    scaled = [[v / s for v in b] for b, s in zip(basis, scales)]
+    normal = [[sum(p * q for p, q in zip(bi, bj)) for bj in scaled] for bi in scaled]
+    right = [sum(p * y for p, y in zip(bi, ys)) for bi in scaled]
+    return [c / s for c, s in zip(solve(normal, right), scales)]
+
+
+def line(xs, ys):
+    """Slope and intercept of the least-squares line, and the largest residual."""
+    slope, intercept = lstsq([list(xs), [1.0] * len(xs)], ys)
+    worst = max(abs(y - slope * x - intercept) for x, y in zip(xs, ys))
+    return slope, intercept, worst
+
+
+# FITS
+
+def crossing(xs, ys, level):
+    """First x where ys crosses level going up, interpolated linearly."""
+    for k in range(len(xs) - 1):
+        if ys[k] < level <= ys[k + 1]:
+            return xs[k] + (level - ys[k]) / (ys[k + 1] - ys[k]) * (xs[k + 1] - xs[k])
+    raise MeasureError(f"no rising crossing of {level:g}")
+
+
+def fit_core(table, trip_table, ix=IX_FIT, t0=T0):
+    """VP, Ih, the ladder, the comparator's offset and Rdeg, from core.sp's two sweeps.
+
+    VP = AP Tk + BP; Ih = AH Tk + BH; VBE3 = VBE0 - SBE (T - T0); Ron, Rth and Rdeg = R0 + R1 (T - T0),
+    all from the sweep with the comparator held cleared. The comparator trips (trip_table, OK high)
+    between two points of its grid; VOS_CMP is VP - V(IX) half-way between them. VP - VON = VOS_DER
+    + Iex Rdeg wherever Iex exceeds IEX_MIN."""
+    temps = column(table, "temp-sweep")
+    if len(temps) < 3 or temps[1] <= temps[0]:
+        raise MeasureError("core fit needs a rising temperature sweep")
+    vp, von, vix = column(table, "vp"), column(table, "von"), column(table, "vix")
+    ve3, ih, iex = column(table, "ve3"), column(table, "ih"), column(table, "iex")
+    if min(ih) <= 0:
+        raise MeasureError("core fit: no Ih into the ladder")
+    kelvin = [t + TK0 for t in temps]
+    dt = [t - t0 for t in temps]
+    ladder = [ix + i for i in ih]
+    p = {}
+    p["AP"], p["BP"], res_vp = line(kelvin, vp)
+    p["AH"], p["BH"], _ = line(kelvin, ih)
+    slope, p["VBE0"], res_vbe = line(dt, ve3)
+    p["SBE"] = -slope
+    p["RON1"], p["RON0"], _ = line(dt, [(a - b) / i for a, b, i in zip(von, ve3, ladder)])
+    p["RTH1"], p["RTH0"], _ = line(dt, [(a - b) / i for a, b, i in zip(vix, von, ladder)])
+    trip_temps, flag = column(trip_table, "temp-sweep"), column(trip_table, "otp")
+    vdd = column(trip_table, "vddn")
+    up = [k for k in edges(flag, vdd[0]) if flag[k] > 0.5 * vdd[0]]
+    if len(trip_temps) < 2 or trip_temps[1] <= trip_temps[0] or flag[0] > 0.5 * vdd[0] or not up:
+        raise MeasureError("core fit: the comparator does not trip inside its rising sweep")
+    decision = 0.5 * (trip_temps[up[0] - 1] + trip_temps[up[0]])
+    p["VOS_CMP"] = value_at(temps, [a - b for a, b in zip(vp, vix)], decision)
+    ks = [k for k, i in enumerate(iex) if i > IEX_MIN]
+    if len(ks) < 3:
+        raise MeasureError("core fit: no derating current above 0.1 uA")
+    p["VOS_DER"], p["RDEG0"], p["RDEG1"] = lstsq(
+        [[1.0] * len(ks), [iex[k] for k in ks], [iex[k] * dt[k] for k in ks]],
+        [vp[k] - von[k] for k in ks])
+    if p["RDEG0"] <= 0 or p["RTH0"] <= 0 or p["RON0"] <= 0 or p["AP"] <= 0:
+        raise MeasureError("core fit: a resistance or the PTAT slope came out negative")
+    checks = {"block_trip_c": decision, "vp_res_mv": 1e3 * res_vp, "vbe_res_mv": 1e3 * res_vbe}
+    return p, checks
+
+
+def fit_sink(tables, iex=IEX_FIT, iref=IREF_FIT, t_ix=T0):
+    """Set current and range ratio of each range, and Ix, from sink.sp's four sweeps.
+
+    tables: {"hi_0", "hi_1", "lo_0", "lo_1"}, range and Iex (0 or iex). N = (I(0) - I(iex)) / iex,
+    fitted as N (1 + D1 dT); I(0) as I0 (1 + C1 dT + C2 dT^2), dT = T - 27 C. KX = Ix / IREF at t_ix."""
+    p = {}
+    for name in ("hi", "lo"):
+        base, derated = tables[f"{name}_0"], tables[f"{name}_1"]
+        temps = column(base, "temp-sweep")
+        if column(derated, "temp-sweep") != temps or len(temps) < 4:
+            raise MeasureError(f"sink fit: the {name} sweeps differ or are short")
+        i0, i1 = column(base, "iled"), column(derated, "iled")
+        if min(i0) <= 0 or min(a - b for a, b in zip(i0, i1)) <= 0:
+            raise MeasureError(f"sink fit: {name} current does not fall with Iex")
+        dt = [t - T_SINK for t in temps]
+        ratio = [(a - b) / iex for a, b in zip(i0, i1)]
+        slope, n27, _ = line(dt, ratio)
+        c0, c1, c2 = lstsq([[1.0] * len(dt), dt, [d * d for d in dt]], i0)
+        key = name.upper()
+        p[f"N_{key}"], p[f"D1_{key}"] = n27, slope / n27
+        p[f"I0_{key}"], p[f"C1_{key}"], p[f"C2_{key}"] = c0, c1 / c0, c2 / c0
+    temps = column(tables["hi_0"], "temp-sweep")
+    p["KX"] = value_at(temps, column(tables["hi_0"], "ix"), t_ix) / iref
+    if not 0 < p["KX"] < 1:
+        raise MeasureError("sink fit: Ix out of range")
+    return p
+
+
+# THE MODEL IN ICARUS
+
+def run_model(params, folder, root, range_hi, vdd, out, sweeps):
+    """Compile model/sweep_tb.sv with the fit and run it over sweeps [(from, to, step), ...] (one or
+    two, the second continuing from the first's state); return the table it wrote."""
+    folder = os.path.abspath(folder)
+    image = os.path.join(folder, "sweep.vvp")
+    command = ["iverilog", "-g2012", "-s", "nentsd_sweep", "-o", image]
+    for name, value in sorted(params.items()):
+        command += ["-P", f"nentsd_sweep.{name}={value:.12g}"]
+    command += [os.path.join(root, "model", "sweep_tb.sv"), os.path.join(root, "model", "nentsd.sv")]
+    subprocess.run(command, check=True)
+    args = ["vvp", "-n", image, f"+out={out}", f"+range={range_hi}", f"+vdd={vdd:g}",
+            f"+iref={IREF_FIT:g}"]
+    (a, b, step), rest = sweeps[0], sweeps[1:]
+    args += [f"+from={a:g}", f"+to={b:g}", f"+step={step:g}"]
+    if rest:
+        args += [f"+from2={rest[0][0]:g}", f"+to2={rest[0][1]:g}"]
+    with open(os.path.join(folder, out + ".log"), "w") as log:
+        subprocess.run(args, cwd=folder, check=True, stdout=log, stderr=subprocess.STDOUT)
+    return read_table(os.path.join(folder, out))
+
+
+def split(table):
+    """The rising and the falling part of a two-way sweep (the turning point is in both)."""
+    temps = column(table, "temp")
+    turn = max(range(len(temps)), key=lambda k: temps[k])
+    rising = {name: values[:turn + 1] for name, values in table.items()}
+    falling = {name: values[turn + 1:] for name, values in table.items()}
+    for part in (rising, falling):
+        part["temp-sweep"] = part.pop("temp")
+    return rising, falling
+
+
+# COMPARISON
+
+def join(*tables):
+    """One rising sweep from tables that follow each other."""
+    joined = {}
+    for table in tables:
+        for name, values in table.items():
+            joined.setdefault(name, []).extend(values)
+    temps = column(joined, "temp-sweep")
+    if any(b <= a for a, b in zip(temps, temps[1:])):
+        raise MeasureError("the whole-circuit sweeps do not rise one after the other")
+    return joined
+
+
+def compare(whole, model, vdd, margin=2.0):
+    """Trip error, and the largest LED current difference from the first whole-circuit point to
+    `margin` C below its trip, as a share of its I(27); both tables rise."""
+    wt, wi, wf = column(whole, "temp-sweep"), column(whole, "iled"), column(whole, "otp")
+    mt, mi, mf = column(model, "temp-sweep"), column(model, "iled"), column(model, "otp")
+    if wt[0] > -40.0 or mt[0] > wt[0] or mt[-1] < wt[-1]:
+        raise MeasureError("the model must cover the whole circuit's sweep, from -40 C")
+    whole_up = [k for k in edges(wf, vdd) if wf[k] > 0.5 * vdd]
+    if wf[0] > 0.5 * vdd or not whole_up:
+        raise MeasureError("the whole circuit does not trip inside its sweep")
+    model_up = [k for k in edges(mf, vdd) if mf[k] > 0.5 * vdd]
+    if mf[0] > 0.5 * vdd or not model_up:
+        raise MeasureError("the model does not trip inside its sweep")
+    trip_w, trip_m = wt[whole_up[0]], mt[model_up[0]]
+    room = value_at(wt, wi, 27.0)
+    if room <= 0:
+        raise MeasureError("no whole-circuit current at 27 C")
+    held = [k for k, t in enumerate(wt) if t <= trip_w - margin]
+    worst = max(abs(value_at(mt, mi, wt[k]) - wi[k]) for k in held)
+    return {"trip_err_c": abs(trip_m - trip_w), "isink_err_pct": 100.0 * worst / room,
+            "whole_trip_c": trip_w, "whole_i27_ma": 1e3 * room}
+
+
+# COMMAND LINE
+
+def compose(name, root, header, netlist, folder):
+    """A run deck: the bench's title line, the corner's header and cells, then the bench."""
+    with open(os.path.join(root, "benches", "model", f"{name}.sp")) as handle:
+        title, *body = handle.read().splitlines()
+    path = os.path.join(folder, f"{name}.run.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n")
+    return path
+
+
+def simulate(name, root, header, netlist, folder):
+    deck = compose(name, root, header, netlist, folder)
+    with open(os.path.join(folder, f"{name}.log"), "w") as log:
+        done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(os.path.join(folder, f"{name}.log")) as log:
+        text = log.read()
+    if done.returncode != 0 or "Error" in text or "error:" in text.lower():
+        raise MeasureError(f"{name}.sp failed: see {name}.log")
+
+
+def analyse(folder, root, vdd):
+    """The fit, the model's sweeps and the comparison, from the tables in folder."""
+    path = lambda name: os.path.join(folder, name)
+    params, checks = fit_core(read_table(path("core.dat")), read_table(path("core_trip.dat")))
+    params.update(fit_sink({key: read_table(path(f"sink_{key}.dat"))
+                            for key in ("hi_0", "hi_1", "lo_0", "lo_1")}))
+    params["T0"], params["IREF_FIT"] = T0, IREF_FIT
+    with open(path("model_params.txt"), "w") as handle:
+        for name, value in sorted(params.items()):
+            handle.write(f"{name} = {value:.12g}\n")
+    # the otp bench's sweep (10 mA, -40 to 150 C and back) and the derate bench's grid, 2 mA
+    hi_up, hi_down = split(run_model(params, folder, root, 1, vdd, "model_hi.dat",
+                                     [(-40.0, 150.0, 0.5), (150.0, -40.0, 0.5)]))
+    lo_up, _ = split(run_model(params, folder, root, 0, vdd, "model_lo.dat", [(-40.0, 150.0, 0.5)]))
+    hi, lo = derate(hi_up, vdd), derate(lo_up, vdd)
+    switching = otp(hi_up, hi_down, vdd)
+    whole = join(read_table(path("whole_low.dat")), read_table(path("whole_high.dat")))
+    figures = compare(whole, hi_up, vdd)
+    figures["i120_pct"] = max(hi["i120_pct"], lo["i120_pct"])
+    figures["i120_hi_pct"], figures["i120_lo_pct"] = hi["i120_pct"], lo["i120_pct"]
+    figures["onset_c"] = hi["onset_c"]
+    for name in ("trip_c", "release_c", "hyst_c"):
+        if name not in switching:
+            raise MeasureError(f"the model has no {name}")
+        figures[name] = switching[name]
+    figures.update(checks)
+    return figures
+
+
+def read_params(path):
+    """A model_params.txt that analyse wrote: NAME = value, one a line."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    params = {}
+    with open(path) as handle:
+        for number, text in enumerate(handle, start=1):
+            name, _, value = text.partition("=")
+            try:
+                params[name.strip()] = float(value)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not NAME = number") from None
+            if not name.strip().isidentifier() or math.isnan(params[name.strip()]):
+                raise MeasureError(f"{path}:{number}: not NAME = number")
+    if not params:
+        raise MeasureError(f"{path}: no parameters")
+    return params
+
+
+def records(runs, root, step=0.1, vdd=1.8):
+    """The long record that CI does not afford: trip and release on a fine grid, 10 mA, with each
+    corner's fit from a sign-off run's model bench (runs: that run's model_params.txt folders)."""
+    for folder in runs:
+        params = read_params(os.path.join(folder, "model_params.txt"))
+        up, down = split(run_model(params, folder, root, 1, vdd, "model_fine.dat",
+                                   [(-40.0, 150.0, step), (150.0, -40.0, step)]))
+        figures = otp(up, down, vdd)
+        print(f"{os.path.basename(folder)}: " + ", ".join(
+            f"{name} = {figures[name]:.4g}" for name in ("trip_c", "release_c", "hyst_c")))
+
+
+def main():
+    if sys.argv[1:2] == ["records"]:
+        if len(sys.argv) < 3:
+            raise MeasureError("usage: model.py records RUN_FOLDER...")
+        records(sys.argv[2:], os.getcwd())
+        return
+    root = os.getcwd()
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    for name in DECKS:
+        simulate(name, root, header, netlist, folder)
+    for name, value in analyse(folder, root, vdd).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (MeasureError, KeyError, OSError, subprocess.CalledProcessError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        sys.exit(1)

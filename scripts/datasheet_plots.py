@@ -1,0 +1,157 @@
+#!/usr/bin/env python3
+"""The datasheet's plots (doc/plot_*.png), drawn from the records of one whole sign-off run.
+
+    python3 scripts/datasheet_plots.py [SPEC_FOLDER] [LABEL]
+
+SPEC_FOLDER is the run's spec folder (default build/signoff/nentsd/spec, left by
+`signoff run signoff/nentsd.toml`); LABEL names the run in each plot (default: the folder). Every
+record a plot needs must be there: a missing or garbled one stops the script with an error.
+The drawn core's plots (doc/layout_*.png) come from scripts/layout_png.py.
+"""
+
+import cmath
+import math
+import os
+import sys
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
+from measure import MeasureError, column, read_table, tian_gains  # noqa: E402
+from model import split  # noqa: E402
+
+CORNERS = ("typical", "slow", "fast")
+COLOURS = {"typical": "tab:blue", "slow": "tab:red", "fast": "tab:green"}
+OUT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc")
+
+
+def record(spec, bench, run, name):
+    return read_table(os.path.join(spec, bench, run, name))
+
+
+def figure(rows=1):
+    fig, axes = plt.subplots(rows, 1, figsize=(6.4, 2.6 * rows + 0.6), dpi=100, squeeze=False)
+    return fig, [row[0] for row in axes]
+
+
+def save(fig, name, label, what):
+    fig.suptitle(f"{what}\n{label}", fontsize=8)
+    fig.tight_layout()
+    path = os.path.join(OUT, name)
+    fig.savefig(path)
+    plt.close(fig)
+    print(f"wrote {path}")
+
+
+def led_current(spec, label):
+    """LED current against temperature: tempco (-40 to 80 C) below 27 C, derate (27 to 150 C) above,
+    at three corners in both ranges, with the model's own sweep dashed."""
+    fig, axes = figure(2)
+    for axis, range_hi, name in ((axes[0], 1, "10 mA range"), (axes[1], 0, "2 mA range")):
+        for corner in CORNERS:
+            low = record(spec, "tempco", f"{corner}_range_hi_{range_hi}", "tempco.dat")
+            high = record(spec, "derate", f"{corner}_range_hi_{range_hi}", "derate.dat")
+            temps = [t for t in column(low, "temp-sweep") if t < 27.0] + column(high, "temp-sweep")
+            current = ([i for t, i in zip(column(low, "temp-sweep"), column(low, "iled")) if t < 27.0]
+                       + column(high, "iled"))
+            axis.plot(temps, [1e3 * i for i in current], color=COLOURS[corner], label=corner)
+            model = record(spec, "model", corner, f"model_{'hi' if range_hi else 'lo'}.dat")
+            up, _ = split(model)
+            axis.plot(up["temp-sweep"], [1e3 * i for i in up["iled"]], color=COLOURS[corner],
+                      linestyle="--", linewidth=0.8)
+        axis.set_ylabel(f"ILED (mA), {name}")
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=7, title="solid: transistors, dashed: model", title_fontsize=7)
+    axes[1].set_xlabel("temperature (C)")
+    save(fig, "plot_iled_temp.png", label, "LED current against temperature (benches tempco, derate, model)")
+
+
+def trip(spec, label):
+    """The shutdown flag over the rising and the falling sweep of the otp bench, three corners."""
+    fig, axes = figure(1)
+    for offset, corner in enumerate(CORNERS):
+        up, down = (record(spec, "otp", corner, f"otp_{way}.dat") for way in ("up", "down"))
+        vdd = max(column(up, "otp"))
+        if vdd <= 0:
+            raise MeasureError(f"otp {corner}: the flag never rises")
+        for table, style in ((up, "-"), (down, ":")):
+            axes[0].plot(column(table, "temp-sweep"),
+                         [v / vdd + 1.2 * offset for v in column(table, "otp")],
+                         color=COLOURS[corner], linestyle=style,
+                         label=f"{corner}, {'rising' if table is up else 'falling'}")
+    axes[0].set_xlabel("temperature (C)")
+    axes[0].set_ylabel("OTP / VDD (offset by corner)")
+    axes[0].set_xlim(80, 150)
+    axes[0].grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=6, ncol=3, loc="upper left")
+    save(fig, "plot_otp.png", label, "Over-temperature flag, rising and falling sweeps (bench otp, 10 mA)")
+
+
+def unwrap(degrees):
+    """Phase without the 360 degree jumps of atan2."""
+    out = [degrees[0]]
+    for value in degrees[1:]:
+        value += 360.0 * round((out[-1] - value) / 360.0)
+        out.append(value)
+    return out
+
+
+def loop(spec, label):
+    """Error-loop gain and phase from the Tian probe of the loop bench, 27 C, both ranges."""
+    fig, axes = figure(2)
+    for corner in CORNERS:
+        for range_hi, style in ((1, "-"), (0, "--")):
+            table = record(spec, "loop", f"{corner}_range_hi_{range_hi}_temp_27", "loop.dat")
+            gains = tian_gains(table)
+            freqs = column(table, "frequency")
+            name = f"{corner}, {'10' if range_hi else '2'} mA"
+            axes[0].semilogx(freqs, [20 * math.log10(abs(g)) for g in gains],
+                             color=COLOURS[corner], linestyle=style, label=name)
+            axes[1].semilogx(freqs, unwrap([math.degrees(cmath.phase(g)) for g in gains]),
+                             color=COLOURS[corner], linestyle=style)
+    axes[0].set_ylabel("loop gain (dB)")
+    axes[0].axhline(0, color="black", linewidth=0.5)
+    axes[0].legend(fontsize=6, ncol=3)
+    axes[1].set_ylabel("phase (deg)")
+    axes[1].set_xlabel("frequency (Hz)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    save(fig, "plot_loop.png", label, "Error-amplifier loop gain and phase, 27 C (bench loop)")
+
+
+def startup(spec, label):
+    """VP (the PTAT current on Rp) and the supply through the power-up of the startup bench, -40 C,
+    1.62 V."""
+    fig, axes = figure(2)
+    for corner in CORNERS:
+        table = record(spec, "startup", f"{corner}_temp_-40_vdd_1.62", "startup.dat")
+        times = [1e6 * t for t in column(table, "time")]
+        axes[0].plot(times, column(table, "supply"), color=COLOURS[corner], label=corner)
+        axes[1].plot(times, column(table, "ip"), color=COLOURS[corner])
+    axes[0].set_ylabel("VDD (V)")
+    axes[0].legend(fontsize=7)
+    axes[1].set_ylabel("VP = Ip Rp (V)")
+    axes[1].set_xlabel("time (us)")
+    for axis in axes:
+        axis.grid(True, linewidth=0.3)
+    save(fig, "plot_startup.png", label, "Power-up of the PTAT core, -40 C, 1.62 V (bench startup)")
+
+
+def main(argv):
+    spec = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "nentsd", "spec")
+    label = argv[2] if len(argv) > 2 else spec
+    if not os.path.isdir(spec):
+        raise MeasureError(f"{spec}: no sign-off records")
+    for plot in (led_current, trip, loop, startup):
+        plot(spec, label)
+
+
+if __name__ == "__main__":
+    try:
+        main(sys.argv)
+    except (MeasureError, KeyError) as error:
+        print(f"datasheet_plots: {error}", file=sys.stderr)
+        sys.exit(1)
