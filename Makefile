@@ -4,7 +4,7 @@ CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 PYTHON ?= python3
 PYTHON_EXE ?= /opt/eda/bin/python
 
-.PHONY: sweep test unit layout signoff sim blocks crossings clean
+.PHONY: sweep test unit layout signoff sim blocks crossings clean model-records plots
 
 sweep: layout
 	signoff sim signoff/nentsd.toml derate --corner typical
@@ -32,6 +32,15 @@ signoff:
 sim: layout
 	signoff sim signoff/nentsd.toml $(BENCH) --corner $(or $(CORNER),typical)
 
+# long records from the last sign-off run (outside CI): the model's trip and release on a 0.1 C
+# grid with each corner's fit, and the datasheet's plots; results recorded in doc/datasheet.md
+model-records:
+	python3 benches/model.py records build/signoff/nentsd/spec/model/typical \
+	  build/signoff/nentsd/spec/model/slow build/signoff/nentsd/spec/model/fast
+
+plots:
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/nentsd/spec "$(or $(RUN),build/signoff/nentsd)"
+
 # each block alone with its own short bench
 blocks:
 	for block in ptat otp_cmp derate sink; do \
@@ -54,3 +63,16 @@ crossings:
 
 clean:
 	rm -rf build
+
+# the datasheet benches at the typical corner in both ranges (outside CI): LED pin voltage, LED pin
+# steps, supply ripple and power-up order; logs in build/datasheet/, figures printed as they come
+DATASHEET := ledv ledstep ripple powerup
+.PHONY: datasheet-runs
+datasheet-runs: layout
+	@mkdir -p build/datasheet
+	@status=0; for bench in $(DATASHEET); do \
+	  echo "== $$bench at typical"; \
+	  signoff sim benches/datasheet/datasheet.toml $$bench --corner typical --at range_hi=0,1 -j 2 \
+	    > build/datasheet/$$bench.typical.log 2>&1 || status=1; \
+	  grep -v '^Not a sign-off' build/datasheet/$$bench.typical.log; \
+	done; exit $$status

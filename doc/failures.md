@@ -177,3 +177,25 @@ the spread, sigma 1.12 C, and the onsets, 87.5-93.5 C, came out as before. Trans
 settle now cap their step at 100-200 ns instead of their 10-20 ns print step, which ngspice had
 taken as the cap. `.ci/run` on a clean clone then took 24 and 21 minutes in two runs, and every
 sample's trip and onset came out as in the full sweeps of the whole run before.
+
+## The model's comparator offset read from O1 at half the supply
+The first model bench took the comparator's decision from the core sweep with OK held low, where
+O1 crossed half the supply (130.46 C at typical), and the model tripped at 130.5 C against the
+whole circuit's 130.0 C. The cause: with OK high the decision snaps through the Ih steering long
+before O1 is half-way, since a small rise of OTP already moves Ih towards the VON tap and lowers
+the ladder top; O1 was only at 0.74 V at the whole circuit's trip. Fix: `benches/model/core.sp`
+now also sweeps 110-150 C on a 0.2 C grid with OK high, and the offset is VP - V(IX) half-way
+between the last point below the trip and the first above it. The model then tripped at 130.0 C
+(`signoff sim`, model bench, typical, extracted core).
+
+## Two sink sweeps ten times slower after a reset
+The sink fit first changed range with `alterparam` and `reset`. The two 2 mA sweeps then took 50 s
+each against 4 s for the 10 mA ones (model bench, typical). The cause was not pinned down: `reset`
+re-reads the circuit, and whether the `optran` setting survives it was not checked. Fix: `alter` the range and Iex sources instead; all four sweeps take 3-4 s.
+
+## Model defaults from the plan's numbers tripped at 118.6 C
+The model's first parameter defaults came from the plan's numbers (VBE3 0.52 V at 130 C, Rth
+15.3 kohm). Its self-check tripped at 118.6 C, released at 91.9 C. The fit at typical gives VBE3
+0.548 V at 130 C, and Rth 17.09 kohm: the heads' contacts and the poly's temperature coefficient
+at 130 C add 12 %. Fix: the defaults are the typical corner's fit, rounded to four digits; the
+self-check then trips at 129.9 C and releases at 100.1 C.
