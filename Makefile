@@ -64,15 +64,24 @@ crossings:
 clean:
 	rm -rf build
 
-# the datasheet benches at the typical corner in both ranges (outside CI): LED pin voltage, LED pin
-# steps, supply ripple and power-up order; logs in build/datasheet/, figures printed as they come
+# the datasheet benches at the three corners in both ranges, the fast one at 27 C (its own 150 C is
+# past the trip) (outside CI): LED pin voltage, LED pin steps, supply ripple and power-up order;
+# runs in build/signoff/datasheet.CORNER.sim.BENCH, logs in build/datasheet/
 DATASHEET := ledv ledstep ripple powerup
-.PHONY: datasheet-runs
+.PHONY: datasheet-runs datasheet-table
 datasheet-runs: layout
 	@mkdir -p build/datasheet
-	@status=0; for bench in $(DATASHEET); do \
-	  echo "== $$bench at typical"; \
-	  signoff sim benches/datasheet/datasheet.toml $$bench --corner typical --at range_hi=0,1 -j 2 \
-	    > build/datasheet/$$bench.typical.log 2>&1 || status=1; \
-	  grep -v '^Not a sign-off' build/datasheet/$$bench.typical.log; \
+	@status=0; for corner in typical slow fast; do \
+	  at="--at range_hi=0,1"; [ $$corner = fast ] && at="$$at --at temp=27"; \
+	  for bench in $(DATASHEET); do \
+	    echo "== $$bench at $$corner"; \
+	    signoff sim benches/datasheet/datasheet.toml $$bench --corner $$corner $$at -j 2 \
+	      --out build/signoff/datasheet.$$corner > build/datasheet/$$bench.$$corner.log 2>&1 || status=1; \
+	    grep -v '^Not a sign-off' build/datasheet/$$bench.$$corner.log; \
+	  done; \
 	done; exit $$status
+
+# the datasheet's characteristics table from the last sign-off run and datasheet-runs
+datasheet-table:
+	$(PYTHON) scripts/datasheet_table.py build/signoff/nentsd/spec \
+	  'build/signoff/datasheet.{corner}.sim.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"

@@ -128,12 +128,20 @@ xndb01 AD IS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps
 xndt01 DET IS AD VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's
 xpcb01 BD PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ IREF/10 pull-up
 xpct01 DET PX BD VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ top: L 8 for low DIBL
+* Core running: until IS flows, a weak pull-up holds NRUN high and NRUN holds DET low. Without it DET
+* floated up with VDD before the core ran (no IS, no IREF), and IREF alone raised DET before IS
+* came, so OK rose while VP overshot to 1.2 V in the core's start and OTP pulsed.
+xnrun NRUN IS VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ 4 IS in saturation: beats the pull-up once IS is a third up
+xprn1 PR1 VSS VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ three in series, always on, 0.16-0.64 uA
+xprn2 PR2 VSS PR1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xprn3 NRUN VSS PR2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xndr DET NRUN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ holds DET low while the core is off
 
 * CONTROL LOGIC
 * Minimum-size gates; SEL10 and SEL2 also drive the range switches' gates
-xpi1 OKB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ OKB: IREF absent
+xpi1 OKB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ OKB: IREF absent or core off
 xni1 OKB DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xpg1a G1M OKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ EN: IREF present and no OTP; series PMOS doubled
+xpg1a G1M OKB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ EN: IREF present, core running and no OTP; series PMOS doubled
 xpg1b EN OTP G1M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xng1a EN OKB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xng1b EN OTP VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,8 +161,9 @@ xng3a SEL2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xng3b SEL2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OK TO THE COMPARATOR
-* OK rises 2-8 us after DET and falls within 0.1 us: the comparator is released only after Ix and
-* its own decision have settled, so a late or interrupted IREF never leaves it tripped.
+* OK rises 1.0-2.3 us after DET (typical, slow and fast corners at -40, 27 and 150 C) and falls
+* within 0.1 us: the comparator is released only after Ix and its own decision have settled, so a
+* late or interrupted IREF never leaves it tripped.
 xpo1 OD1 OKB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ three weak PMOS in series charge ODL
 xpo2 OD2 OKB OD1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpo3 ODL OKB OD2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -167,6 +176,9 @@ xni6 OK ODB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * SHUTDOWN
 xnpdg GATE ENB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ holds GATE low in shutdown, sinks the 10 uA pull-up
+* Soft start: the set chain's gates sit at VDD in shutdown, and on enable its own 2.5 uA pulls them
+* down, so SET ramps over 2-3 us. A held-down GATE released onto a settled SET overshot 25-60 %.
+xpsoft ISUB EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ L 1 for low leakage hot
 
 * OUTPUT DEVICE
 * One device for both ranges: a range change only moves FB, so no gate charge is shared

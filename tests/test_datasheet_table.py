@@ -1,0 +1,40 @@
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import datasheet_table  # noqa: E402
+
+ENTRY = ("LED current", "10 mA", "sink", "*_range_hi_1_temp_27", "i_ma", 1, "mA", "test run")
+
+
+def runs(tmp_path, values):
+    for corner, value in values.items():
+        folder = tmp_path / "sink" / f"{corner}_range_hi_1_temp_27"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"i_ma = {value}\nerr_pct = 0.4\n")
+    return str(tmp_path)
+
+
+def cells(line):
+    return [cell.strip() for cell in line.strip("|").split("|")]
+
+
+@pytest.mark.parametrize("slow, fast", [(9.9, 10.1), (10.1, 9.9)])
+def test_least_typical_greatest_in_either_order(tmp_path, slow, fast):
+    line = datasheet_table.row([runs(tmp_path, {"typical": 10.0, "slow": slow, "fast": fast})], ENTRY)
+    assert cells(line)[2:5] == ["9.9", "10", "10.1"]
+
+
+def test_missing_figure_fails(tmp_path):
+    spec = runs(tmp_path, {"typical": 10.0, "slow": 9.9})
+    (tmp_path / "sink" / "slow_range_hi_1_temp_27" / "post.log").write_text("err_pct = 0.4\n")
+    with pytest.raises(SystemExit):
+        datasheet_table.row([spec], ENTRY)
+
+
+def test_no_run_folder_fails(tmp_path):
+    (tmp_path / "sink").mkdir()
+    with pytest.raises(SystemExit):
+        datasheet_table.row([str(tmp_path)], ENTRY)

@@ -191,7 +191,8 @@ between the last point below the trip and the first above it. The model then tri
 ## Two sink sweeps ten times slower after a reset
 The sink fit first changed range with `alterparam` and `reset`. The two 2 mA sweeps then took 50 s
 each against 4 s for the 10 mA ones (model bench, typical). The cause was not pinned down: `reset`
-re-reads the circuit, and whether the `optran` setting survives it was not checked. Fix: `alter` the range and Iex sources instead; all four sweeps take 3-4 s.
+re-reads the circuit, and whether the `optran` setting survives it was not checked. Fix: `alter`
+the range and Iex sources instead; all four sweeps take 3-4 s.
 
 ## Model defaults from the plan's numbers tripped at 118.6 C
 The model's first parameter defaults came from the plan's numbers (VBE3 0.52 V at 130 C, Rth
@@ -199,3 +200,23 @@ The model's first parameter defaults came from the plan's numbers (VBE3 0.52 V a
 0.548 V at 130 C, and Rth 17.09 kohm: the heads' contacts and the poly's temperature coefficient
 at 130 C add 12 %. Fix: the defaults are the typical corner's fit, rounded to four digits; the
 self-check then trips at 129.9 C and releases at 100.1 C.
+
+## OTP pulses and LED overshoot at power-up
+The power-up bench (`benches/datasheet/powerup.sp`, `signoff sim` with the extracted core) showed OTP high two or three times about
+2.7 us after the VDD ramp, even with IREF absent, and with IREF present before VDD an LED overshoot
+of 25-33 % (typical) and 50-61 % (fast, 27 C). Before the core ran, DET had neither pull-down
+(a copy of IS) nor pull-up (IREF/10), floated up with VDD and started the OK delay; with IREF
+present it rose at once. OK then came high while VP overshot to 1.2 V as the core started, and the
+comparator tripped. The overshoot was the error amplifier's: GATE, held low in shutdown, was released
+onto a settled SET. Fix: a 4 IS copy against a weak always-on pull-up (NRUN) holds DET low until the
+core's bias flows, and a PMOS holds the set chain's gates at VDD in shutdown, so that on enable SET
+ramps over 2-3 us. OTP now stays below 0.13 V in all three orders at typical, slow and fast (27 C),
+and the overshoot is below 0.001 %; the LED current settles 1.1-3.4 us later than before.
+
+## The OK delay was 1.0-2.3 us, not 2-8 us
+The sink's comment and the README gave the OK delay as 2-8 us. A probe deck (IREF stepping in
+20 us after VDD, 10 mA range, `signoff sim` with the extracted core) measured DET to OK at 1.33,
+1.51 and 1.74 us at typical, 2.06-2.26 us at slow and 0.95-1.42 us at fast, over -40, 27 and 150 C.
+The delay only has to outlast the settling of Ix and of the comparator's own decision, and the
+iref_late and iref_gap rows hold with it at every corner. Fix: the comment and the README now give
+what was measured; the circuit is unchanged.
