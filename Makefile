@@ -39,7 +39,8 @@ model-records:
 	  build/signoff/nentsd/spec/model/slow build/signoff/nentsd/spec/model/fast
 
 plots:
-	$(PYTHON) scripts/datasheet_plots.py build/signoff/nentsd/spec "$(or $(RUN),build/signoff/nentsd)"
+	$(PYTHON) scripts/datasheet_plots.py build/signoff/nentsd/spec \
+	  'build/signoff/datasheet.{corner}.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"
 
 # each block alone with its own short bench
 blocks:
@@ -66,7 +67,7 @@ clean:
 
 # the datasheet benches at the three corners in both ranges, the fast one at 27 C (its own 150 C is
 # past the trip) (outside CI): LED pin voltage, LED pin steps, supply ripple and power-up order;
-# runs in build/signoff/datasheet.CORNER.sim.BENCH, logs in build/datasheet/
+# runs in build/signoff/datasheet.CORNER.BENCH, logs in build/datasheet/
 DATASHEET := ledv ledstep ripple powerup
 .PHONY: datasheet-runs datasheet-table
 datasheet-runs: layout
@@ -76,7 +77,7 @@ datasheet-runs: layout
 	  for bench in $(DATASHEET); do \
 	    echo "== $$bench at $$corner"; \
 	    signoff sim benches/datasheet/datasheet.toml $$bench --corner $$corner $$at -j 2 \
-	      --out build/signoff/datasheet.$$corner > build/datasheet/$$bench.$$corner.log 2>&1 || status=1; \
+	      --out build/signoff/datasheet.$$corner.$$bench > build/datasheet/$$bench.$$corner.log 2>&1 || status=1; \
 	    grep -v '^Not a sign-off' build/datasheet/$$bench.$$corner.log; \
 	  done; \
 	done; exit $$status
@@ -84,4 +85,4 @@ datasheet-runs: layout
 # the datasheet's characteristics table from the last sign-off run and datasheet-runs
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/nentsd/spec \
-	  'build/signoff/datasheet.{corner}.sim.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"
+	  'build/signoff/datasheet.{corner}.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"

@@ -1,11 +1,12 @@
 #!/usr/bin/env python3
 """The datasheet's plots (doc/plot_*.png), drawn from the records of one whole sign-off run.
 
-    python3 scripts/datasheet_plots.py [SPEC_FOLDER] [LABEL]
+    python3 scripts/datasheet_plots.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS LABEL
 
-SPEC_FOLDER is the run's spec folder (default build/signoff/nentsd/spec, left by
-`signoff run signoff/nentsd.toml`); LABEL names the run in each plot (default: the folder). Every
-record a plot needs must be there: a missing or garbled one stops the script with an error.
+SPEC_FOLDER is the sign-off run's spec folder (build/signoff/nentsd/spec, left by
+`signoff run signoff/nentsd.toml`); DATASHEET_SPEC_FOLDERS names those of `make datasheet-runs`
+with {corner} and {bench} in it; LABEL names the runs in each plot. Every record a plot needs must
+be there: a missing or garbled one stops the script with an error.
 The drawn core's plots (doc/layout_*.png) come from scripts/layout_png.py.
 """
 
@@ -140,13 +141,59 @@ def startup(spec, label):
     save(fig, "plot_startup.png", label, "Power-up of the PTAT core, -40 C, 1.62 V (bench startup)")
 
 
+def led_voltage(template, label):
+    """LED current against the LED pin voltage (ledv bench), both ranges, three corners."""
+    fig, axes = figure(2)
+    for axis, range_hi, name in ((axes[0], 1, "10 mA range"), (axes[1], 0, "2 mA range")):
+        for corner in CORNERS:
+            spec = template.format(corner=corner, bench="ledv")
+            runs = [run for run in sorted(os.listdir(os.path.join(spec, "ledv")))
+                    if run.startswith(f"{corner}_range_hi_{range_hi}")] if os.path.isdir(
+                        os.path.join(spec, "ledv")) else []
+            if len(runs) != 1:
+                raise MeasureError(f"ledv {corner} range_hi {range_hi}: {len(runs)} run folders")
+            table = record(spec, "ledv", runs[0], "ledv.dat")
+            axis.plot(column(table, "vpin"), [1e3 * i for i in column(table, "iled")],
+                      color=COLOURS[corner], label=runs[0].replace("_range_hi_", ", range_hi "))
+        axis.axvspan(1.0, 3.6, color="0.9", zorder=0)
+        axis.set_ylabel(f"ILED (mA), {name}")
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=6)
+    axes[1].set_xlabel("LED pin voltage (V); shaded: the operating range")
+    save(fig, "plot_ledv.png", label, "LED current against LED pin voltage (bench ledv)")
+
+
+def power_up(template, label):
+    """VDD, IREF, LED current and OTP through power-up in both orders, typical corner, 10 mA."""
+    spec = template.format(corner="typical", bench="powerup")
+    fig, axes = figure(2)
+    for axis, case, name in ((axes[0], "a", "IREF present, VDD ramped"),
+                             (axes[1], "b", "VDD first, IREF 20 us later")):
+        table = record(spec, "powerup", "typical_range_hi_1.0", f"powerup_{case}.dat")
+        times = [1e6 * t for t in column(table, "time")]
+        axis.plot(times, column(table, "vdd"), color="0.5", label="VDD (V)")
+        axis.plot(times, [1e5 * i for i in column(table, "iref")], color="tab:orange",
+                  label="IREF (10 uA = 1)")
+        axis.plot(times, [1e2 * i for i in column(table, "iled")], color="tab:blue",
+                  label="ILED (10 mA = 1)")
+        axis.plot(times, column(table, "otp"), color="tab:red", linestyle=":", label="OTP (V)")
+        axis.set_title(name, fontsize=8)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=6, loc="center right")
+    axes[1].set_xlabel("time (us)")
+    save(fig, "plot_powerup.png", label, "Power-up in either order, typical corner, 10 mA (bench powerup)")
+
+
 def main(argv):
-    spec = argv[1] if len(argv) > 1 else os.path.join("build", "signoff", "nentsd", "spec")
-    label = argv[2] if len(argv) > 2 else spec
+    if len(argv) != 4:
+        raise MeasureError("usage: datasheet_plots.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS LABEL")
+    spec, template, label = argv[1:]
     if not os.path.isdir(spec):
         raise MeasureError(f"{spec}: no sign-off records")
     for plot in (led_current, trip, loop, startup):
         plot(spec, label)
+    for plot in (led_voltage, power_up):
+        plot(template, label)
 
 
 if __name__ == "__main__":

@@ -38,3 +38,19 @@ def test_no_run_folder_fails(tmp_path):
     (tmp_path / "sink").mkdir()
     with pytest.raises(SystemExit):
         datasheet_table.row([str(tmp_path)], ENTRY)
+
+
+def test_meas_lines_are_read(tmp_path):
+    folder = tmp_path / "run"
+    folder.mkdir()
+    (folder / "run.log").write_text("dropout_v           =  1.717525e-01\ntdet = 2.2e-05 targ= 2.2e-05\n")
+    assert datasheet_table.figures(str(folder)) == {"dropout_v": 0.1717525}
+
+
+def test_samples_have_no_typical(tmp_path):
+    entry = ("LED current", "samples", "sink", "typical_range_hi_1_temp_27_sample_*", "i_ma", 1, "mA", "test")
+    for k, value in ((1, 9.9), (2, 10.1)):
+        folder = tmp_path / "sink" / f"typical_range_hi_1_temp_27_sample_{k}"
+        folder.mkdir(parents=True)
+        (folder / "post.log").write_text(f"i_ma = {value}\n")
+    assert cells(datasheet_table.row([str(tmp_path)], entry))[2:5] == ["9.9", "-", "10.1"]

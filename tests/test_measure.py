@@ -6,19 +6,14 @@ import sys
 
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from tables import write  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import measure  # noqa: E402
 from measure import MeasureError  # noqa: E402
 
 BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return str(path)
 
 
 def run_measure(bench, folder, **env):

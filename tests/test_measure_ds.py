@@ -5,19 +5,14 @@ import sys
 
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from tables import write  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches", "datasheet"))
 import measure_ds  # noqa: E402
 from measure_ds import MeasureError  # noqa: E402
 
 SCRIPT = os.path.join(os.path.dirname(__file__), "..", "benches", "datasheet", "measure_ds.py")
-
-
-def write(path, names, rows):
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in rows:
-            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
-    return str(path)
 
 
 def run(bench, folder):

@@ -4,6 +4,9 @@ import sys
 
 import pytest
 
+sys.path.insert(0, os.path.dirname(__file__))
+from tables import write  # noqa: E402
+
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
 import model  # noqa: E402
 from measure import MeasureError, read_table  # noqa: E402
@@ -220,11 +223,7 @@ def test_split_two_way_sweep():
 # THE MODEL IN ICARUS
 
 def write_table(path, table):
-    names = list(table)
-    with open(path, "w") as handle:
-        handle.write(" ".join(names) + "\n")
-        for row in zip(*table.values()):
-            handle.write(" ".join(f"{v:.12e}" for v in row) + "\n")
+    write(path, list(table), zip(*table.values()))
 
 
 def test_model_runs_and_trips(tmp_path):

@@ -20,5 +20,6 @@ def test_missing_records_fail(tmp_path):
     (tmp_path / "spec").mkdir()
     with pytest.raises(MeasureError):
         datasheet_plots.led_current(str(tmp_path / "spec"), "test")
-    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none")], capture_output=True, text=True)
+    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none"), str(tmp_path), "test"],
+                          capture_output=True, text=True)
     assert done.returncode != 0

@@ -55,7 +55,8 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 
 ## Results
 
-Every figure below comes from one whole `signoff run signoff/nentsd.toml` with the drawn core
+Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
+a574ae3) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
 sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
@@ -77,29 +78,33 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.0 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
-| iq | <= 90 uA | 66.2 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.12 C (30 samples, 127.5-132.5 C) | typical only | otp |
-| model_trip, model_sink | <= 2 C, <= 2 % | not built | not built | model |
+| iq | <= 90 uA | 66.5 uA | typical only | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.16 C (30 samples) | typical only | otp |
+| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.28 % | 0.5 C, 0.55 % (fast) | model |
+| model_i120 (project) | <= 70 % | 52.4 % | 62.1 % (slow) | model |
+| model_selfcheck (project) | 0 failed checks | 0 | no corners | model_tb |
 | shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
 | startup_final (project) | <= 1 % | 0.0002 % | 0.0002 % | startup |
-| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.006 uA / 0 % / 0.50 % | 0.006 uA / 0.0002 % / 0.64 % (slow) | restart |
+| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.006 uA / 0 % / 0.50 % | 0.007 uA / 0.0002 % / 0.64 % (slow) | restart |
 | range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.43 us | 0.01 % (fast) / 0.62 us (slow) | range |
 | range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.27 % / 0.38 us | 0.41 % / 0.53 us (slow) | range |
 | iref_off (project) | <= 1 uA | 0.004 uA | 0.34 uA (fast, 150 C) | iref_off |
 | derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 73.4 / 79.5 deg | 72.0 / 75.8 deg (fast) | derate_loop |
 | iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.0001 % | below 0.0001 % | iref_late |
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.62 % worst sample | typical only | sink |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.56 % worst sample | typical only | sink |
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 87.5-93.5 C | typical only | derate |
 
-The rows still open and the parts not built yet are in `signoff/pending`, which CI prints after every
-run. A mismatch sample reads only what its rows need: an otp sample sweeps up from 85 C to its trip,
-and a derate sample takes its current at 27 C and its onset from a 75-110 C sweep (`benches/otp.sp`,
-`benches/derate.sp`; `measure.py` checks that a sample has neither tripped nor begun to derate where
-its sweep starts). The corners still sweep the whole range. On a clean clone with 8 cores `.ci/run`
-took 24 and 21 minutes in two runs: 19.5 and 16.7 of them in the rows of `signoff/nentsd.toml`,
-and about 4 in its faults. The 60 otp and 30 derate samples gave the same trips and onsets as the
-full sweeps had given in the previous whole run.
+The electrical characteristics, typical curves, the model and how to use the IP are in
+`doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
+at each corner by the model bench from block sweeps of that corner, and held against the whole
+circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
+prints after every run. A mismatch sample reads only what its rows need: an otp sample sweeps up
+from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
+sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
+tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. On a
+clean clone with 8 cores `.ci/run` took 21 minutes (a574ae3): 15.3 of them in the rows of
+`signoff/nentsd.toml` and 5.1 in its five faults.
 
 ## Sign-off
 
