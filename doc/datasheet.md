@@ -104,6 +104,8 @@ Notes on the table. The LED pin step disturbs the pin current by about +20 % and
 for under 0.75 us; the likely path, not confirmed by a probe, is the output device's drain-gate
 capacitance, which couples the edge onto its gate faster than the error loop answers. Supply rejection falls with frequency, to -7.4 dB at 1 MHz at
 the slow corner; a 50 mV ripple on VDD there moves the LED current by 2.6 % peak to peak. The
+supply current is specified at the typical corner only; a `signoff sim` of the iq bench at the fast
+corner (1.98 V, 150 C, extracted core, circuit of a574ae3) gave 91.95 uA. The
 model's rows compare it with the whole circuit at the same corner (model bench); its trip is read
 on the otp bench's 0.5 C grid.
 
