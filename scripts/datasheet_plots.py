@@ -147,9 +147,9 @@ def led_voltage(template, label):
     for axis, range_hi, name in ((axes[0], 1, "10 mA range"), (axes[1], 0, "2 mA range")):
         for corner in CORNERS:
             spec = template.format(corner=corner, bench="ledv")
-            runs = [run for run in sorted(os.listdir(os.path.join(spec, "ledv")))
-                    if run.startswith(f"{corner}_range_hi_{range_hi}")] if os.path.isdir(
-                        os.path.join(spec, "ledv")) else []
+            folder = os.path.join(spec, "ledv")
+            runs = [run for run in sorted(os.listdir(folder)) if run.startswith(
+                f"{corner}_range_hi_{range_hi}")] if os.path.isdir(folder) else []
             if len(runs) != 1:
                 raise MeasureError(f"ledv {corner} range_hi {range_hi}: {len(runs)} run folders")
             table = record(spec, "ledv", runs[0], "ledv.dat")

@@ -6,7 +6,7 @@ import pytest
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
 import datasheet_table  # noqa: E402
 
-ENTRY = ("LED current", "10 mA", "sink", "*_range_hi_1_temp_27", "i_ma", 1, "mA", "test run")
+ENTRY = ("LED current", "10 mA", "sink", "*_range_hi_1_temp_27", "i_ma", "mA", "test run")
 
 
 def runs(tmp_path, values):
@@ -48,7 +48,7 @@ def test_meas_lines_are_read(tmp_path):
 
 
 def test_samples_have_no_typical(tmp_path):
-    entry = ("LED current", "samples", "sink", "typical_range_hi_1_temp_27_sample_*", "i_ma", 1, "mA", "test")
+    entry = ("LED current", "samples", "sink", "typical_range_hi_1_temp_27_sample_*", "i_ma", "mA", "test")
     for k, value in ((1, 9.9), (2, 10.1)):
         folder = tmp_path / "sink" / f"typical_range_hi_1_temp_27_sample_{k}"
         folder.mkdir(parents=True)
