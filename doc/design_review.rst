@@ -97,12 +97,14 @@ plan as written.
      - A derating mirror at twice its ratio deepens derating, which every row accepts.
      - minor
      - The planted fault halves the mirror instead: I(120) rises from 52.5 % to 73 % (typical).
-     - derate_120; fault derate_mirror_half
+     - derate_120, model_i120; faults derate_mirror_half, derate_mirror_half_model
    * - R14
      - Slopes and delta-VBE in the plan were rough.
      - minor
-     - Numbers taken from the kit's models by simulation; the model will be fitted around the trip.
-     - pending: model_trip
+     - Numbers taken from the kit's models by simulation; the model bench fits VBE3, the ladder
+       and Rdeg over 80-150 C at each corner. Sign-off run of a574ae3: model trip within 0.5 C
+       and the 10 mA current within 0.55 % of the whole circuit at every corner.
+     - model_trip, model_sink
    * - S1
      - With the OTP input to the gate pull-downs missing, every otp and derate row still
        passes while the LED carries mA after the trip.

@@ -220,3 +220,10 @@ The sink's comment and the README gave the OK delay as 2-8 us. A probe deck (IRE
 The delay only has to outlast the settling of Ix and of the comparator's own decision, and the
 iref_late and iref_gap rows hold with it at every corner. Fix: the comment and the README now give
 what was measured; the circuit is unchanged.
+
+## Datasheet runs that emptied one another
+The first `make datasheet-runs` gave each corner one `--out` folder for all four benches. signoff
+empties the `--out` folder before each run, so only the last bench of each corner (powerup) kept
+its records, and the characteristics generator stopped on the missing ledv folders. Fix: one
+`--out` folder a corner and a bench (`build/signoff/datasheet.CORNER.BENCH`); all twelve runs then
+kept their records.
