@@ -14,8 +14,9 @@ sweep: layout
 test: unit layout signoff
 
 # the drawn core: build/gds/{ptat,clamp_amp,otp_cmp}.gds
+DRAWN := ptat clamp_amp otp_cmp
 layout:
-	$(PYTHON_EXE) layout/core.py
+	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
 
 unit:
 	$(PYTHON) -m pytest -q tests

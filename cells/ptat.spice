@@ -1,4 +1,4 @@
-.subckt ptat VDD VSS VA VB VG VP IPH IPT IPD IPB IPE IPS
+.subckt ptat VDD VSS VA VB VG VP IPH IPL IPT IPD IPB IPE IPS
 
 * CORE PNP, 1:24
 xq1 VSS VSS VA sky130_fd_pr__pnp_05v5_W3p40L3p40
@@ -71,11 +71,13 @@ xmc1 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=
 xmc2 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc3 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc4 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* IPH is the comparator's hysteresis current; IPL stands in the ladder, and the sink's Ix is
+* taken out of it there, so a missing IREF raises the threshold
 xmh1 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh2 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh3 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmh4 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmh5 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml1 IPL VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xml2 IPL VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * BIAS COPIES
 * main unit too: a shorter L shifts Vth and puts the ratio 35 % off
