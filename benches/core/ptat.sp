@@ -9,11 +9,12 @@ vss vss 0 0
 vgs gs 0 0
 rgs gs vg 10k
 
-xdut vdd vss va vb vg vp iph ipt ipd ipb ipe ips ptat
+xdut vdd vss va vb vg vp iph ipl ipt ipd ipb ipe ips ptat
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-rlh iph vss 120k    $ five units: 5 Ip / 4
+rlh iph vss 200k    $ three units: 3 Ip / 4
+rll ipl vss 300k    $ two units: Ip / 2
 rlt ipt vss 300k    $ two units: Ip / 2
 rld ipd vss 300k
 rlb ipb vss 300k
