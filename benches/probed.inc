@@ -1,11 +1,11 @@
 * The top cell's wiring in its bench surroundings, with a Tian probe splitting the GATE net.
 .include benches/sources.inc
-xptat VDD 0 VA VB VG VP IPH IPT IPD IPB IPE IPS ptat
+xptat VDD 0 VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD 0 VB VA VG IPB clamp_amp
-xcmp VDD 0 VP IPH IX IPT OK VON OTP otp_cmp
+xcmp VDD 0 VP IPH IX IPT OK RST VON OTP otp_cmp
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE err_amp
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK RST sink
 vinj GATE GATEA dc 0 ac 0
 iinj 0 GATEA dc 0 ac 0
 
@@ -22,4 +22,5 @@ cbias1 IPD 0 40f
 cbias2 IPE 0 60f
 cbias3 IPS 0 60f
 cok OK 0 30f
+crst RST 0 30f
 cwotp OTP 0 40f

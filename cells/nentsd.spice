@@ -1,18 +1,18 @@
 .subckt nentsd VDD VSS LED IREF RANGE OTP lret=40
 
 * PTAT CORE
-xptat VDD VSS VA VB VG VP IPH IPT IPD IPB IPE IPS ptat
+xptat VDD VSS VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD VSS VB VA VG IPB clamp_amp
 
 * OVER-TEMPERATURE
-xcmp VDD VSS VP IPH IX IPT OK VON OTP otp_cmp
+xcmp VDD VSS VP IPH IX IPT OK RST VON OTP otp_cmp
 
 * DERATING
 xder VDD VSS VP VON IPD ISUB derate
 
 * SINK
 xerr VDD VSS SET FB GATE IPE err_amp
-xsink VDD VSS PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK sink
+xsink VDD VSS PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK RST sink
 
 * WIRING ESTIMATES
 * From the floorplan in doc/floorplan.md. Only the sense return carries more than tens of uA, so it
@@ -29,5 +29,6 @@ cbias1 IPD VSS 40f
 cbias2 IPE VSS 60f
 cbias3 IPS VSS 60f
 cok OK VSS 30f
+crst RST VSS 30f
 cotp OTP VSS 40f
 .ends nentsd

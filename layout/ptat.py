@@ -8,9 +8,9 @@ from shapes import *
 #   - 7 x 7 pnp units at the lower left: Q1 in the centre, the 24 Q2 units round it, a ring of dummies
 #     (emitter on base and collector, VSS) outside; bases and collectors on an m1 mesh (VSS), Q2's
 #     emitters on an m2 grid (E2), Q1's emitter up on m3 (VA).
-#   - 3 x 11 PMOS units (8/11) at the lower right: the 17 units of VA, VB, VP and IPH in common centroid
-#     round the centre unit, the 10 bias copies round them, a dummy at each row end. Drains go down on m2
-#     to m3 tracks inside each row, and the tracks to m2 columns at the right (the ports).
+#   - 5 x 11 PMOS units (8/11) at the lower right: three active rows between two dummy rows, each row
+#     with a dummy at both ends. Drains go down on m2 to m3 tracks inside each row, and the tracks to
+#     m2 columns at the right (the ports).
 #   - the start-up leg and detector: the 1/20 chain and the detector pair in one row under the PMOS array,
 #     the small devices between the pnp array and the PMOS array; their nets run on m3 tracks in a band
 #     between that row and the PMOS array.
@@ -21,20 +21,21 @@ from shapes import *
 PP = 6.44      # unit pitch: neighbours share their collector rings (core.pnp)
 NQ = 7        # 5 x 5 units and a ring of dummies
 
-# PMOS ARRAY: unit 8/11, slots -1 and 9 are dummies; A VA, B VB, C VP, H IPH, T IPT, D IPD, P IPB, E IPE,
-# S1 and S2 the series pair (xms1 on IPS, xms2 on MS). Point-symmetric about the centre H: A, B, C and H
-# share the centroid, and each bias pair is mirrored through it.
-GRID = [["T", "D", "B", "H", "A", "H", "C", "P", "E"],
+# PMOS ARRAY: unit 8/11, slots -1 and 9 are dummies; A VA, B VB, C VP, H IPH, L IPL, T IPT, D IPD, P IPB,
+# E IPE, S1 and S2 the series pair (xms1 on IPS, xms2 on MS). Point-symmetric about the centre H: A, B, C,
+# H and L share the centroid, and each bias pair is mirrored through it.
+GRID = [["T", "D", "B", "H", "A", "L", "C", "P", "E"],
         ["S1", "C", "A", "B", "H", "B", "A", "C", "S2"],
-        ["E", "P", "C", "H", "A", "H", "B", "D", "T"]]
-DRAIN = dict(A="VA", B="VB", C="VP", H="IPH", T="IPT", D="IPD", P="IPB", E="IPE", S1="IPS", S2="MS")
-PTAT_TRACKS = ["VA", "VB", "VP", "IPH", "IPT", "IPD", "IPB", "IPE", "IPS", "MS"]   # m3 tracks inside each row
-COLUMNS = PTAT_TRACKS[:-1]                                                         # m2 columns at the right: ports
+        ["E", "P", "C", "L", "A", "H", "B", "D", "T"]]
+DRAIN = dict(A="VA", B="VB", C="VP", H="IPH", L="IPL", T="IPT", D="IPD", P="IPB", E="IPE", S1="IPS", S2="MS")
+PTAT_TRACKS = ["VA", "VB", "VP", "IPH", "IPL", "IPT", "IPD", "IPB", "IPE", "IPS", "MS"]   # m3 tracks, bottom up
+COLUMNS = PTAT_TRACKS[:-1]                                                                # m2 columns at the right: ports
+MATCHED = ["VA", "VB", "VP", "IPH", "IPL"]
 UNIT_W, UNIT_L = 8, 11
 GAP_X = 1.0    # between units: psdm and nsdm 0.38 apart
 ROW_Y = 11.2   # row pitch: tap 0.5 clear of the gate bar below
 TW = 0.4       # m3 tracks and m2 columns: one via2 with 0.1 round it
-TRACK_PITCH = 0.75      # track pitch inside a row
+TRACK_PITCH = 0.75      # track pitch inside a row; a row holds only its own nets' tracks
 CP = 0.8       # column pitch
 
 # R1 AND RP ROW: position 0 at the bottom; R1 at 5, 11, 17 so that its centroid is Rp's (11)
@@ -51,8 +52,14 @@ def draw_ptat(layout):
     xp, yp = 100.0, 21.0
     m = _pmos_array(cell, xp, yp)
     s = _startup(cell, q, m, 8.0)
-    r = _res_row(cell, 14.0, m["top"] + 4.5)
+    r = _res_row(cell, 14.0, m["top"] + 4.5, q["e2"].left + 0.5)
     _join(cell, q, m, s, r)
+
+    # MATCHING REPORT
+    for net in MATCHED:
+        matched(cell, net, m["units"][net])
+    for group, places in (("R1", R1_POS), ("Rp", RP_POS)):
+        matched(cell, group, [r["pos"][p]["box"] for p in places], r["vias"][group])
     return cell
 
 
@@ -95,12 +102,17 @@ def _pnp_array(cell, x0, y0):
 
 # PMOS ARRAY
 def _pmos_array(cell, x0, y0):
-    """returns cols (net: x of its m2 column), vg (x of the m2 column over slot 0, y of row 2's gate bar),
-    vdd (m1 riser at the right), taps (m1 strips of the rows), rows (per row: net: track y, and the
-    nets it holds), top (the array's top edge) and right"""
-    pitch = UNIT_L + 2 * 0.29 + GAP_X
-    rows = []
-    for r, names in enumerate(GRID):
+    """returns cols (net: x of its m2 column), vg (x of the m2 column over slot 0, y of the top active
+    row's gate bar), vdd (m1 riser at the right), taps (m1 strips of all rows, the bottom dummy row's
+    first), rows (per active row: net: track y, and the nets it holds), units (net: diffusion boxes),
+    top (the array's top edge) and right"""
+    pitch = UNIT_L + 2 * SD + GAP_X
+    blank = [None] * len(GRID[0])
+    # a dummy row below and above keeps every active unit 11 um inside the n-well (well proximity)
+    plan = [blank] + GRID + [blank]
+    right = x0 + (len(GRID[0]) + 2) * pitch
+    rows, taps, units = [], [], {}
+    for r, names in enumerate(plan):
         y = y0 + r * ROW_Y
         row = {}
         for c in range(-1, len(names) + 1):
@@ -113,35 +125,32 @@ def _pmos_array(cell, x0, y0):
             if name is None:                                             # dummy: gate and drain on the source
                 rect(cell, "m1", s.left, y + UNIT_W - 0.6, g.left + 0.3, g.top)
                 rect(cell, "m1", g.right - 0.3, y + UNIT_W - 0.2, d.right - 0.03, g.top)
+            else:
+                units.setdefault(DRAIN[name], []).append(db.DBox(x, y, x + pitch - GAP_X, y + UNIT_W))
             row[c] = (name, t)
-        rows.append(row)
-    right = x0 + (len(GRID[0]) + 2) * pitch
-    # one n-well; tap strips joined along each row and up the right side (VDD)
-    first = rows[0][-1][1]["box"]
-    last = rows[-1][len(GRID[0])][1]["box"]
-    rect(cell, "nwell", first.left, first.bottom, last.right, y0 + (len(GRID) - 1) * ROW_Y + UNIT_W + 0.2)
-    taps = []
-    for r in range(len(GRID)):
-        b = rows[r][0][1]["b"]
+        b = row[0][1]["b"]
         taps.append(rect(cell, "m1", x0, b.bottom, right, b.top))
+        if names is not blank:
+            rows.append((y, row))
+    # one n-well; tap strips joined up the right side (VDD)
+    top_row = y0 + (len(plan) - 1) * ROW_Y
+    rect(cell, "nwell", x0 - 0.2, y0 - 1.55, right - GAP_X + 0.2, top_row + UNIT_W + 0.2)
     vdd = rect(cell, "m1", right - 0.6, taps[0].bottom, right, taps[-1].top)
-    # gates: one m1 bar along each row's active units, and an m2 column over slot 0 (VG)
+    # gates: one m1 bar along each active row, and an m2 column over slot 0 (VG)
     gx = None
-    for r in range(len(GRID)):
-        g0, g1 = rows[r][0][1]["g"], rows[r][len(GRID[0]) - 1][1]["g"]
+    for y, row in rows:
+        g0, g1 = row[0][1]["g"], row[len(GRID[0]) - 1][1]["g"]
         rect(cell, "m1", g0.left, g0.bottom, g1.right, g0.top)
         gx = g0.left + 0.8
         _v1(cell, gx, g0.center().y)
-    gtop = rows[-1][0][1]["g"].center().y
+    gtop = rows[-1][1][0][1]["g"].center().y
     # drains: m2 down to the row's track, the tracks out to the columns
-    cols = {}
-    for k, net in enumerate(COLUMNS):
-        cols[net] = right + 0.8 + k * CP
-    for r in range(len(GRID)):
-        y = y0 + r * ROW_Y
-        ty = {net: y + 0.45 + TRACK_PITCH * k for k, net in enumerate(PTAT_TRACKS)}
+    cols = {net: right + 0.8 + k * CP for k, net in enumerate(COLUMNS)}
+    for r, (y, row) in enumerate(rows):
+        held = {DRAIN[name] for name, t in row.values() if name is not None}
+        ty = {net: y + 0.45 + TRACK_PITCH * k for k, net in enumerate(n for n in PTAT_TRACKS if n in held)}
         span = {}
-        for c, (name, t) in rows[r].items():
+        for c, (name, t) in row.items():
             if name is None:
                 continue
             net = DRAIN[name]
@@ -163,8 +172,8 @@ def _pmos_array(cell, x0, y0):
             if net != "MS":
                 _v2(cell, cols[net], ty[net])
         rows[r] = (ty, span)
-    return dict(cols=cols, vg=(gx, gtop), vdd=vdd, taps=taps, rows=rows,
-                top=y0 + (len(GRID) - 1) * ROW_Y + UNIT_W + 0.8, right=right)
+    return dict(cols=cols, vg=(gx, gtop), vdd=vdd, taps=taps, rows=rows, units=units,
+                top=top_row + UNIT_W + 0.8, right=right)
 
 
 # START-UP LEG AND DETECTOR
@@ -194,6 +203,7 @@ def _startup(cell, q, m, y1):
     # BAND: m3 tracks between the row and the PMOS array
     b0 = gss.top + 1.0
     band = {net: b0 + k * 0.8 for k, net in enumerate(["VSS", "XS", "DM", "VG", "VA", "IPB"])}
+    band["VSS"] -= 0.3                                                   # room for Rp's 2 x 2 via2 pads
     # up from the row: VSS from the chain's gates, XS from xsw6's drain, VG from the detector gates,
     # DM from xdc1's drain
     _up(cell, row[3]["g"].center().x, gss.center().y, band["VSS"], from_m1=True)
@@ -251,8 +261,9 @@ def _startup(cell, q, m, y1):
         span[net].append(d.center().x)
     # VSS: from the island's bus down to the band
     xv = xq + 3.2
-    _v1(cell, xv, vss.center().y)
-    _down(cell, xv, vss.center().y + 0.2, band["VSS"])
+    _quad_via(cell, xv, vss.center().y, "via")
+    rect(cell, "m2", xv - 0.25, band["VSS"], xv + 0.25, vss.center().y)
+    _quad_via(cell, xv, band["VSS"], "via2")
     span["VSS"].append(xv)
     out.update(band=band, span=span, tap=tap, row=row, isl=t)
     return out
@@ -286,10 +297,11 @@ def _v2(cell, x, y):
 
 
 # R1 AND RP
-def _res_row(cell, x, y):
-    """23 units and two dummies stacked upwards from y; returns the ends each net leaves by (m2 columns)
-    and box. VP enters Rp at position 0's right end and the string leaves to VSS at 22's right end; R1
-    runs from VB (5, right) to E2 (17, left)."""
+def _res_row(cell, x, y, xe):
+    """23 units and two dummies stacked upwards from y; returns the ends each net leaves by (m2 columns),
+    vias (R1 and Rp: via1 cuts on each unit's path, in unit order) and box. VP enters Rp at position 0's
+    right end and the string leaves to VSS at 22's right end; R1 runs from VB (5, right) to E2 (17, left,
+    a via at xe on E2's m2 spine)."""
     pos = {}
     res_po(cell, x, y, RW, RL, dummy=True)
     for p in range(23):
@@ -298,20 +310,19 @@ def _res_row(cell, x, y):
     ca = pos[0]["a"].left            # left heads' m1
     cb = pos[0]["b"].right           # right heads' m1
     col = dict(left_near=ca - 0.9, left_far=ca - 1.9, right_near=cb + 0.9, right_far=cb + 1.9,
-               VP=cb + 2.9, VB=cb + 3.9, VSS=cb + 4.9)
+               VP=cb + 2.9, VB=cb + 3.9, VSS=cb + 4.9, E2=xe)
+    cuts_on = {p: 0 for p in pos}
 
     def yc(p):
         return y + (p + 1) * R_PITCH + RW / 2
 
+    # Neighbours are not joined in m1: every unit end leaves through its own 2 x 2 via1 to an m2 column,
+    # so every unit has the same cuts and much the same metal on its path.
     def link(p1, p2, end):
-        a, b = pos[p1][end], pos[p2][end]
-        if abs(p1 - p2) == 1:
-            rect(cell, "m1", a.left, min(a.bottom, b.bottom), a.right, max(a.top, b.top))
-            return
         r1 = p1 in R1_POS                                                # R1's jumps lie outside Rp's
         xc = col[("left_" if end == "a" else "right_") + ("far" if r1 else "near")]
         for p in (p1, p2):
-            _stub(cell, pos[p][end], xc, yc(p))
+            cuts_on[p] += _stub(cell, pos[p][end], xc, yc(p))
         rect(cell, "m2", xc - 0.25, yc(min(p1, p2)) - 0.25, xc + 0.25, yc(max(p1, p2)) + 0.25)
 
     # Rp: unit k enters at b (k even) or a (k odd) and leaves at the other end
@@ -321,17 +332,28 @@ def _res_row(cell, x, y):
     link(5, 11, "a")
     link(11, 17, "b")
     ends = {}
-    for net, p, end in (("VP", 0, "b"), ("VB", 5, "b"), ("VSS", 22, "b")):
-        _stub(cell, pos[p][end], col[net], yc(p))
+    for net, p, end in (("VP", 0, "b"), ("VB", 5, "b"), ("VSS", 22, "b"), ("E2", 17, "a")):
+        cuts_on[p] += _stub(cell, pos[p][end], col[net], yc(p))
         ends[net] = (col[net], yc(p))
-    ends["E2"] = (pos[17]["a"], yc(17))
-    return dict(ends=ends, pos=pos, yc=yc, box=db.DBox(x - 0.45, y, x + RL + 0.45, top["box"].top), n=pos[0]["n"])
+    vias = dict(R1=[cuts_on[p] for p in R1_POS], Rp=[cuts_on[p] for p in RP_POS])
+    return dict(ends=ends, pos=pos, yc=yc, vias=vias, box=db.DBox(x - 0.45, y, x + RL + 0.45, top["box"].top),
+                n=pos[0]["n"])
 
 
 def _stub(cell, head, xc, y):
-    """m1 from a resistor head out to a via1 at (xc, y)"""
+    """m1 from a resistor head out to a 2 x 2 via1 at (xc, y); returns the cut count"""
     rect(cell, "m1", min(head.left, xc - 0.25), y - 0.25, max(head.right, xc + 0.25), y + 0.25)
-    via(cell, xc, y, "m1", "m2")
+    return _quad_via(cell, xc, y, "via")
+
+
+def _quad_via(cell, x, y, cut):
+    """2 x 2 cuts of via (m1 to m2, 0.7 pads) or via2 (m2 to m3, 0.8 pads) centred on (x, y); returns
+    the cut count"""
+    half, lo, hi = (0.35, "m1", "m2") if cut == "via" else (0.4, "m2", "m3")
+    box = rect(cell, lo, x - half, y - half, x + half, y + half)
+    rect(cell, hi, box.left, box.bottom, box.right, box.top)
+    count, _ = cuts(cell, cut, box, ENC[cut])
+    return count
 
 
 # JOINS BETWEEN THE BLOCKS, AND PORTS
@@ -340,7 +362,7 @@ def _join(cell, q, m, s, r):
     # channel between the arrays and the resistor row: VA from Q1, VB and VP from the resistor ends
     # (VA's track is 1 um wide: Q1's current crosses the cell on it)
     ch = m["top"] + 1.5
-    chan = dict(VA=ch, VB=ch + 1.1, VP=ch + 1.9)
+    chan = dict(VA=ch, VB=ch + 1.4, VP=ch + 2.6)
     va = q["va"]
     rise = rect(cell, "m3", va.center().x - 1.0, va.center().y, va.center().x + 1.0, chan["VA"] + 0.5)
     rect(cell, "m3", va.center().x - 1.0, chan["VA"] - 0.5, cols["VA"] + 0.2, chan["VA"] + 0.5)
@@ -350,19 +372,17 @@ def _join(cell, q, m, s, r):
         xr, yr = r["ends"][net]
         rect(cell, "m3", cols[net] - 0.2, chan[net] - TW / 2, xr + 0.2, chan[net] + TW / 2)
         _col(cell, cols[net], m["rows"][0][0][net], chan[net])
-        _v2(cell, cols[net], chan[net])
+        _quad_via(cell, cols[net], chan[net], "via2")
         rect(cell, "m2", xr - 0.25, chan[net] - 0.2, xr + 0.25, yr)
-        _v2(cell, xr, chan[net])
+        _quad_via(cell, xr, chan[net], "via2")
     # E2: the pnp array's m2 spine up to R1's left end
-    head, ye = r["ends"]["E2"]
+    xe, ye = r["ends"]["E2"]
     e2 = q["e2"]
-    xe = e2.left + 0.5
-    rect(cell, "m2", e2.left, e2.top - 1.0, e2.left + 2.0, ye + 0.25)      # 2 um: in series with R1
-    _stub(cell, head, xe, ye)
+    rect(cell, "m2", e2.left, e2.top - 1.0, e2.left + 2.0, ye + 0.35)      # 2 um: in series with R1
     # VSS: the resistor string's end down the right side to the band, and on to the island and the pnp
     xv, yv = r["ends"]["VSS"]
     rect(cell, "m2", xv - 0.25, band["VSS"] - 0.2, xv + 0.25, yv)
-    _v2(cell, xv, band["VSS"])
+    _quad_via(cell, xv, band["VSS"], "via2")
     span["VSS"].append(xv)
     bus = s["vss_bus"]                                                   # the island's VSS bus to row 2's collector bar
     rect(cell, "m1", bus.left, q["vss"].bottom + 3 * PP, bus.left + 3.0, bus.top)
