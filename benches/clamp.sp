@@ -7,14 +7,15 @@ vss vss 0 0
 
 * CORE AND CLAMP
 * The probe sits between the clamp output and the VG net: vinj in series, iinj into the VG side.
-xptat vdd vss va vb vg vp iph ipt ipd ipb ipe ips ptat
+xptat vdd vss va vb vg vp iph ipl ipt ipd ipb ipe ips ptat
 xclamp vdd vss vb va out ipb clamp_amp
 vinj vg out dc 0 ac 0
 iinj 0 vg dc 0 ac 0
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-rlh iph vss 120k
+rlh iph vss 200k
+rll ipl vss 300k
 vmc ipt ipt_m 0
 rlt ipt_m vss 300k    $ two units: Ip / 2
 rld ipd vss 300k

@@ -294,6 +294,58 @@ def iref_recovery(reference, late, gap, window=10e-6):
             "gap_err_pct": 100.0 * abs(settled(gap) - base) / base}
 
 
+def tripped_at_end(table, vdd):
+    """1 if the flag is high at the end of a transient, else 0."""
+    return 1 if column(table, "otp")[-1] > 0.5 * vdd else 0
+
+
+def settled(table, window=10e-6):
+    return tail_mean(column(table, "time"), column(table, "iled"), window)
+
+
+def iref_ramp(reference, ramp, vdd):
+    """LED current and flag after IREF has ramped up, against IREF present from the start. The error
+    is printed only where the reference conducts (below the trip)."""
+    base = settled(reference)
+    times, current = column(ramp, "time"), column(ramp, "iled")
+    last = [i for t, i in zip(times, current) if t >= times[-1] - 10e-6]
+    figures = {"end_ua": 1e6 * max(last), "tripped": tripped_at_end(ramp, vdd)}
+    if base > 1e-6:
+        figures["err_pct"] = 100.0 * abs(settled(ramp) - base) / base
+    return figures
+
+
+def trip_hold(table, vdd, gap=(40e-6, 50e-6)):
+    """LED current and flag after an IREF gap taken while tripped; the run must be tripped when the
+    gap begins, or it tests nothing."""
+    times, current, flag = column(table, "time"), column(table, "iled"), column(table, "otp")
+    before = [level for t, level in zip(times, flag) if t < gap[0]]
+    if not before or before[-1] < 0.5 * vdd:
+        raise MeasureError("not tripped when the IREF gap begins")
+    after = [i for t, i in zip(times, current) if t >= gap[1]]
+    if len(after) < 2:
+        raise MeasureError("no samples after IREF returns")
+    return {"hold_ua": 1e6 * max(after), "tripped": tripped_at_end(table, vdd)}
+
+
+def powerup_hot(runs, vdd, skip=1e-6):
+    """Largest LED current of any power-up after its first microsecond (the pin capacitor's charge),
+    and 1 if every run ends tripped."""
+    peaks = []
+    for table in runs:
+        peaks.append(max(i for t, i in zip(column(table, "time"), column(table, "iled")) if t > skip))
+    return {"peak_ua": 1e6 * max(peaks), "tripped": min(tripped_at_end(table, vdd) for table in runs)}
+
+
+def supply_step(ramp, step, vdd):
+    """LED current after a supply step against a 10 us ramp, and 1 if either run ends tripped."""
+    base = settled(ramp, 5e-6)
+    if base <= 0:
+        raise MeasureError("no LED current after the ramp")
+    return {"err_pct": 100.0 * abs(settled(step, 5e-6) - base) / base,
+            "tripped": max(tripped_at_end(ramp, vdd), tripped_at_end(step, vdd))}
+
+
 # COMMAND LINE
 
 def main(argv):
@@ -305,7 +357,8 @@ def main(argv):
     path = lambda name: os.path.join(folder, name)
     # a mismatch sample (the decks sweep less there: see otp.sp and derate.sp)
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
-    if vdd != vdd and bench in ("derate", "otp", "startup", "restart"):
+    if vdd != vdd and bench in ("derate", "otp", "startup", "restart", "iref_ramp", "trip_hold",
+                                "powerup_hot", "supply_step"):
         raise MeasureError("SIGNOFF_VDD not set")
     if bench == "sink":
         figures = sink(read_table(path("sink.dat")), int(float(os.environ["SIGNOFF_RANGE_HI"])))
@@ -334,6 +387,14 @@ def main(argv):
         figures = restart(read_table(path("restart.dat")), vdd, nominal)
     elif bench == "iref_late":
         figures = iref_recovery(*(read_table(path(f"iref_{name}.dat")) for name in ("ref", "late", "gap")))
+    elif bench == "iref_ramp":
+        figures = iref_ramp(read_table(path("iref_ramp_ref.dat")), read_table(path("iref_ramp.dat")), vdd)
+    elif bench == "trip_hold":
+        figures = trip_hold(read_table(path("trip_hold.dat")), vdd)
+    elif bench == "powerup_hot":
+        figures = powerup_hot([read_table(path(f"powerup_{name}.dat")) for name in ("fast", "slow")], vdd)
+    elif bench == "supply_step":
+        figures = supply_step(read_table(path("supply_ramp.dat")), read_table(path("supply_step.dat")), vdd)
     elif bench == "range":
         figures = range_steps(read_table(path("range.dat")))
     else:

@@ -435,3 +435,89 @@ def test_iref_recovery_command_fails_without_the_gap_run(tmp_path):
     result = run_measure("iref_late", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
+
+
+# PROTECTION BENCHES
+
+def transient(current, flag, stop=100e-6, step=1e-7):
+    """a record of LED current and flag, each a function of time"""
+    times = sweep(0, stop, step)
+    return {"time": times, "iled": [current(t) for t in times], "otp": [flag(t) for t in times]}
+
+
+def test_iref_ramp_error_and_state():
+    reference = transient(lambda t: 4e-3, lambda t: 0.0, stop=20e-6)
+    ramp = transient(lambda t: 4.2e-3 if t > 50e-6 else 0.0, lambda t: 0.0, stop=140e-6)
+    figures = measure.iref_ramp(reference, ramp, 1.8)
+    assert figures["err_pct"] == pytest.approx(5.0)
+    assert figures["end_ua"] == pytest.approx(4200.0)
+    assert figures["tripped"] == 0
+
+
+def test_iref_ramp_tripped_prints_no_error():
+    off = transient(lambda t: 1e-7, lambda t: 1.8, stop=20e-6)
+    ramp = transient(lambda t: 2e-3 if t < 80e-6 else 2e-8, lambda t: 1.8 if t >= 80e-6 else 0.0, stop=140e-6)
+    figures = measure.iref_ramp(off, ramp, 1.8)
+    assert "err_pct" not in figures
+    assert figures["end_ua"] == pytest.approx(0.02)
+    assert figures["tripped"] == 1
+
+
+def test_trip_hold_reads_after_the_gap():
+    table = transient(lambda t: 5e-3 if 45e-6 < t < 48e-6 else (3e-6 if t > 60e-6 else 0.0), lambda t: 1.8)
+    figures = measure.trip_hold(table, 1.8)
+    assert figures["hold_ua"] == pytest.approx(3.0)
+    assert figures["tripped"] == 1
+
+
+def test_trip_hold_fails_untripped_before_the_gap():
+    table = transient(lambda t: 0.0, lambda t: 1.8 if t > 45e-6 else 0.0)
+    with pytest.raises(MeasureError):
+        measure.trip_hold(table, 1.8)
+
+
+def test_trip_hold_released_flag():
+    table = transient(lambda t: 4e-3 if t > 60e-6 else 0.0, lambda t: 1.8 if t < 55e-6 else 0.0)
+    figures = measure.trip_hold(table, 1.8)
+    assert figures["hold_ua"] == pytest.approx(4000.0)
+    assert figures["tripped"] == 0
+
+
+def test_powerup_peak_skips_the_first_microsecond_and_takes_the_worst():
+    first = transient(lambda t: 1e-3 if t < 0.9e-6 else 2e-6, lambda t: 1.8, stop=50e-6)
+    second = transient(lambda t: 7e-6 if 30e-6 < t < 31e-6 else 1e-7, lambda t: 1.8, stop=240e-6)
+    for runs in ((first, second), (second, first)):
+        figures = measure.powerup_hot(runs, 1.8)
+        assert figures["peak_ua"] == pytest.approx(7.0)
+        assert figures["tripped"] == 1
+
+
+def test_powerup_one_run_not_tripped():
+    tripped = transient(lambda t: 0.0, lambda t: 1.8, stop=50e-6)
+    clear = transient(lambda t: 0.0, lambda t: 0.0, stop=50e-6)
+    for runs in ((tripped, clear), (clear, tripped)):
+        assert measure.powerup_hot(runs, 1.8)["tripped"] == 0
+
+
+def test_supply_step_error_and_either_flag():
+    ramp = transient(lambda t: 4e-3, lambda t: 0.0, stop=60e-6)
+    step = transient(lambda t: 3.6e-3, lambda t: 0.0, stop=60e-6)
+    high = transient(lambda t: 0.0, lambda t: 1.8, stop=60e-6)
+    assert measure.supply_step(ramp, step, 1.8) == {"err_pct": pytest.approx(10.0), "tripped": 0}
+    assert measure.supply_step(ramp, high, 1.8)["tripped"] == 1
+    assert measure.supply_step(ramp, high, 1.8)["err_pct"] == pytest.approx(100.0)
+    with pytest.raises(MeasureError):
+        measure.supply_step(high, ramp, 1.8)
+
+
+def test_protection_missing_record_fails(tmp_path):
+    for bench in ("iref_ramp", "trip_hold", "powerup_hot", "supply_step"):
+        result = run_measure(bench, tmp_path)
+        assert result.returncode != 0
+        assert result.stdout == ""
+
+
+def test_protection_missing_flag_column_fails():
+    table = {"time": sweep(0, 60e-6, 1e-7), "iled": [1e-3] * 601}
+    with pytest.raises(MeasureError):
+        measure.supply_step(table, table, 1.8)

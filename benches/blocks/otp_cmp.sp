@@ -38,12 +38,13 @@ xrp17 rp16 rp17 sky130_fd_pr__res_generic_po w=1.7 l=237
 xrp18 rp17 rp18 sky130_fd_pr__res_generic_po w=1.7 l=237
 xrp19 rp18 rp19 sky130_fd_pr__res_generic_po w=1.7 l=237
 xrp20 rp19 0 sky130_fd_pr__res_generic_po w=1.7 l=237
-fph 0 iph vip 1.25
+fph 0 iph vip 0.75
+fpl 0 ix vip 0.5
 fpt 0 it vip 0.5
-iix 0 ix 2u
+iix ix 0 0.5u
 btemp t 0 v = temper
 
-xdut vdd 0 vp iph ix it vdd von otp otp_cmp
+xdut vdd 0 vp iph ix it vdd 0 von otp otp_cmp
 
 .control
 optran 0 0 0 2u 20u 0

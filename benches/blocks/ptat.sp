@@ -7,12 +7,13 @@ rsup sup vdd 10
 vss vss 0 0
 
 * CORE AND CLAMP
-xptat vdd vss va vb vg vp iph ipt ipd ipb ipe ips ptat
+xptat vdd vss va vb vg vp iph ipl ipt ipd ipb ipe ips ptat
 xclamp vdd vss vb va vg ipb clamp_amp
 
 * LOADS
 * resistors put each copy near 0.6 V at 27 C, as the receivers do
-rlh iph vss 120k
+rlh iph vss 200k
+rll ipl vss 300k
 vmc ipt ipt_m 0
 rlt ipt_m vss 300k    $ two units: Ip / 2
 rld ipd vss 300k

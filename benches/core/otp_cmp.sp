@@ -1,15 +1,16 @@
 otp_cmp cell: trip, release and hysteresis of the comparator on its own ladder, VP swept
 
-* Ih = 5 uA steers from the ladder top to the tap once tripped, so the threshold at IX drops by
-* Ih Rth = 5 uA x 15.3 kohm, about 77 mV at 27 C and 86 mV at 130 C: hyst_mv reads that step through the comparator.
-* The currents come from Norton sources (100 Mohm in parallel) to ground, as a mirror's would.
+* Ih = 3 uA steers from the ladder top to the tap once tripped, so the threshold at IX drops by
+* Ih Rth = 3 uA x 24.5 kohm, about 74 mV at 27 C and 80 mV at 130 C: hyst_mv reads that step through the comparator.
+* The currents come from Norton sources (100 Mohm in parallel) to ground, as a mirror's would; IX
+* gets the ladder's standing current, IPL less the sink's Ix.
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1
 
 vpin vp_s 0 0.3
 rvp vp_s vp 1k
 
-iiph 0 iph 5u
+iiph 0 iph 3u
 riph iph 0 100meg
 iix 0 ix 2u
 rix ix 0 100meg
@@ -19,7 +20,7 @@ rit it 0 100meg
 rok vdd ok 1k
 cotp otp 0 50f
 
-xdut vdd 0 vp iph ix it ok von otp otp_cmp
+xdut vdd 0 vp iph ix it ok 0 von otp otp_cmp
 
 .control
 optran 0 0 0 100n 10u 0
