@@ -23,11 +23,11 @@ rle ipe vss 300k
 rls ips vss 1.2meg
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 save v(vg) v(out) v(va) v(vb) i(vinj) i(vmc)
 
 * OPERATING POINT
-* With this optran every operating point is a 20 us power-up transient, not a Newton solution,
+* With this optran every operating point is a 40 us power-up transient, not a Newton solution,
 * so the loop is judged only where the clamp has settled: |VA - VB| below 2 mV, Ip above 1 uA.
 op
 let vos_mv = (v(va) - v(vb)) * 1e3

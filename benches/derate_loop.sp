@@ -9,7 +9,7 @@ ivp 0 VP dc 0 ac 0
 .nodeset v(OTP)=0
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 op

@@ -8,7 +8,7 @@ xdut VDD 0 LED IREF RANGE OTP nentsd lret={rret * 20 / rm4}
 .include cells/nentsd.spice
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"

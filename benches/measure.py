@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the nentsd benches, read from the tables that the decks write with wrdata."""
 
 import cmath
 import math

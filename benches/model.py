@@ -1,20 +1,3 @@
-#!/usr/bin/env python3
-"""The model bench: fits the real-number model (model/nentsd.sv) from block simulations at the corner
-that signoff runs it at, runs the model in Icarus over the otp and derate benches' sweeps, and holds
-it against the whole circuit simulated at the same corner.
-
-    core.sp   ptat, clamp_amp, otp_cmp and derate, 80-150 C: VP, Ih, the ladder, the comparator's
-              decision and Iex
-    sink.sp   sink and err_amp, -40-150 C, both ranges, with and without Iex: the set current, the
-              range ratio and Ix
-    whole.sp  the whole circuit, rising, 10 mA range: the LED current and the trip
-
-Figures: trip_err_c (model trip against the whole circuit's), isink_err_pct (largest 10 mA current
-difference from -40 C to 2 C below the whole circuit's trip, as a share of its I(27)), i120_pct
-(the model's I(120) share, the worse range), and the model's own trip, release and onset.
-Any failed simulation or fit ends the bench non-zero.
-"""
-
 import math
 import os
 import subprocess
@@ -26,7 +9,7 @@ from measure import MeasureError, column, derate, edges, otp, read_table, value_
 T0 = 130.0          # C, centre of the fits around the trip (the model's T0)
 TK0 = 273.15
 T_SINK = 27.0       # C, centre of the sink fit
-IX_FIT = 2e-6       # A, Ix of core.sp (its iix)
+IX_FIT = 0.5e-6     # A, Ix of core.sp (its iix), out of the ladder top
 IEX_FIT = 1.25e-6   # A, the second Iex of sink.sp
 IREF_FIT = 10e-6    # A, IREF of sink.sp and whole.sp
 IEX_MIN = 0.1e-6    # A, Iex above which the derating fit reads the follower as linear
@@ -84,9 +67,9 @@ def crossing(xs, ys, level):
 
 
 def fit_core(table, trip_table, ix=IX_FIT, t0=T0):
-    """VP, Ih, the ladder, the comparator's offset and Rdeg, from core.sp's two sweeps.
+    """VP, Ih, Il, the ladder, the comparator's offset and Rdeg, from core.sp's two sweeps.
 
-    VP = AP Tk + BP; Ih = AH Tk + BH; VBE3 = VBE0 - SBE (T - T0); Ron, Rth and Rdeg = R0 + R1 (T - T0),
+    VP = AP Tk + BP; Ih = AH Tk + BH; Il = AL Tk + BL; VBE3 = VBE0 - SBE (T - T0); Ron, Rth and Rdeg = R0 + R1 (T - T0),
     all from the sweep with the comparator held cleared. The comparator trips (trip_table, OK high)
     between two points of its grid; VOS_CMP is VP - V(IX) half-way between them. VP - VON = VOS_DER
     + Iex Rdeg wherever Iex exceeds IEX_MIN."""
@@ -95,14 +78,16 @@ def fit_core(table, trip_table, ix=IX_FIT, t0=T0):
         raise MeasureError("core fit needs a rising temperature sweep")
     vp, von, vix = column(table, "vp"), column(table, "von"), column(table, "vix")
     ve3, ih, iex = column(table, "ve3"), column(table, "ih"), column(table, "iex")
-    if min(ih) <= 0:
-        raise MeasureError("core fit: no Ih into the ladder")
+    il = column(table, "il")
+    if min(ih) <= 0 or min(il) <= ix:
+        raise MeasureError("core fit: no Ih into the ladder, or Il not above Ix")
     kelvin = [t + TK0 for t in temps]
     dt = [t - t0 for t in temps]
-    ladder = [ix + i for i in ih]
+    ladder = [a + b - ix for a, b in zip(il, ih)]
     p = {}
     p["AP"], p["BP"], res_vp = line(kelvin, vp)
     p["AH"], p["BH"], _ = line(kelvin, ih)
+    p["AL"], p["BL"], _ = line(kelvin, il)
     slope, p["VBE0"], res_vbe = line(dt, ve3)
     p["SBE"] = -slope
     p["RON1"], p["RON0"], _ = line(dt, [(a - b) / i for a, b, i in zip(von, ve3, ladder)])

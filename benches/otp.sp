@@ -7,7 +7,7 @@ rsup vdd_s VDD 0.1
 vmm mm_flag 0 {MC_MM_SWITCH}
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 op

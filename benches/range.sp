@@ -13,7 +13,7 @@ xdut VDD 0 LED IREF RANGE OTP nentsd
 .include cells/nentsd.spice
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 tran 10n 100u

@@ -7,7 +7,7 @@ rsup vdd_s VDD 0.1
 ihold xdut.ix 0 pwl(0 10u 20u 10u 20.1u 0)
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 tran 10n 80u 0 100n

@@ -5,7 +5,7 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"

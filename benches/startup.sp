@@ -11,7 +11,7 @@ ikick 0 xdut.ipb dc 0 pwl(0 2u 2u 2u 2.1u 0)
 ilift 0 xdut.va dc 0 pwl(0 0.5u 2u 0.5u 2.1u 0)
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 * VP is the PTAT copy IPC on Rp, so it settles exactly as Ip does

@@ -319,3 +319,11 @@ def matched(cell, group, boxes, vias=None):
         line += " vias " + " ".join(str(v) for v in vias)
     print(line)
     return distance
+
+
+def quad_via(cell, x, y):
+    """2 x 2 via1 cuts centred on (x, y) with 0.7 um m1 and m2 pads; returns the cut count"""
+    box = rect(cell, "m1", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
+    rect(cell, "m2", box.left, box.bottom, box.right, box.top)
+    count, _ = cuts(cell, "via", box, ENC["via"])
+    return count

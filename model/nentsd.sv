@@ -1,12 +1,4 @@
-// nentsd_model: real-number model of the nentsd LED sink (derating and over-temperature shutdown)
-//
-// Static: every output follows the inputs at once; no clock, no settling, no start-up delay.
-// The one state is the comparator's latch, tripped, which gives the hysteresis.
-//
-// The parameter defaults are the typical corner's fit, rounded to four digits (the model bench,
-// benches/model.py, at the typical corner with the drawn core extracted); the model bench passes
-// each corner's own fit with iverilog -P. Terms named *0 hold the value at T0 (the ladder and Rdeg, fitted around
-// the trip) and *1 the slope per kelvin; the sink's terms are fitted around 27 C.
+// Real-number model of the nentsd LED sink's derating and over-temperature shutdown.
 
 module nentsd_model #(
   parameter real T0       = 130.0,       // C, centre of the fits around the trip
@@ -14,12 +6,14 @@ module nentsd_model #(
   // ptat: VP = Ip Rp
   parameter real AP       = 0.001808,    // V/K
   parameter real BP       = 0.01205,     // V
-  // ptat copy IPH: hysteresis current Ih
+  // ptat copies IPH (hysteresis current Ih) and IPL (the ladder's standing current Il)
   parameter real AH       = 9.699e-09,   // A/K
   parameter real BH       = 2.138e-06,   // A
+  parameter real AL       = 6.466e-09,   // A/K
+  parameter real BL       = 1.425e-06,   // A
   // set chain: Ix, the ladder's copy of IREF
   parameter real KX       = 0.2001,
-  // otp_cmp ladder: pedestal pnp Q3 at Ix + Ih, Ron, Rth
+  // otp_cmp ladder: pedestal pnp Q3 at Il + Ih - Ix, Ron, Rth
   parameter real VBE0     = 0.5483,      // V at T0
   parameter real SBE      = 0.001815,    // V/K, VBE falls as the die heats
   parameter real RON0     = 6835.0,      // ohm
@@ -57,7 +51,7 @@ module nentsd_model #(
   localparam real T_SINK = 27.0;  // C, centre of the sink fit
 
   // circuit nodes and currents, visible for probing
-  real vp, ih, ix, vbe3, ron, rth, von, vtrip, vrel, rdeg, iex, n, iset;
+  real vp, ih, il, ix, ladder, vbe3, ron, rth, von, vtrip, vrel, rdeg, iex, n, iset;
   logic range_hi, iref_ok;
   logic tripped = 1'b0;  // comparator latch: the die starts cold
 
@@ -73,23 +67,27 @@ module nentsd_model #(
     // ptat
     vp   = AP * (temp_c + TK0) + BP;             // Ip Rp, PTAT
     ih   = AH * (temp_c + TK0) + BH;             // IPH, PTAT hysteresis current
+    il   = AL * (temp_c + TK0) + BL;             // IPL, PTAT standing current of the ladder
     // set chain
     ix   = KX * iref;                            // Ix, ladder bias copy of IREF
     iref_ok = (iref > IREF_OK);                  // OK: IREF/10 against 0.5 uA
 
-    // otp_cmp ladder: Q3 and Ron always carry Ix + Ih; Ih leaves the top for the VON tap once tripped
-    vbe3  = VBE0 - SBE * (temp_c - T0);          // pnp Q3 pedestal at Ix + Ih
+    // otp_cmp ladder: Ix leaves the top where Il enters, so a short IREF raises the threshold;
+    // Q3 and Ron always carry Il + Ih - Ix; Ih leaves the top for the VON tap once tripped
+    ladder = il + ih - ix;
+    vbe3  = VBE0 - SBE * (temp_c - T0);          // pnp Q3 pedestal at the ladder current
     ron   = RON0 + RON1 * (temp_c - T0);         // Ron, Q3 to VON
     rth   = RTH0 + RTH1 * (temp_c - T0);         // Rth, VON to the ladder top
-    von   = vbe3 + (ix + ih) * ron;              // VON, the derating knee
-    vtrip = von + (ix + ih) * rth;               // ladder top with Ih steered there (OTP = 0)
-    vrel  = von + ix * rth;                      // ladder top with Ih steered to VON (OTP = 1)
+    von   = vbe3 + ladder * ron;                 // VON, the derating knee
+    vtrip = von + ladder * rth;                  // ladder top with Ih steered there (OTP = 0)
+    vrel  = von + (il - ix) * rth;               // ladder top with Ih steered to VON (OTP = 1)
 
-    // otp_cmp comparator and NAND: set above VTRIP, cleared below VREL, held between;
-    // held cleared while IREF is absent (no Ix, so the threshold would sit 16 C low)
-    if (!iref_ok)                   tripped = 1'b0;
-    else if (vp - vtrip >= VOS_CMP) tripped = 1'b1;
-    else if (vp - vrel <= VOS_CMP)  tripped = 1'b0;
+    // otp_cmp comparator and state latch: set above VTRIP, cleared below VREL, held between;
+    // frozen both ways while IREF is absent, so an IREF gap neither sets nor clears a trip
+    if (iref_ok) begin
+      if (vp - vtrip >= VOS_CMP)     tripped = 1'b1;
+      else if (vp - vrel <= VOS_CMP) tripped = 1'b0;
+    end
 
     // derate: the follower puts VP on Rdeg against the buffered VON; one quadrant
     rdeg = RDEG0 + RDEG1 * (temp_c - T0);        // Rdeg, twelve R1 units

@@ -1,21 +1,10 @@
-// nentsd_sweep: temperature sweep of nentsd_model for the model bench
-//
-// The parameters are nentsd_model's, with its defaults; the bench sets a corner's fit with
-// iverilog -P nentsd_sweep.NAME=value.
-//
-// Plusargs:
-//   +out=FILE             table to write (required)
-//   +range=0|1            2 mA or 10 mA range (default 1)
-//   +iref=A +vdd=V        defaults 10e-6 and 1.8
-//   +from=C +to=C +step=C first sweep, rising if to > from; step > 0 (defaults -40, 150, 0.1)
-//   +from2=C +to2=C       optional second sweep continuing from the first one's state
-// Table: "temp iled otp", then one line a point. Any NaN or infinity, or a bad argument, ends
-// the run with $fatal, so vvp exits non-zero.
+// Temperature sweep of nentsd_model for the model bench, one table line a point.
 
 module nentsd_sweep #(
   parameter real T0 = 130.0, parameter real TK0 = 273.15,
   parameter real AP = 0.001808, parameter real BP = 0.01205,
   parameter real AH = 9.699e-09, parameter real BH = 2.138e-06,
+  parameter real AL = 6.466e-09, parameter real BL = 1.425e-06,
   parameter real KX = 0.2001,
   parameter real VBE0 = 0.5483, parameter real SBE = 0.001815,
   parameter real RON0 = 6835.0, parameter real RON1 = 6.46,
@@ -33,7 +22,7 @@ module nentsd_sweep #(
   real iled, otp;
 
   nentsd_model #(
-    .T0(T0), .TK0(TK0), .AP(AP), .BP(BP), .AH(AH), .BH(BH), .KX(KX),
+    .T0(T0), .TK0(TK0), .AP(AP), .BP(BP), .AH(AH), .BH(BH), .AL(AL), .BL(BL), .KX(KX),
     .VBE0(VBE0), .SBE(SBE), .RON0(RON0), .RON1(RON1), .RTH0(RTH0), .RTH1(RTH1),
     .VOS_CMP(VOS_CMP), .IREF_OK(IREF_OK), .VOS_DER(VOS_DER), .RDEG0(RDEG0), .RDEG1(RDEG1),
     .I0_HI(I0_HI), .C1_HI(C1_HI), .C2_HI(C2_HI), .N_HI(N_HI), .D1_HI(D1_HI),

@@ -1,7 +1,4 @@
-// tb_nentsd: self-check of nentsd_model with its default (typical) parameters
-//
-// Prints one line a failed check, then "failures = N", and finishes; the count is judged by the
-// caller (model/run_tb.sh), so the exit code is 0 either way.
+// Self-check of nentsd_model with its default (typical) parameters.
 
 module tb_nentsd;
 
@@ -131,7 +128,7 @@ module tb_nentsd;
           $sformatf("range switched back up: %.4g mA, expected %.4g mA", i_back * 1e3, i_hi * 1e3));
     check(!high(otp), "range: OTP high at 27 C");
 
-    // -- IREF absent: dark and OTP low, cold and hot; the trip comes back with IREF at 140 C
+    // -- IREF absent: dark, and the state frozen both ways (no trip taken, none cleared)
     iref = 0.0; temp_c = 27.0; sample();
     check(iled == 0.0 && otp == 0.0,
           $sformatf("IREF absent at 27 C: iled %g A, otp %g V, expected 0 and 0", iled, otp));
@@ -142,14 +139,17 @@ module tb_nentsd;
     check(high(otp) && iled == 0.0,
           $sformatf("IREF back at 140 C: otp %g V, iled %g A, expected tripped", otp, iled));
     iref = 0.0; sample();
-    check(otp == 0.0 && iled == 0.0,
-          $sformatf("IREF removed while tripped at 140 C: otp %g V, iled %g A, expected 0 and 0",
+    check(high(otp) && iled == 0.0,
+          $sformatf("IREF removed while tripped at 140 C: otp %g V, iled %g A, expected tripped",
                     otp, iled));
-    // a trip is not taken while IREF is absent: back at 110 C (below the trip) the LED is lit
+    // cooled into the hysteresis band during the gap: the trip is kept when IREF returns
     temp_c = 110.0; sample();
     iref = IREF; sample();
+    check(high(otp) && iled == 0.0,
+          $sformatf("IREF back at 110 C after a trip: otp %g V, iled %g A, expected tripped", otp, iled));
+    temp_c = 80.0; sample();
     check(!high(otp) && iled > 0.0,
-          $sformatf("IREF back at 110 C: otp %g V, iled %g A, expected lit", otp, iled));
+          $sformatf("cooled to 80 C: otp %g V, iled %g A, expected lit", otp, iled));
 
     // -- every sample was a number
     check(bad_samples == 0,

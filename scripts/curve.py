@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Prints the LED current against temperature from the typical derate runs, both ranges."""
 
 import os
 import sys

@@ -1,14 +1,4 @@
 #!/usr/bin/env python3
-"""The datasheet's plots (doc/plot_*.png), drawn from the records of one whole sign-off run.
-
-    python3 scripts/datasheet_plots.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS LABEL
-
-SPEC_FOLDER is the sign-off run's spec folder (build/signoff/nentsd/spec, left by
-`signoff run signoff/nentsd.toml`); DATASHEET_SPEC_FOLDERS names those of `make datasheet-runs`
-with {corner} and {bench} in it; LABEL names the runs in each plot. Every record a plot needs must
-be there: a missing or garbled one stops the script with an error.
-The drawn core's plots (doc/layout_*.png) come from scripts/layout_png.py.
-"""
 
 import cmath
 import math

@@ -1,17 +1,4 @@
 #!/usr/bin/env python3
-"""The datasheet's electrical characteristics, read from the figures that the benches of one whole
-sign-off run printed (and those of `make datasheet-runs`), written into doc/datasheet.md between its
-table markers.
-
-    python3 scripts/datasheet_table.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS RUN_LABEL
-
-SPEC_FOLDER is build/signoff/nentsd/spec after `signoff run signoff/nentsd.toml`;
-DATASHEET_SPEC_FOLDERS names the datasheet benches' folders with {bench} and {corner} in it
-(build/signoff/datasheet.{corner}.{bench}/spec, as `make datasheet-runs` leaves them).
-Each row gives the least, typical and greatest value of one printed figure over the run folders that
-its pattern picks: the three corners, and the mismatch samples where the row says so. A row whose
-figure is missing in any folder it picks, or that picks none, stops the script.
-"""
 
 import fnmatch
 import os
@@ -135,7 +122,7 @@ def table(spec, datasheet_spec, label):
 
 def main(argv):
     if len(argv) != 4:
-        raise SystemExit(__doc__)
+        raise SystemExit("usage: datasheet_table.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS RUN_LABEL")
     text = table(argv[1], argv[2], argv[3])
     path = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "doc", "datasheet.md")
     with open(path) as handle:

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Draws doc/layout_CELL.png from build/gds/CELL.gds with the kit's layer colours. Run with $PYTHON_EXE
-after `make layout`; the PNGs are generated files, committed for the datasheet."""
 
 import os
 import sys

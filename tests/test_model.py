@@ -14,12 +14,12 @@ from measure import MeasureError, read_table  # noqa: E402
 ROOT = os.path.join(os.path.dirname(__file__), "..")
 
 # a typical corner's fit, rounded (benches/model.py at typical)
-TYPICAL = {"T0": 130.0, "IREF_FIT": 10e-6, "AP": 1.808e-3, "BP": 0.012, "AH": 9.70e-9, "BH": 2.14e-6,
-           "KX": 0.2001, "VBE0": 0.5483, "SBE": 1.815e-3, "RON0": 6835.0, "RON1": 6.46,
-           "RTH0": 17088.0, "RTH1": 16.15, "VOS_CMP": -0.33e-3, "VOS_DER": -4.9e-3,
-           "RDEG0": 91314.0, "RDEG1": 80.8, "I0_HI": 9.957e-3, "C1_HI": -1.2e-5, "C2_HI": 1.4e-8,
-           "N_HI": 3987.0, "D1_HI": -9.6e-6, "I0_LO": 1.9947e-3, "C1_LO": -7.9e-6,
-           "C2_LO": 1.5e-8, "N_LO": 798.7, "D1_LO": -5.8e-6}
+TYPICAL = {"T0": 130.0, "IREF_FIT": 10e-6, "AP": 1.805e-3, "BP": 0.01402, "AH": 5.796e-9, "BH": 1.297e-6,
+           "AL": 3.867e-9, "BL": 8.645e-7, "KX": 0.04998, "VBE0": 0.5350, "SBE": 1.830e-3,
+           "RON0": 10253.0, "RON1": 9.69, "RTH0": 27341.0, "RTH1": 25.84, "VOS_CMP": -0.05e-3,
+           "VOS_DER": -4.8e-3, "RDEG0": 91330.0, "RDEG1": 81.5, "I0_HI": 9.957e-3, "C1_HI": -1.29e-5,
+           "C2_HI": 2.1e-8, "N_HI": 3991.0, "D1_HI": -2.67e-5, "I0_LO": 1.9947e-3, "C1_LO": -8.8e-6,
+           "C2_LO": 2.2e-8, "N_LO": 799.5, "D1_LO": -2.19e-5}
 
 
 def sweep(start, stop, step):
@@ -30,23 +30,23 @@ def sweep(start, stop, step):
 def core_tables(p, ix=model.IX_FIT, t0=model.T0):
     """core.sp's two tables for a circuit that follows the model's equations exactly."""
     temps = sweep(80.0, 150.0, 1.0)
-    table = {name: [] for name in ("temp-sweep", "vp", "von", "vix", "ve3", "ih", "iex", "vddn")}
+    table = {name: [] for name in ("temp-sweep", "vp", "von", "vix", "ve3", "ih", "il", "iex", "vddn")}
     for t in temps:
         dt, tk = t - t0, t + model.TK0
-        vp, ih = p["AP"] * tk + p["BP"], p["AH"] * tk + p["BH"]
+        vp, ih, il = p["AP"] * tk + p["BP"], p["AH"] * tk + p["BH"], p["AL"] * tk + p["BL"]
         ve3 = p["VBE0"] - p["SBE"] * dt
-        von = ve3 + (ix + ih) * (p["RON0"] + p["RON1"] * dt)
-        vix = von + (ix + ih) * (p["RTH0"] + p["RTH1"] * dt)
+        von = ve3 + (il + ih - ix) * (p["RON0"] + p["RON1"] * dt)
+        vix = von + (il + ih - ix) * (p["RTH0"] + p["RTH1"] * dt)
         iex = max(0.0, (vp - von - p["VOS_DER"]) / (p["RDEG0"] + p["RDEG1"] * dt))
-        for name, value in zip(table, (t, vp, von, vix, ve3, ih, iex, 1.8)):
+        for name, value in zip(table, (t, vp, von, vix, ve3, ih, il, iex, 1.8)):
             table[name].append(value)
     trip = {"temp-sweep": sweep(110.0, 150.0, 0.2), "otp": [], "vddn": []}
     for t in trip["temp-sweep"]:
         # the comparator's decision, from the exact levels at t
         dt, tk = t - t0, t + model.TK0
-        ih = p["AH"] * tk + p["BH"]
-        vix = (p["VBE0"] - p["SBE"] * dt + (ix + ih) * (p["RON0"] + p["RON1"] * dt)
-               + (ix + ih) * (p["RTH0"] + p["RTH1"] * dt))
+        ladder = p["AH"] * tk + p["BH"] + p["AL"] * tk + p["BL"] - ix
+        vix = (p["VBE0"] - p["SBE"] * dt + ladder * (p["RON0"] + p["RON1"] * dt)
+               + ladder * (p["RTH0"] + p["RTH1"] * dt))
         gap = p["AP"] * tk + p["BP"] - vix
         trip["otp"].append(1.8 if gap >= p["VOS_CMP"] else 0.0)
         trip["vddn"].append(1.8)
@@ -99,7 +99,7 @@ def test_singular_fit_fails():
 def test_fit_core_recovers_the_circuit():
     table, trip = core_tables(TYPICAL)
     p, checks = model.fit_core(table, trip)
-    for name in ("AP", "BP", "AH", "BH", "VBE0", "SBE", "RON0", "RON1", "RTH0", "RTH1", "RDEG0",
+    for name in ("AP", "BP", "AH", "BH", "AL", "BL", "VBE0", "SBE", "RON0", "RON1", "RTH0", "RTH1", "RDEG0",
                  "RDEG1"):
         assert p[name] == pytest.approx(TYPICAL[name], rel=1e-6, abs=1e-12), name
     assert p["VOS_DER"] == pytest.approx(TYPICAL["VOS_DER"], abs=1e-9)
@@ -287,3 +287,10 @@ def test_records_prints_the_fine_trip(tmp_path, capsys):
     line = capsys.readouterr().out.strip()
     trip = float(line.split("trip_c = ")[1].split(",")[0])
     assert 128.0 <= trip <= 132.0
+
+
+def test_fit_core_fails_with_il_below_ix():
+    table, trip = core_tables(TYPICAL)
+    table["il"] = [0.4e-6] * len(table["il"])
+    with pytest.raises(MeasureError):
+        model.fit_core(table, trip)

@@ -9,7 +9,7 @@ von von 0 0.70
 vp vp 0 dc 0.70 ac 1
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 dc vp 0.6 0.9 0.005
 let iex = -i(vam)
 let x = v(xdut.x)

@@ -47,7 +47,7 @@ btemp t 0 v = temper
 xdut vdd 0 vp iph ix it vdd 0 von otp otp_cmp
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 save v(vdd) v(t) v(vp) v(von) v(otp)
 
 * RISING

@@ -21,11 +21,11 @@ rle ipe vss 300k
 rls ips vss 1.2meg
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 save v(vdd) v(sup) i(vmc) v(va) v(vb)
 
 * TEMPERATURE SWEEP
-* With this optran the first point is a 20 us power-up transient and later points start from
+* With this optran the first point is a 40 us power-up transient and later points start from
 * the previous one; two lead-in points below -40 C leave margin for that first settling.
 dc temp -42 150 1
 let ip = 2 * i(vmc)

@@ -36,7 +36,7 @@ vprobe AOUT GATE dc 0 ac 0
 iprobe 0 GATE dc 0 ac 0
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 save i(vled) i(vdd) i(vprobe) v(AOUT) v(GATE) v(SET) v(FB)
 
 * 10 MA RANGE

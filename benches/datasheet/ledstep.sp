@@ -5,7 +5,7 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 * the harness's LED supply, through its 1 ohm and 20 pF; the operating point is at 2.0 V
 alter @vled[pwl] = [ 0 2.0 10e-6 2.0 10.1e-6 3.0 40e-6 3.0 40.1e-6 2.0 ]
 save i(vled) @cled[i] v(led) v(otp)

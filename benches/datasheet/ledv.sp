@@ -5,7 +5,7 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 save i(vled) v(led) v(otp)
 * the LED supply in 20 mV steps, to 3.64 V so that the pin (1 ohm x ILED below it) reaches 3.6 V
 dc vled 0 3.64 0.02

@@ -1,6 +1,4 @@
 #!/usr/bin/env python3
-"""Figures of the datasheet benches that ngspice's meas does not read well: settling after an LED
-pin step and after a power-up. Reads the tables that ledstep.sp and powerup.sp write with wrdata."""
 
 import math
 import os

@@ -15,7 +15,7 @@ xdut VDD 0 LED IREF RANGE OTP nentsd
 .include cells/nentsd.spice
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 * each operating point is at the sources' time-zero values: VDD at 0 V, the circuit unpowered
 save v(vdd) v(vdd_s) @iref[current] i(vled) v(otp)
 set wr_singlescale

@@ -1,19 +1,22 @@
 nentsd model fit: PTAT core, comparator ladder and derating over 80-150 C
 * The blocks as in nentsd (cells/nentsd.spice), with the sink replaced by what it gives them: Ix
-* from VDD into the ladder top, the set chain's diode level at ISUB, and OK held low. OK low keeps
-* Ih at the ladder top at every temperature, so one sweep gives the trip level V(IX), the tap VON
-* and the pedestal VBE3 without a state. A second sweep with OK high finds where the comparator
-* trips, which sets its offset: its decision snaps through the Ih steering before O1 is half-way.
-.param ix_a=2u
+* out of the ladder top, the set chain's diode level at ISUB, and OK low with RST high, which
+* keep Ih at the ladder top at every temperature, so one sweep gives the trip level V(IX), the tap
+* VON and the pedestal VBE3 without a state. A second sweep with OK high and RST low finds where
+* the comparator trips, which sets its offset: its decision snaps through the Ih steering before
+* O1 is half-way.
+.param ix_a=0.5u
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1
-xptat vdd 0 va vb vg vp iph_p ipt ipd ipb ipe ips ptat
+xptat vdd 0 va vb vg vp iph_p ipl_p ipt ipd ipb ipe ips ptat
 xclamp vdd 0 vb va vg ipb clamp_amp
 vih iph_p iph 0                       $ Ih into the ladder
-xcmp vdd 0 vp iph ix ipt ok von otp otp_cmp
+vil ipl_p ix 0                        $ Il into the ladder top
+xcmp vdd 0 vp iph ix ipt ok rst von otp otp_cmp
 xder vdd 0 vp von ipd isub derate
-iix vdd ix {ix_a}                      $ Ix, as the sink's copy of IREF / 5
-vok ok 0 0                             $ comparator held cleared
+iix ix 0 {ix_a}                        $ Ix, as the sink's copy of IREF / 20
+vok ok 0 0                             $ comparator state frozen
+vrst rst 0 {vdd}                       $ and cleared
 vsub isub 0 {vdd - 0.75}               $ set-chain PMOS diode level; i(vsub) is Iex
 rle ipe 0 300k                         $ error amplifier bias, as in the block bench
 rls ips 0 1.2meg                       $ sink bias
@@ -24,22 +27,24 @@ cvon von 0 40f
 cix ix 0 60f
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
-save v(vp) v(von) v(ix) v(xcmp.e3) i(vih) i(vsub) v(vdd) v(otp)
+save v(vp) v(von) v(ix) v(xcmp.e3) i(vih) i(vil) i(vsub) v(vdd) v(otp)
 dc temp 80 150 1
 let vp = v(vp)
 let von = v(von)
 let vix = v(ix)
 let ve3 = v(xcmp.e3)
 let ih = i(vih)
+let il = i(vil)
 let iex = i(vsub)
 let vddn = v(vdd)
-wrdata core.dat vp von vix ve3 ih iex vddn
+wrdata core.dat vp von vix ve3 ih il iex vddn
 * OK HIGH: the trip, on a 0.2 C grid
 let vok_on = vddn[0]
 alter vok dc = $&vok_on
+alter vrst dc = 0
 dc temp 110 150 0.2
 let otp = v(otp)
 let vddn = v(vdd)

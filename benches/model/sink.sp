@@ -1,22 +1,24 @@
 nentsd model fit: sink and error amplifier over -40-150 C, both ranges, with and without Iex
 * The sink with its bias from the PTAT core and clamp, as in nentsd. The derating mirror is a
-* current Iex into ISUB (0 and 1.25 uA, half the set chain's 2.5 uA), the ladder a 0.9 V source
-* at IX that takes Ix, the comparator a low OTP. LED, reference and range as in the harness.
+* current Iex into ISUB (0 and 1.25 uA, half the set chain's 2.5 uA), the ladder a 0.75 V source
+* at IX that gives Ix, the comparator a low OTP. LED, reference and range as in the harness.
 .param rsel=1 iref_a=10u iex_a=0
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1
-xptat vdd 0 va vb vg vp iph ipt ipd ipb ipe ips ptat
+xptat vdd 0 va vb vg vp iph ipl ipt ipd ipb ipe ips ptat
 xclamp vdd 0 vb va vg ipb clamp_amp
-rlh iph 0 120k                         $ comparator ladder, tail and derating bias, as in the block bench
+rlh iph 0 200k                         $ comparator ladder, tail and derating bias, as in the block bench
+rll ipl 0 300k
 rlt ipt 0 300k
 rld ipd 0 300k
 xerr vdd 0 set fb gate ipe err_amp
-xsink vdd 0 pgnd led iref range otp isub ix ips set fb gate ok sink
+xsink vdd 0 pgnd led iref range otp isub ix ips set fb gate ok rst sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40    $ strap to the VSS pad, as in nentsd
 iex vdd isub {iex_a}                   $ derating current
-vix ix 0 0.9                           $ ladder top; i(vix) is Ix
+vix ix 0 0.75                          $ ladder top; -i(vix) is Ix
 votp otp 0 0
 cok ok 0 30f
+crst rst 0 30f
 iref 0 iref {iref_a}
 rref iref 0 100meg
 vrange rng_s 0 dc {rsel*vdd}
@@ -30,29 +32,29 @@ cgate gate 0 40f
 cisub isub 0 60f
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 save i(vled) i(vix)
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = i(vix)
+let ix = -i(vix)
 wrdata sink_hi_0.dat iled ix
 alter iex dc = 1.25u
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = i(vix)
+let ix = -i(vix)
 wrdata sink_hi_1.dat iled ix
 alter vrange dc = 0
 alter iex dc = 0
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = i(vix)
+let ix = -i(vix)
 wrdata sink_lo_0.dat iled ix
 alter iex dc = 1.25u
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = i(vix)
+let ix = -i(vix)
 wrdata sink_lo_1.dat iled ix
 .endc
 .end

@@ -8,7 +8,7 @@ rsup vdd_s VDD 0.1
 .include benches/harness.inc
 
 .control
-optran 0 0 0 2u 20u 0
+optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 save i(vled) v(otp)

@@ -227,3 +227,49 @@ empties the `--out` folder before each run, so only the last bench of each corne
 its records, and the characteristics generator stopped on the missing ledv folders. Fix: one
 `--out` folder a corner and a bench (`build/signoff/datasheet.CORNER.BENCH`); all twelve runs then
 kept their records.
+
+## Ix of 1 uA over-compensated the res corners
+With Ix taken out of the ladder top, the first cut used 1 uA (two IREF units). Ix Rth then moved
+against VBE3 by more than VBE3 moves with the res corner, and the trip turned over: 126.0 C at slow
+and 131.6 C at fast against 129.2 C typical (cleared-state crossing of VP and the ladder top,
+schematic, `dc temp` with the latch held clear). At 126 C, where the supply-step row sits, the slow
+corner was already tripped. Fix: Ix is 0.5 uA (one unit) and Ron is three units, Rth eight; the
+same estimate gives 129.0, 130.7 and 132.0 C, and the otp bench reads 131 C at typical.
+
+## A slow power-up read cool at 140 C
+With EN waiting for OK, a 200 us VDD ramp at 140 C still lit the LED at 4.7 mA from 135 us on
+(VDD 1.22-1.35 V, typical, schematic), then tripped at 1.44 V. The comparator had VP on the diode
+side of its pair: below about 1.4 V the load diode leaves the side with the higher gate no drain
+headroom, and O1 read "cool" however hot the die was. Fix: the ladder top drives the diode side and
+VP the output side, and O1 low is now the trip, so a starved pair reads "hot" on either side. The
+same ramp now trips when OK rises at VDD 1.18 V and the LED stays below 0.6 uA at every corner.
+
+## An OK delay from one PMOS at full VDS
+The OK delay's charging current came first from one lvt PMOS, W 1, L 20, on the gate of the
+IREF/10 diode. Its drain sees nearly VDD where the diode unit's bottom device sits at a fraction of
+a volt, so it gave about 0.6 uA, not the 0.25 uA intended, and OK rose 4 us after DET. Fix: two such
+devices in series into four MOS capacitors (3.6 pF); OK now rises about 12 us after DET (typical).
+
+## First point of a second DC sweep taken before OK
+The model bench's whole-circuit sweep read 2.67 mA at 110.5 C between 6.16 and 6.01 mA, and
+isink_err_pct came out at 34 % (typical, schematic). Each `dc` starts from a fresh operating
+point, which under `optran` is a power-up of the window's length. With OK 12 us after the core
+runs and the LED's soft start after it, 20 us was too short at that first point. Fix: every deck
+sets `optran 0 0 0 2u 40u 0`. The otp bench took 80 s against 78 s with the 20 us window (typical,
+schematic, alone), since ngspice takes 50 steps a window either way; model_sink then reads 0.26 %.
+
+## Contact heads in the drawn comparator's netlist
+The ladder's contact heads were written into otp_cmp.spice as the kit's contact resistor (mrcp1),
+as sink.spice carries them. LVS of the drawn cell then failed: the layout has no such device, and
+netgen reported the nets between each head and its unit as unmatched. A capacitance extraction
+carries no head resistance either. Magic's resistance extraction (parasitics "rc") does carry the
+contacts, about 19 ohm an end on this ladder, but on the old drawing it also put 2.25 kohm between
+the IX port and the ladder's end, which was not pinned down, so it was not adopted. The heads stay
+out of the netlist and are listed in signoff/pending.
+
+## OK stuck high no longer caught where it was
+The planted fault ok_stuck_high (OK always high) had been caught by iref_late. With the ladder that
+errs the safe way, a late IREF no longer trips the comparator, and with the fault the iref_late,
+trip_hold and powerup_hot rows all held, as did the supply step at 126 C, at every corner. The fault
+does show at 128 C, 1 C under the slow corner's trip: the step then latches a trip at slow
+(schematic). The supply-step rows now also run at 128 C, and the fault targets supply_step_clear.
