@@ -207,3 +207,107 @@ core the whole sign-off took 55 minutes on a clean clone, because signoff's ngsp
 every DC point with a full operating point. The mismatch samples of otp and derate now sweep only
 where their rows read, and ``.ci/run`` took 24 and 21 minutes on a clean clone
 (``doc/failures.md``).
+
+Review of the drawn core and the model
+--------------------------------------
+
+A third reading took the drawn core, the model and a clean clone's sign-off, and ran concrete
+IREF and supply sequences on the whole circuit (typical, 10 mA, extracted core). It found the
+protection right only for an IREF that steps on and stays on, and a few faults in the drawing.
+The repairs and the rows that hold them at every corner, 10 mA range:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - E1
+     - IREF ramping over 100 us at 124-128 C: OK let the comparator decide while Ix was 1.2 uA of
+       its 2 uA, the threshold sat 7 C low, the trip latched and the LED stayed dark to 100 C.
+     - serious
+     - The ladder's bench-referenced term changes sign: two PTAT copies of the core (IPL) enter
+       the ladder top and the sink's Ix (IREF/20) leaves it, so a short IREF raises the
+       threshold. See the E1 choice below.
+     - iref_ramp_settled, iref_ramp_clear (124 C); iref_ramp_off, iref_ramp_trip (135 C)
+   * - E2
+     - A 10 us IREF gap after a real trip, at 110-120 C: OK low cleared the comparator and the LED
+       came back at 5-7 mA inside the hysteresis band.
+     - serious
+     - The comparator's state is a latch in ``otp_cmp``, transparent while OK is high and frozen
+       both ways while it is low; RST (core not running) clears it at power-up only. OTP now
+       stays high through the gap.
+     - gap_hold_off, gap_hold_trip (120 C); restart rows
+   * - E3
+     - Power-up above the trip: EN followed DET, not OK, and the LED peaked at 3.7-4.5 mA before
+       the comparator could act.
+     - serious
+     - EN waits for OK and then about 0.5 us more (OEB), so the first decision reaches OTP first.
+       The pair's inputs are swapped so that a pair starved of headroom (VDD below about 1.4 V)
+       reads hot: a slow ramp otherwise lit the LED at 4.7 mA between 1.2 and 1.35 V.
+     - powerup_hot_peak, powerup_hot_trip (10 us and 200 us ramps, 140 C); fault enable_before_ok
+   * - E4
+     - The core-running hold (NRUN) pulled up through standard PMOS from about 1.2 V only, while
+       DET's lvt pull-up worked from 0.5 V.
+     - minor
+     - NRUN's pull-ups and the DET hold-down are lvt, so the hold acts from about 0.5 V; RST is
+       NRUN buffered.
+     - powerup_hot rows
+   * - E5
+     - The comparator load xm3 sat 0.20 um from the n-well edge with no dummy.
+     - serious (silicon)
+     - Dummies at both ends of the load and pair rows, at least 3 um of well margin; the layout
+       script prints every matched group's distance to the nearest well edge.
+     - ``tests/test_layout.py`` on that printout; DRC and LVS
+   * - E6
+     - The ladder's contact heads (0.9 % of each unit) were in neither the schematic nor the
+       capacitance extraction.
+     - minor
+     - Not repaired: written into ``otp_cmp.spice`` they fail LVS of the drawn cell, which has no
+       such device. They move the trip about +0.6 C, inside the trim that comes next.
+     - signoff/pending (ladder_heads)
+   * - E7
+     - Single vias in the R1 and Rp strings, unequal in count.
+     - minor
+     - Two-by-two cuts at every joint of R1 and Rp, 8 cuts on every unit's path, printed by the
+       layout script.
+     - ``tests/test_layout.py``; LVS
+   * - E8
+     - The IX track ran over an Rth body and the comparator tapped the ladder top behind wire.
+     - minor
+     - The ladder ends at the comparator's side and the gate taps the resistor's own end.
+     - DRC, LVS, otp_cmp_hyst on the extraction
+   * - E9
+     - Row 2 of the ptat PMOS mirror ended 0.20 um from the well edge.
+     - minor
+     - Dummy rows above and below the array: every matched unit has 11.4 um of well or more.
+     - ``tests/test_layout.py``
+   * - E10
+     - A supply step 1.5 C under the lowest corner's trip: VP rang as the core started and OK rose
+       before it settled, so a false trip latched.
+     - serious
+     - OK rises about 12 us after DET (IREF present and core running), from an IREF copy into a MOS
+       capacitor; VP settles 3.9-6.1 us after the core runs at every corner, at -40 and 126 C.
+       Every deck's operating-point window is 40 us to take it.
+     - supply_step_settled, supply_step_clear (126 C and 128 C); fault ok_stuck_high
+
+E1 choice
+~~~~~~~~~
+
+A detector of "Ix complete" can only compare IREF with a core current, which spreads by about
+15 % over the corners, and every 10 % of Ix still missing when it fires leaves the threshold about
+1.5 C low. It narrows the window of a false trip and cannot close it. We took the other repair: the
+ladder's standing current is IPL (two PTAT units) less Ix, so Ix enters the threshold with a
+negative sign. A part whose reference is still rising then trips late, while its LED current is
+still low too, and a missing IREF can no longer bring the threshold down. Two consequences follow:
+
+- An IREF gap raises the release level (about 4.4 C with Ix absent), so the state must be held
+  while IREF is absent, which the latch does (E2).
+- The trim DAC acts on this term, so it subtracts from the ladder top: a larger code lowers the
+  trip, and the search's sense is the opposite of a DAC that adds.
+
+Ix is 0.5 uA. At 1 uA the Ix Rth term over-compensated VBE3's move with the res corner, and the
+slow corner tripped first. An IREF above 10 uA now lowers the trip, by about 0.6 C for each 10 %.
