@@ -7,38 +7,38 @@ module nentsd_model #(
   parameter real AP       = 0.001808,    // V/K
   parameter real BP       = 0.01205,     // V
   // ptat copies IPH (hysteresis current Ih) and IPL (the ladder's standing current Il)
-  parameter real AH       = 9.699e-09,   // A/K
-  parameter real BH       = 2.138e-06,   // A
-  parameter real AL       = 6.466e-09,   // A/K
-  parameter real BL       = 1.425e-06,   // A
+  parameter real AH       = 5.814e-09,   // A/K
+  parameter real BH       = 1.286e-06,   // A
+  parameter real AL       = 3.879e-09,   // A/K
+  parameter real BL       = 8.567e-07,   // A
   // set chain: Ix, the ladder's copy of IREF
-  parameter real KX       = 0.2001,
+  parameter real KX       = 0.04998,
   // otp_cmp ladder: pedestal pnp Q3 at Il + Ih - Ix, Ron, Rth
-  parameter real VBE0     = 0.5483,      // V at T0
-  parameter real SBE      = 0.001815,    // V/K, VBE falls as the die heats
-  parameter real RON0     = 6835.0,      // ohm
-  parameter real RON1     = 6.46,        // ohm/K
-  parameter real RTH0     = 1.709e+04,   // ohm
-  parameter real RTH1     = 16.15,       // ohm/K
-  parameter real VOS_CMP  = -0.0003261,  // V, comparator offset (VP side)
+  parameter real VBE0     = 0.5349,      // V at T0
+  parameter real SBE      = 0.00183,     // V/K, VBE falls as the die heats
+  parameter real RON0     = 1.025e+04,   // ohm
+  parameter real RON1     = 9.692,       // ohm/K
+  parameter real RTH0     = 2.734e+04,   // ohm
+  parameter real RTH1     = 25.84,       // ohm/K
+  parameter real VOS_CMP  = -2.501e-05,  // V, comparator offset (VP side)
   parameter real IREF_OK  = 5.0e-6,      // A, OK detector: IREF/10 against 0.5 uA
   // derate: VON buffer, OTA and follower on Rdeg
-  parameter real VOS_DER  = -0.004877,   // V, knee offset
-  parameter real RDEG0    = 9.131e+04,   // ohm
-  parameter real RDEG1    = 80.77,       // ohm/K
+  parameter real VOS_DER  = -0.004814,   // V, knee offset
+  parameter real RDEG0    = 9.133e+04,   // ohm
+  parameter real RDEG1    = 81.41,       // ohm/K
   // sink, 10 mA range (RANGE high)
   parameter real I0_HI    = 0.009957,    // A at 27 C and IREF_FIT, no derating
-  parameter real C1_HI    = -1.205e-05,  // 1/K
-  parameter real C2_HI    = 1.406e-08,   // 1/K^2
+  parameter real C1_HI    = -1.204e-05,  // 1/K
+  parameter real C2_HI    = 1.279e-08,   // 1/K^2
   parameter real N_HI     = 3987.0,      // LED current per amp of set-chain current at 27 C
-  parameter real D1_HI    = -9.601e-06,  // 1/K
+  parameter real D1_HI    = -9.602e-06,  // 1/K
   // sink, 2 mA range (RANGE low)
   parameter real I0_LO    = 0.001995,
-  parameter real C1_LO    = -7.946e-06,
-  parameter real C2_LO    = 1.476e-08,
+  parameter real C1_LO    = -7.943e-06,
+  parameter real C2_LO    = 1.348e-08,
   parameter real N_LO     = 798.7,
   parameter real D1_LO    = -5.81e-06,
-  parameter real IREF_FIT = 10.0e-6      // A, IREF of the sink fit
+  parameter real IREF_FIT = 10.0e-6    // A, IREF of the sink fit
 ) (
   input  var real temp_c,   // die temperature, C
   input  var real vdd,      // control supply, V

@@ -3,19 +3,19 @@
 module nentsd_sweep #(
   parameter real T0 = 130.0, parameter real TK0 = 273.15,
   parameter real AP = 0.001808, parameter real BP = 0.01205,
-  parameter real AH = 9.699e-09, parameter real BH = 2.138e-06,
-  parameter real AL = 6.466e-09, parameter real BL = 1.425e-06,
-  parameter real KX = 0.2001,
-  parameter real VBE0 = 0.5483, parameter real SBE = 0.001815,
-  parameter real RON0 = 6835.0, parameter real RON1 = 6.46,
-  parameter real RTH0 = 1.709e+04, parameter real RTH1 = 16.15,
-  parameter real VOS_CMP = -0.0003261, parameter real IREF_OK = 5.0e-6,
-  parameter real VOS_DER = -0.004877, parameter real RDEG0 = 9.131e+04, parameter real RDEG1 = 80.77,
-  parameter real I0_HI = 0.009957, parameter real C1_HI = -1.205e-05, parameter real C2_HI = 1.406e-08,
-  parameter real N_HI = 3987.0, parameter real D1_HI = -9.601e-06,
-  parameter real I0_LO = 0.001995, parameter real C1_LO = -7.946e-06, parameter real C2_LO = 1.476e-08,
+  parameter real AH = 5.814e-09, parameter real BH = 1.286e-06,
+  parameter real AL = 3.879e-09, parameter real BL = 8.567e-07,
+  parameter real KX = 0.04998,
+  parameter real VBE0 = 0.5349, parameter real SBE = 0.00183,
+  parameter real RON0 = 1.025e+04, parameter real RON1 = 9.692,
+  parameter real RTH0 = 2.734e+04, parameter real RTH1 = 25.84,
+  parameter real VOS_CMP = -2.501e-05, parameter real IREF_OK = 5.0e-6,
+  parameter real VOS_DER = -0.004814, parameter real RDEG0 = 9.133e+04, parameter real RDEG1 = 81.41,
+  parameter real I0_HI = 0.009957, parameter real C1_HI = -1.204e-05, parameter real C2_HI = 1.279e-08,
+  parameter real N_HI = 3987.0, parameter real D1_HI = -9.602e-06,
+  parameter real I0_LO = 0.001995, parameter real C1_LO = -7.943e-06, parameter real C2_LO = 1.348e-08,
   parameter real N_LO = 798.7, parameter real D1_LO = -5.81e-06,
-  parameter real IREF_FIT = 10.0e-6
+  parameter real IREF_FIT = 1e-05
 );
 
   real temp_c = 27.0, vdd = 1.8, iref = 0.0, range_v = 0.0;
