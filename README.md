@@ -15,30 +15,34 @@ anywhere from 1.0 V to 3.6 V.
       │  ptat: Q1 (1) / Q2 (24) pnp, R1 and Rp in one array, PMOS pair,       │
       │        start-up leg, PTAT copies; VP = Ip Rp                          │
       │  clamp_amp: two-stage Miller, holds VA = VB                           │
-      │        │VP    │IPH  │IPT               │IPD          │IPE   │IPS      │
+      │        │VP    │IPH │IPL │IPT          │IPD          │IPE   │IPS      │
       │        v      v     v                  v             v      v         │
-      │  otp_cmp: VP against Q3 + Ron ─ VON ─ Rth ladder ──────────────────────┼──> OTP
-      │           Ih steered top/VON by OTP, 5T pair + NAND (OK) + buffer      │
+      │  otp_cmp: VP against Q3 + Ron ─ VON ─ Rth ladder (IPL in, Ix out) ─────┼──> OTP
+      │           Ih steered top/VON by OTP, 5T pair, state latch (OK), buffer │
       │        │VP  │VON                                                       │
       │        v    v                                                          │
       │  derate: VON buffer, OTA + follower put VP on Rdeg:                     │
       │          Iex = max(0, (VP - VON) / Rdeg) ──> ISUB                       │
       │                                               │                         │
  IREF ──> sink: NMOS input diode, set chain (Iex subtracted at its PMOS diode)  │
-      │         Iset into Rset -> SET; Ix copy -> otp_cmp ladder                │
+      │         Iset into Rset -> SET; Ix copy out of the otp_cmp ladder top    │
       │         err_amp (two-stage Miller): SET against FB -> GATE             │
  LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
       │         sense arrays, Kelvin FB mux and Rset return (PGND),             │
-      │         shutdown on OTP or IREF absent, OK to the comparator            │
+      │         shutdown on OTP or OK low, OK and RST to the comparator         │
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
 ```
 
 The LED current is Iset Rset / Rsense with Iset = 4 (IREF/4 - Iex), where Iex is the derating current, so sheet
 resistance and its temperature coefficient cancel in the ratio. The trip and the derating knee
 stand on the VBE of one pnp unit, and VP is a ratio of poly units drawn in one interdigitated row,
-so neither moves far with the res corner. The ladder's bench-referenced part needs Ix, so the
-comparator is held cleared while IREF is absent and until a few microseconds after it returns;
-otherwise a trip taken with the threshold 16 C low would keep the LED dark down to the release.
+so neither moves far with the res corner. The ladder carries two PTAT copies (IPL) less a copy of
+the bench reference (Ix, IREF/20), so a short or missing IREF raises the threshold: a reference
+that rises slowly or arrives late can only delay a trip. The comparator's state is a latch that
+follows the comparator while OK is high and holds while OK is low. OK rises about 12 us after IREF
+is present and the core runs, once VP has settled, so a trip is never set on an unsettled VP and
+never cleared by an IREF gap; the output is enabled only after OK, and a comparator starved of
+supply reads hot.
 The sink is sensed on four terminals: FB at the sense array's top bus and the Rset return at its
 bottom bus, so the strap to the VSS pad lies outside the loop.
 
@@ -51,12 +55,12 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down by over-temperature; held at 0 while IREF is absent or the PTAT core is still starting, and until shortly after IREF returns |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, about 12 us after IREF is present and the core runs |
 
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-a574ae3) with the drawn core
+7cfd063) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
 sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
@@ -68,32 +72,37 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 |---|---|---|---|---|
 | sink_typical / sink_corners | error <= 2 % / 5 % | 0.27 % (2 mA), 0.43 % (10 mA) | 0.57 % (slow, 10 mA) | sink |
 | sink_flat | <= 3 % from -40 to 80 C | 0.09 % | 0.13 % (fast) | tempco |
-| derate_onset_min/max | 80-100 C | 90.5 C | 88.5 C (fast), 93 C (slow) | derate |
-| derate_120 | <= 70 % | 52.4 % | 61.9 % (slow) | derate |
+| derate_onset_min/max | 80-100 C | 87 C | 86 C (fast), 88 C (slow) | derate |
+| derate_120 | <= 70 % | 47.3 % | 55.6 % (slow) | derate |
 | derate_monotonic | 0 rising steps | 0 | 0 | derate |
-| trip | 115-145 C | 130 C (release 100 C) | 127.5 C (fast), 133 C (slow) | otp |
-| trip_mismatch | 115-145 C, 30 samples | slow only | 130-135.5 C (slow, 1.62 V) | otp |
-| hysteresis | 20-40 C | 30 C | 30.5 C (slow) | otp |
+| trip | 115-145 C | 131 C (release 101 C) | 129 C (slow), 133 C (fast) | otp |
+| trip_mismatch | 115-145 C, 30 samples | slow only | 125-132.5 C (slow, 1.62 V) | otp |
+| hysteresis | 20-40 C | 30 C | 29.5 C (slow), 31 C (fast) | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | 1 / 1 | otp |
 | error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
-| clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.0 deg (fast, 27 C) | clamp |
+| clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
-| iq | <= 90 uA | 66.5 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.16 C (30 samples) | typical only | otp |
-| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.28 % | 0.5 C, 0.55 % (fast) | model |
-| model_i120 (project) | <= 70 % | 52.4 % | 62.1 % (slow) | model |
+| iq | <= 90 uA | 64.5 uA | typical only | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.66 C (30 samples) | typical only | otp |
+| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.27 % | 0 C, 1.25 % (fast) | model |
+| model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
 | model_selfcheck (project) | 0 failed checks | 0 | no corners | model_tb |
 | shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
 | startup_final (project) | <= 1 % | 0.0002 % | 0.0002 % | startup |
-| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.006 uA / 0 % / 0.50 % | 0.007 uA / 0.0002 % / 0.64 % (slow) | restart |
+| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.004 uA / 0 % / 0.51 % | 0.004 uA / 0.0001 % / 0.64 % (slow) | restart |
 | range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.43 us | 0.01 % (fast) / 0.62 us (slow) | range |
 | range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.27 % / 0.38 us | 0.41 % / 0.53 us (slow) | range |
-| iref_off (project) | <= 1 uA | 0.004 uA | 0.34 uA (fast, 150 C) | iref_off |
-| derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 73.4 / 79.5 deg | 72.0 / 75.8 deg (fast) | derate_loop |
+| iref_off (project) | <= 1 uA | 0.001 uA | 0.34 uA (fast, 150 C) | iref_off |
+| derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 74.2 / 79.3 deg | 73.1 / 76.1 deg (fast) | derate_loop |
 | iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.0001 % | below 0.0001 % | iref_late |
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.56 % worst sample | typical only | sink |
-| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 87.5-93.5 C | typical only | derate |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 2.10 % worst sample | typical only | sink |
+| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-92.5 C | typical only | derate |
+| iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.0001 % / low | below 0.0001 % / low | iref_ramp |
+| iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.10 uA / high | 0.11 uA (fast) / high | iref_ramp |
+| gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.03 uA / high | 0.03 uA / high | trip_hold |
+| powerup_hot_peak / _trip (project, 10 us and 200 us VDD ramps, 140 C) | <= 10 uA / OTP high | 0.52 uA / high | 1.05 uA (fast) / high | powerup_hot |
+| supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.001 % / low | below 0.001 % / low | supply_step |
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
@@ -103,8 +112,8 @@ prints after every run. A mismatch sample reads only what its rows need: an otp 
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
 tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. On a
-clean clone with 8 cores `.ci/run` took 21 minutes (a574ae3): 15.3 of them in the rows of
-`signoff/nentsd.toml` and 5.1 in its five faults.
+clean clone with 8 cores and an empty HOME, `.ci/run` took 26 minutes (7cfd063): 13.2 of them in
+the rows of `signoff/nentsd.toml` and 12.2 in its six faults.
 
 ## Sign-off
 
@@ -148,7 +157,7 @@ CI; `doc/datasheet.md` names the runs).
 | benches/datasheet/ | the datasheet's own benches (LED pin voltage and steps, supply ripple, power-up order), run by `make datasheet-runs` |
 | benches/blocks/ | short benches of each block alone, used while designing and at the crossings |
 | benches/core/ | the benches of the drawn cells alone, for `signoff/nentsd_core.toml` |
-| layout/core.py | the klayout.db script that draws ptat, clamp_amp and otp_cmp into build/gds/ |
+| layout/ | one klayout.db script a drawn cell (ptat.py, clamp_amp.py, otp_cmp.py) with the shared shapes in shapes.py; each writes build/gds/CELL.gds and prints every matched group's distance to the nearest n-well edge and its via counts |
 | scripts/ | the typical sweep printout, the layout pictures (`layout_png.py`, run with $PYTHON_EXE), and the datasheet's plots and characteristics table |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code; planted faults in tests/faults/ |

@@ -180,14 +180,19 @@ move with the sheet resistance. Copies of Ip bias every other block. A start-up 
 until the core conducts and then turns itself off.
 
 **VBE-pedestal thresholds (otp_cmp).** The trip is where VP meets a ladder standing on the VBE of
-one pnp unit: VTH = VBE3 + (Ix + Ih) (Ron + Rth). Near the trip VP rises 1.8 mV/K and the ladder
-top falls 1.4 mV/K (the VBE falls 1.8 mV/K, the PTAT Ih's drop rises), so the two close at
-3.2 mV/K and a millivolt of comparator offset moves the trip by 0.3 C (model bench fit, typical
-corner, extracted core). The ladder's
-tap VON = VBE3 + (Ix + Ih) Ron is the derating knee. Ix is a copy of the bench reference, Ih a copy
-of the PTAT current. Hysteresis comes from steering Ih: while untripped it enters the ladder top,
-once tripped it enters at VON, so the threshold drops by Ih Rth and the die must cool by about
-30 C before the comparator releases.
+one pnp unit: VTH = VBE3 + (Il + Ih - Ix) (Ron + Rth). Il and Ih are copies of the PTAT current
+(two and three units), and Ix (IREF/20) is taken out of the ladder top, so a short or missing
+reference raises the threshold and the part trips late rather than early. Near the trip VP rises
+1.8 mV/K and the ladder top falls about 1.3 mV/K, so the two close at 3.1 mV/K and a millivolt of
+comparator offset moves the trip by 0.3 C (model bench fit, typical corner, extracted core). The
+ladder's tap VON = VBE3 + (Il + Ih - Ix) Ron is the derating knee. Hysteresis comes from steering
+Ih: while untripped it enters the ladder top, once tripped it enters at VON, so the threshold drops
+by Ih Rth and the die must cool by about 30 C before the comparator releases.
+
+The comparator's state is a latch. While OK is high it follows the comparator, which with the Ih
+steering gives the regenerative trip; while OK is low it holds, so an IREF gap neither sets nor
+clears a trip. OK rises about 12 us after IREF is present and the core runs, once VP has settled,
+and falls within 0.1 us of IREF leaving. At power-up the latch starts cleared.
 
 **One-quadrant derating (derate).** Above the knee an OTA and an NMOS follower put VP - VON across
 Rdeg, and a 1:1 PMOS mirror subtracts the resulting Iex = (VP - VON) / Rdeg from the set chain's
@@ -200,14 +205,15 @@ and the error amplifier forces the top of the selected sense array (15 ohm for 1
 2 mA) to the same voltage through the nfet_g5v0d10v5 output device. The LED current is 4 Iset Rset /
 Rsense: Rset and the arrays are units of one resistor, so their temperature coefficient cancels.
 Both sense arrays are read on four terminals, FB at the top bus and the Rset return at the bottom
-bus, so the strap to the VSS pad lies outside the loop. OTP, or IREF absent, pulls the gate low and
-opens both range switches.
+bus, so the strap to the VSS pad lies outside the loop. OTP, or OK low, pulls the gate low and
+opens both range switches; the output is enabled about 0.5 us after OK, so the comparator's first
+decision reaches OTP before the output may conduct.
 
 **The model.** `model/nentsd.sv` (module `nentsd_model`, real-valued ports, no clock) is these
-equations: VP = AP Tk + BP; Ih = AH Tk + BH; Ix = KX IREF; VBE3 = VBE0 - SBE (T - T0); VON, the trip
+equations: VP = AP Tk + BP; Ih = AH Tk + BH; Il = AL Tk + BL; Ix = KX IREF; VBE3 = VBE0 - SBE (T - T0); VON, the trip
 and the release level from the ladder; a latch set when VP - VTRIP reaches the comparator's offset
 and cleared when VP - VREL falls to it; Iex = max(0, (VP - VON - VOS_DER) / Rdeg); ILED = N (Iset -
-Iex), 0 while tripped or while IREF is absent. The model bench fits every parameter from block
+Iex), 0 while tripped or while IREF is absent; the latch holds while IREF is absent. The model bench fits every parameter from block
 simulations at the corner it runs at: the PTAT core, clamp, comparator and derating block over
 80-150 C, with the comparator held cleared for the ladder's levels and released for its decision;
 the sink and error amplifier over -40-150 C in both ranges, with and without a derating current.
@@ -215,7 +221,10 @@ the sink and error amplifier over -40-150 C in both ranges, with and without a d
 ## Using it
 
 - **Reference.** Push 10 uA into IREF. The LED current scales with it; below about 5 uA the IREF
-  detector reads it as absent and turns the sink off.
+  detector reads it as absent and turns the sink off. A reference that rises slowly, arrives late or
+  is gated off and on never lowers the trip: a short IREF raises it, and the comparator's state is
+  held while IREF is absent, so a trip taken before a gap is still there after it. An IREF above
+  10 uA lowers the trip by about 0.6 C for each 10 %.
 - **Range.** Drive RANGE from a GPIO at VDD levels; it may change while the LED is on (settling in
   the table above).
 - **LED.** Connect the LED between its supply and the LED pin. The sink regulates from the dropout
@@ -224,7 +233,8 @@ the sink and error amplifier over -40-150 C in both ranges, with and without a d
 - **Ground.** The LED current returns through VSS. The sense loop is Kelvin-connected, so a strap of
   up to 0.3 ohm between the sense arrays and the VSS pad costs under 1 % (ground_return row).
 - **OTP.** Read it as a status or interrupt input: high while the sink is shut down by
-  over-temperature. The sink restarts on its own when the die has cooled through the hysteresis.
+  over-temperature, also through an IREF gap taken while tripped. The sink restarts on its own when
+  the die has cooled through the hysteresis.
 - **Power-up.** VDD and IREF may come in either order. The sink stays off and OTP low (below 0.13 V
   in the powerup bench) until the PTAT core's bias flows; the LED current then ramps up with no
   overshoot, settling within 6.9-9.5 us of VDD when IREF is there first and within 4.8-5.3 us of

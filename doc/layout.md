@@ -1,22 +1,23 @@
 # The drawn core
 
-The PTAT generator, its clamp and the comparator are drawn by one klayout.db script,
-`layout/core.py` (`make layout` writes build/gds/ptat.gds, clamp_amp.gds and otp_cmp.gds). It
-draws its own MOS, poly-resistor and MIM geometry and places the kit's fixed
-pnp_05v5_W3p40L3p40 cell. `signoff/nentsd_core.toml` holds the three cells to zero DRC errors in
+The PTAT generator, its clamp and the comparator are drawn by one klayout.db script each,
+`layout/ptat.py`, `layout/clamp_amp.py` and `layout/otp_cmp.py`, on the shared shapes of
+`layout/shapes.py` (`make layout` writes build/gds/ptat.gds, clamp_amp.gds and otp_cmp.gds). They
+draw their own MOS, poly-resistor and MIM geometry and place the kit's fixed pnp_05v5_W3p40L3p40
+cell. `signoff/nentsd_core.toml` holds the three cells to zero DRC errors in
 the kit's KLayout deck and in Magic's full rules, an LVS match and one row on each cell alone;
 `signoff/nentsd.toml` gives them their layout key, so every whole-circuit row simulates their
 capacitance extraction. The pictures below are made from the GDS by `scripts/layout_png.py`.
 
 | cell | size (um) | area (um2) | devices |
 |---|---|---|---|
-| ptat | 256.6 x 114.0 | 29243 | 25 pnp in a 7 x 7 array with dummies, 23 poly units, 33 PMOS units, start-up leg |
+| ptat | 256.8 x 136.4 | 35012 | 25 pnp in a 7 x 7 array with dummies, 23 poly units, 27 PMOS units in a 5 x 11 array with dummy rows and ends, start-up leg |
 | clamp_amp | 113.1 x 58.0 | 6561 | 33 devices, MIM and MOS caps, six high_po units |
-| otp_cmp | 301.9 x 40.8 | 12316 | Q3, seven poly units, 16 MOS |
+| otp_cmp | 296.3 x 60.6 | 17955 | Q3, eleven poly units, 31 MOS and their dummies |
 
 ## Sign-off of the cells
 
-One whole `signoff run signoff/nentsd_core.toml` gives zero DRC errors in the kit's KLayout deck
+One whole `signoff run signoff/nentsd_core.toml` (clean-clone `.ci/run` of 7cfd063) gives zero DRC errors in the kit's KLayout deck
 and in Magic's full rules for all three cells, an LVS match for each, and these rows on the
 extracted cells alone (benches in benches/core/):
 
@@ -24,9 +25,9 @@ extracted cells alone (benches in benches/core/):
 |---|---|---|---|---|
 | ptat_cell_vp: VP at the core's balance against (20/3) (kT/q) ln 24 | 0.95-1.05 | 1.0173 | 1.0258 | 1.0122 |
 | clamp_cell_gain: open-loop gain at 10 Hz | >= 60 dB | 79.1 dB | 78.7 dB | 71.4 dB |
-| otp_cmp_hyst: trip less release of VP at 130 C | 60-110 mV | 86.0 mV | 100.0 mV | 75.0 mV |
+| otp_cmp_hyst: trip less release of VP at 130 C | 60-110 mV | 83.1 mV | 95.9 mV | 72.0 mV |
 
-The planted layout fault `q2_emitter_open` (a patch to layout/core.py that leaves one Q2 emitter
+The planted layout fault `q2_emitter_open` (a patch to layout/ptat.py that leaves one Q2 emitter
 without its via stack) fails LVS of ptat, as it must. In the whole circuit the extracted core
 gives the figures in the README; the start-up at slow, -40 C, 1.62 V takes 11.1 us on the
 extraction against 9.3 us on the first cut's schematic.
@@ -41,13 +42,43 @@ extraction against 9.3 us on the first cut's schematic.
   two centroids as drawn is 0.000 um. The units are equal and aligned, so a linear sheet gradient
   in either direction cancels in Rp/R1. For comparison, the same 1 % per 100 um gradient between
   two arrays 100 um apart would move VP by 1 % and the trip by about 2 C.
-- ptat: the core PMOS pair (VA, VB), the VP copy and the IPH copy are 17 units of 8/11 placed
-  point-symmetric about a central IPH unit, so the four groups share one centroid; the ten bias
-  copies are mirrored pairs round them and every row ends in a dummy.
+- ptat: the core PMOS pair (VA, VB), the VP copy and the hysteresis and ladder copies (IPH, IPL)
+  are 17 units of 8/11 placed point-symmetric about a central IPH unit, so the five groups share
+  one centroid; the ten bias copies are mirrored pairs round them. Every row ends in a dummy, and a
+  dummy row lies above and below the array, so every matched unit has at least 11.4 um of n-well
+  beyond its diffusion.
+- ptat: every end of every R1 and Rp unit leaves through its own two-by-two via1 to metal 2, so
+  each unit has 8 cuts on its path, and the joints into the channel are two-by-two too.
 - clamp_amp: the input pair is eight 25/2 units in rows ABBA over BAAB, the load mirror a 2 x 2
   common centroid, the bias row symmetric about the tail.
-- otp_cmp: the input pair side by side between shorted lvt dummies, the loads side by side above
-  it; Ron and Rth are seven w 4, l 254 units in one row with end dummies.
+- otp_cmp: the analog tier holds the input pair between lvt dummies and, mirrored above it, the
+  loads between PMOS dummies in one n-well with the steering pair; the latch, decision and buffer
+  gates sit in a tier of their own above. The ladder (Ron 3 and Rth 8 units of w 4, l 254, a dummy
+  at each end) ends at the pair: the comparator's gate taps the top unit's own head, and the
+  currents enter beside it through a separate via. Each unit end has a two-by-two via, 8 cuts a
+  unit. Q3 sits at the ladder's far end; its return runs about 300 um of metal 1 to the VSS rail,
+  about 0.2 mV at its current, which the capacitance extraction does not carry.
+
+Each script prints every matched group's distance to the nearest n-well edge and, for resistor
+strings, the via cuts on each unit's path; `tests/test_layout.py` reads that printout and wants at
+least 3 um of well margin for every matched MOS group and equal counts of at least 8 cuts:
+
+```
+matched ptat VA: well 11.40 um
+matched ptat VB: well 11.40 um
+matched ptat VP: well 11.40 um
+matched ptat IPH: well 11.40 um
+matched ptat IPL: well 11.40 um
+matched ptat R1: well 18.90 um vias 8 8 8
+matched ptat Rp: well 7.40 um vias 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8 8
+matched otp_cmp pair: well 8.10 um
+matched otp_cmp loads: well 5.98 um
+matched otp_cmp steering: well 3.20 um
+matched otp_cmp Ron: well 2.67 um vias 8 8 8
+matched otp_cmp Rth: well 1.30 um vias 8 8 8 8 8 8 8 8
+```
+
+The resistors' distances are to neighbouring wells and are printed for information only.
 
 ## Contact heads
 
@@ -55,4 +86,6 @@ Each unit end carries one column of poly contacts across its width: 5 at w 1.7 (
 Rdeg in the schematic derate block) and 11 at w 4 (Ron, Rth), counted in the GDS. At the kit's
 145 ohm a contact (rcp1, typical) the heads are 58 ohm of a 6.95 kohm unit (0.8 %) and 26 ohm of a
 3.06 kohm unit (0.9 %). R1, Rp and Rdeg share their unit, so their heads cancel in VP and Iex.
-The capacitance-only extraction carries no head resistance, which is why the units are long.
+The capacitance-only extraction carries no head resistance, which is why the units are long. The
+ladder's heads cannot be written into otp_cmp.spice either, because LVS of the drawn cell refuses a
+device that the layout does not have; they move the trip about +0.6 C and stand in signoff/pending.
