@@ -41,7 +41,7 @@ model-records:
 
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/nentsd/spec \
-	  'build/signoff/datasheet.{corner}.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"
+	  'build/signoff/datasheet.{corner}.{bench}/spec' '$(or $(RUN),build/signoff/nentsd)'
 
 # each block alone with its own short bench
 blocks:
@@ -86,4 +86,4 @@ datasheet-runs: layout
 # the datasheet's characteristics table from the last sign-off run and datasheet-runs
 datasheet-table:
 	$(PYTHON) scripts/datasheet_table.py build/signoff/nentsd/spec \
-	  'build/signoff/datasheet.{corner}.{bench}/spec' "$(or $(RUN),build/signoff/nentsd)"
+	  'build/signoff/datasheet.{corner}.{bench}/spec' '$(or $(RUN),build/signoff/nentsd)'

@@ -1,7 +1,7 @@
 .subckt otp_cmp VDD VSS VP IPH IX IT OK RST VON OTP
 
 * LADDER
-* IPL (two core units, PTAT) enters at the top, IX and the sink's Ix (1 uA, bench) leave there, so a
+* IPL (two core units, PTAT) enters at the top and the sink's Ix (0.5 uA, bench) leaves there, so a
 * short or missing IREF raises the threshold: such a part trips late, never early. Ix Rth also
 * moves against VBE3 over the res corners.
 xq3 VSS VSS E3 sky130_fd_pr__pnp_05v5_W3p40L3p40    $ pedestal, one pnp unit

@@ -158,7 +158,7 @@ xng3a SEL2 ENB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 xng3b SEL2 RNG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OK TO THE COMPARATOR
-* OK rises 10 us after DET: IREF present and the core running. VP settles 4-6 us after the core
+* OK rises 9-12 us after DET: IREF present and the core running. VP settles 4-6 us after the core
 * runs (every corner, -40 and 126 C), and a decision taken earlier latched a false trip near the
 * trip point. The delay is an IREF copy into a MOS capacitor, so it does not move with temperature.
 xpot1 ODT PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ two in series, about IREF/30
@@ -175,7 +175,7 @@ xpi6 OK ODB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 p
 xni6 OK ODB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * OUTPUT ENABLE AFTER OK
-* The enable waits about 0.5 us more, so the comparator's first decision reaches OTP before the
+* The enable waits 0.6-0.8 us more, so the comparator's first decision reaches OTP before the
 * output may conduct; it falls with OK at once.
 xpe1 OEL ODB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak charge
 xne1 OEL ODB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -183,7 +183,7 @@ D1-D6 and their fixes:
      - serious
      - The VP string moved into ``ptat``: R1 and Rp are one interdigitated row of 23 units with
        end dummies (drawn centroid distance in ``doc/layout.md``).
-     - trip, trip_mismatch on the extraction; layout/core.py
+     - trip, trip_mismatch on the extraction; layout/ptat.py
    * - D5
      - Rz of 4200 um and Rf of 921 um of 1 um poly in the clamp: about 0.7 pF spread along Rz.
      - minor
@@ -214,7 +214,9 @@ Review of the drawn core and the model
 A third reading took the drawn core, the model and a clean clone's sign-off, and ran concrete
 IREF and supply sequences on the whole circuit (typical, 10 mA, extracted core). It found the
 protection right only for an IREF that steps on and stays on, and a few faults in the drawing.
-The repairs and the rows that hold them at every corner, 10 mA range:
+The repairs and the rows that hold them at every corner, 10 mA range. Figures in the failing cases
+are the review's; those in the fixes come from the schematic runs named in ``doc/failures.md`` and
+from the layout scripts' printout, and the rows' figures on the extraction are in the README.
 
 .. list-table::
    :header-rows: 1
@@ -245,7 +247,7 @@ The repairs and the rows that hold them at every corner, 10 mA range:
      - Power-up above the trip: EN followed DET, not OK, and the LED peaked at 3.7-4.5 mA before
        the comparator could act.
      - serious
-     - EN waits for OK and then about 0.5 us more (OEB), so the first decision reaches OTP first.
+     - EN waits for OK and then 0.6-0.8 us more (OEB), so the first decision reaches OTP first.
        The pair's inputs are swapped so that a pair starved of headroom (VDD below about 1.4 V)
        reads hot: a slow ramp otherwise lit the LED at 4.7 mA between 1.2 and 1.35 V.
      - powerup_hot_peak, powerup_hot_trip (10 us and 200 us ramps, 140 C); fault enable_before_ok
@@ -289,7 +291,7 @@ The repairs and the rows that hold them at every corner, 10 mA range:
      - A supply step 1.5 C under the lowest corner's trip: VP rang as the core started and OK rose
        before it settled, so a false trip latched.
      - serious
-     - OK rises about 12 us after DET (IREF present and core running), from an IREF copy into a MOS
+     - OK rises 9.1-11.6 us after DET (IREF present and core running), from an IREF copy into a MOS
        capacitor; VP settles 3.9-6.1 us after the core runs at every corner, at -40 and 126 C.
        Every deck's operating-point window is 40 us to take it.
      - supply_step_settled, supply_step_clear (126 C and 128 C); fault ok_stuck_high

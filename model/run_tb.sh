@@ -1,8 +1,4 @@
 #!/bin/sh
-# Compile and run the model's self-check (tb_nentsd.sv with nentsd.sv) in Icarus.
-# Usage: model/run_tb.sh [WORKDIR]   (default $SIGNOFF_DIR, else a fresh temporary folder)
-# Prints the testbench's output; exits non-zero if the compile or vvp fails or no
-# "failures = N" line is printed, 0 otherwise (the count itself is judged by the caller).
 set -u
 here=$(cd "$(dirname "$0")" && pwd)
 work=${1:-${SIGNOFF_DIR:-}}

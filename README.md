@@ -39,10 +39,11 @@ stand on the VBE of one pnp unit, and VP is a ratio of poly units drawn in one i
 so neither moves far with the res corner. The ladder carries two PTAT copies (IPL) less a copy of
 the bench reference (Ix, IREF/20), so a short or missing IREF raises the threshold: a reference
 that rises slowly or arrives late can only delay a trip. The comparator's state is a latch that
-follows the comparator while OK is high and holds while OK is low. OK rises about 12 us after IREF
+follows the comparator while OK is high and holds while OK is low. OK rises 9-12 us after IREF
 is present and the core runs, once VP has settled, so a trip is never set on an unsettled VP and
 never cleared by an IREF gap; the output is enabled only after OK, and a comparator starved of
 supply reads hot.
+
 The sink is sensed on four terminals: FB at the sense array's top bus and the Rset return at its
 bottom bus, so the strap to the VSS pad lies outside the loop.
 
@@ -55,7 +56,7 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, about 12 us after IREF is present and the core runs |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs |
 
 ## Results
 

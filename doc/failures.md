@@ -248,7 +248,7 @@ same ramp now trips when OK rises at VDD 1.18 V and the LED stays below 0.6 uA a
 The OK delay's charging current came first from one lvt PMOS, W 1, L 20, on the gate of the
 IREF/10 diode. Its drain sees nearly VDD where the diode unit's bottom device sits at a fraction of
 a volt, so it gave about 0.6 uA, not the 0.25 uA intended, and OK rose 4 us after DET. Fix: two such
-devices in series into four MOS capacitors (3.6 pF); OK now rises about 12 us after DET (typical).
+devices in series into four MOS capacitors (3.6 pF); OK now rises 9.1-11.6 us after DET at the three corners (27 C, extracted core).
 
 ## First point of a second DC sweep taken before OK
 The model bench's whole-circuit sweep read 2.67 mA at 110.5 C between 6.16 and 6.01 mA, and
@@ -273,3 +273,9 @@ errs the safe way, a late IREF no longer trips the comparator, and with the faul
 trip_hold and powerup_hot rows all held, as did the supply step at 126 C, at every corner. The fault
 does show at 128 C, 1 C under the slow corner's trip: the step then latches a trip at slow
 (schematic). The supply-step rows now also run at 128 C, and the fault targets supply_step_clear.
+
+## A run label that ran CI
+`make datasheet-table RUN=...` with a label holding backquotes (the name of `.ci/run`) started a
+whole `.ci/run` in the work tree, because the Makefile passed RUN to the shell in double quotes;
+it was stopped and the sign-off run's records were copied back. The plots and table recipes now
+quote RUN in single quotes.
