@@ -2,7 +2,7 @@
 
 nentsd is a constant-current LED sink for a microcontroller's GPIO bank on SKY130 (sky130A),
 designed at transistor level as hand-written SPICE. It sinks 2 mA or 10 mA into its LED pin,
-chosen by the RANGE pin, from a flat 10 uA bench reference. Above about 90 C it subtracts a
+chosen by the RANGE pin, from a flat 10 uA bench reference. Above about 87 C it subtracts a
 PTAT-derived current from its set point, so the LED current falls as the die heats; near 130 C
 a hysteretic comparator shuts the output down and raises OTP, and the sink restarts once the die
 has cooled by about 30 C. Every block runs from a 1.62-1.98 V control supply; the LED pin may sit
