@@ -156,8 +156,9 @@ D1-D6 and their fixes:
        Ih stays at the ladder top until Ix and the pair's decision have settled. With the OK
        input tied high the LED stays dark in both cases (99.999 % off; iref_late bench, typical,
        10 mA, schematic);
-       that slip is kept as a planted fault on the OK driver.
-     - iref_late, iref_gap (120 C, both ranges, every corner); fault ok_stuck_high
+       that slip was kept as a planted fault on the OK driver. The ladder and the state latch of
+       E1 and E2 below replace this repair.
+     - iref_late, iref_gap (120 C, both ranges, every corner)
    * - D2
      - Sense path with no wire or return resistance: 0.1 ohm between the 10 mA array and the
        ground of Rset and the error amplifier moves the LED current by 0.68 %.
@@ -195,7 +196,7 @@ D1-D6 and their fixes:
      - Every operating point is a 10 us power-up, and the core settles 9.3 us after its ramp at
        slow, -40 C, 1.62 V: with extracted capacitance a sweep could start from an unsettled core.
      - minor
-     - The operating-point window is 20 us in every deck (``optran 0 0 0 2u 20u 0``), and every
+     - The operating-point window was 20 us in every deck (40 us since E10), and every
        deck prints the VP level it starts from (``vp_start``). On the extraction the core settles
        11.1 us after its ramp at slow, -40 C, 1.62 V (startup bench), so the first cut's 10 us
        window would have been short. At that corner the loop bench starts from VP = 0.433706 V
