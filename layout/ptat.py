@@ -261,9 +261,9 @@ def _startup(cell, q, m, y1):
         span[net].append(d.center().x)
     # VSS: from the island's bus down to the band
     xv = xq + 3.2
-    _quad_via(cell, xv, vss.center().y, "via")
+    quad_via(cell, xv, vss.center().y, "via")
     rect(cell, "m2", xv - 0.25, band["VSS"], xv + 0.25, vss.center().y)
-    _quad_via(cell, xv, band["VSS"], "via2")
+    quad_via(cell, xv, band["VSS"], "via2")
     span["VSS"].append(xv)
     out.update(band=band, span=span, tap=tap, row=row, isl=t)
     return out
@@ -343,17 +343,7 @@ def _res_row(cell, x, y, xe):
 def _stub(cell, head, xc, y):
     """m1 from a resistor head out to a 2 x 2 via1 at (xc, y); returns the cut count"""
     rect(cell, "m1", min(head.left, xc - 0.25), y - 0.25, max(head.right, xc + 0.25), y + 0.25)
-    return _quad_via(cell, xc, y, "via")
-
-
-def _quad_via(cell, x, y, cut):
-    """2 x 2 cuts of via (m1 to m2, 0.7 pads) or via2 (m2 to m3, 0.8 pads) centred on (x, y); returns
-    the cut count"""
-    half, lo, hi = (0.35, "m1", "m2") if cut == "via" else (0.4, "m2", "m3")
-    box = rect(cell, lo, x - half, y - half, x + half, y + half)
-    rect(cell, hi, box.left, box.bottom, box.right, box.top)
-    count, _ = cuts(cell, cut, box, ENC[cut])
-    return count
+    return quad_via(cell, xc, y, "via")
 
 
 # JOINS BETWEEN THE BLOCKS, AND PORTS
@@ -372,9 +362,9 @@ def _join(cell, q, m, s, r):
         xr, yr = r["ends"][net]
         rect(cell, "m3", cols[net] - 0.2, chan[net] - TW / 2, xr + 0.2, chan[net] + TW / 2)
         _col(cell, cols[net], m["rows"][0][0][net], chan[net])
-        _quad_via(cell, cols[net], chan[net], "via2")
+        quad_via(cell, cols[net], chan[net], "via2")
         rect(cell, "m2", xr - 0.25, chan[net] - 0.2, xr + 0.25, yr)
-        _quad_via(cell, xr, chan[net], "via2")
+        quad_via(cell, xr, chan[net], "via2")
     # E2: the pnp array's m2 spine up to R1's left end
     xe, ye = r["ends"]["E2"]
     e2 = q["e2"]
@@ -382,7 +372,7 @@ def _join(cell, q, m, s, r):
     # VSS: the resistor string's end down the right side to the band, and on to the island and the pnp
     xv, yv = r["ends"]["VSS"]
     rect(cell, "m2", xv - 0.25, band["VSS"] - 0.2, xv + 0.25, yv)
-    _quad_via(cell, xv, band["VSS"], "via2")
+    quad_via(cell, xv, band["VSS"], "via2")
     span["VSS"].append(xv)
     bus = s["vss_bus"]                                                   # the island's VSS bus to row 2's collector bar
     rect(cell, "m1", bus.left, q["vss"].bottom + 3 * PP, bus.left + 3.0, bus.top)

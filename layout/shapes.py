@@ -272,16 +272,15 @@ def pnp(cell, x, y):
 
 
 # CELLS
-def new(name):
-    lay = db.Layout()
-    lay.dbu = 0.001
-    return lay, lay.create_cell(name)
-
-
 def new_layout():
     lay = db.Layout()
     lay.dbu = 0.001
     return lay
+
+
+def new(name):
+    lay = new_layout()
+    return lay, lay.create_cell(name)
 
 
 def write(lay, cell):
@@ -321,9 +320,11 @@ def matched(cell, group, boxes, vias=None):
     return distance
 
 
-def quad_via(cell, x, y):
-    """2 x 2 via1 cuts centred on (x, y) with 0.7 um m1 and m2 pads; returns the cut count"""
-    box = rect(cell, "m1", x - 0.35, y - 0.35, x + 0.35, y + 0.35)
-    rect(cell, "m2", box.left, box.bottom, box.right, box.top)
-    count, _ = cuts(cell, "via", box, ENC["via"])
+def quad_via(cell, x, y, cut="via"):
+    """2 x 2 cuts of via (m1 to m2, 0.7 um pads) or via2 (m2 to m3, 0.8 um pads) centred on (x, y);
+    returns the cut count"""
+    half, lo, hi = (0.35, "m1", "m2") if cut == "via" else (0.4, "m2", "m3")
+    box = rect(cell, lo, x - half, y - half, x + half, y + half)
+    rect(cell, hi, box.left, box.bottom, box.right, box.top)
+    count, _ = cuts(cell, cut, box, ENC[cut])
     return count
