@@ -282,24 +282,23 @@ def range_steps(table):
     return figures
 
 
+def settled(table, window=10e-6):
+    return tail_mean(column(table, "time"), column(table, "iled"), window)
+
+
 def iref_recovery(reference, late, gap, window=10e-6):
     """Settled LED current after a late and after an interrupted IREF, against IREF present throughout."""
-    settled = lambda table: tail_mean(column(table, "time"), column(table, "iled"), window)
-    base = settled(reference)
+    base = settled(reference, window)
     if base <= 0:
         raise MeasureError("no LED current with IREF present")
     return {"iref_ma": 1e3 * base,
-            "late_err_pct": 100.0 * abs(settled(late) - base) / base,
-            "gap_err_pct": 100.0 * abs(settled(gap) - base) / base}
+            "late_err_pct": 100.0 * abs(settled(late, window) - base) / base,
+            "gap_err_pct": 100.0 * abs(settled(gap, window) - base) / base}
 
 
 def tripped_at_end(table, vdd):
     """1 if the flag is high at the end of a transient, else 0."""
     return 1 if column(table, "otp")[-1] > 0.5 * vdd else 0
-
-
-def settled(table, window=10e-6):
-    return tail_mean(column(table, "time"), column(table, "iled"), window)
 
 
 def iref_ramp(reference, ramp, vdd):
