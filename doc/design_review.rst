@@ -243,7 +243,8 @@ from the layout scripts' printout, and the rows' figures on the extraction are i
      - The comparator's state is a latch in ``otp_cmp``, transparent while OK is high and frozen
        both ways while it is low; RST (core not running) clears it at power-up only. OTP now
        stays high through the gap.
-     - gap_hold_off, gap_hold_trip (120 C); restart rows
+     - gap_hold_off, gap_hold_trip (120 C), with iref_gap (120 C, untripped: the LED returns) as
+       the twin that must stay on; restart rows
    * - E3
      - Power-up above the trip: EN followed DET, not OK, and the LED peaked at 3.7-4.5 mA before
        the comparator could act.
@@ -251,7 +252,8 @@ from the layout scripts' printout, and the rows' figures on the extraction are i
      - EN waits for OK and then 0.6-0.8 us more (OEB), so the first decision reaches OTP first.
        The pair's inputs are swapped so that a pair starved of headroom (VDD below about 1.4 V)
        reads hot: a slow ramp otherwise lit the LED at 4.7 mA between 1.2 and 1.35 V.
-     - powerup_hot_peak, powerup_hot_trip (10 us and 200 us ramps, 140 C); fault enable_before_ok
+     - powerup_hot_peak, powerup_hot_trip (10 us and 200 us ramps, 140 C), with
+       supply_step_settled (126 C and 128 C: the LED comes on) as the twin; fault enable_before_ok
    * - E4
      - The core-running hold (NRUN) pulled up through standard PMOS from about 1.2 V only, while
        DET's lvt pull-up worked from 0.5 V.
@@ -314,3 +316,48 @@ still low too, and a missing IREF can no longer bring the threshold down. Two co
 
 Ix is 0.5 uA. At 1 uA the Ix Rth term over-compensated VBE3's move with the res corner, and the
 slow corner tripped first. An IREF above 10 uA now lowers the trip, by about 0.6 C for each 10 %.
+
+Review of the trim plan
+-----------------------
+
+A reading of the plan for the trimmed trip point found T1-T5. The trim is not built yet, so none of
+them is repaired or covered by a row; they stand here so that the trim is built against them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix (planned)
+     - Covered by
+   * - T1
+     - A search on the raw comparator with the hysteresis frozen decides 0.46 C after the
+       regenerative trip and keeps the largest code below VP, so it lands up to one step low.
+     - serious
+     - In trim mode the latch is cleared at each step and the normal trip decides, with the
+       threshold half an LSB below the code's own.
+     - not built
+   * - T2
+     - A search without IREF or with an unsettled core keeps wrong bits and still ends.
+     - serious
+     - The search starts after OK has been high 30 us, restarts if OK falls, and ends only if OK
+       stayed high.
+     - not built
+   * - T3
+     - A code step through 00000 at 125 C latches a false trip.
+     - serious
+     - A trim register reset to mid-scale and loaded on a strobe, and a hold-off of the set after
+       each load.
+     - not built
+   * - T4
+     - Leaving trim mode erases a trip taken before it.
+     - serious
+     - The state found on entry is restored on exit; the latch of E2 is where it is held.
+     - not built
+   * - T5
+     - The DAC and 30 trimmed samples add 12-14 minutes of CI.
+     - serious (CI)
+     - Trimmed samples sweep 125-136 C only; hysteresis and onset after trim at the corners only.
+     - not built
