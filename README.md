@@ -113,8 +113,9 @@ prints after every run. A mismatch sample reads only what its rows need: an otp 
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
 tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 26 minutes (7cfd063): 13.2 of them in
-the rows of `signoff/nentsd.toml` and 12.2 in its six faults.
+clean clone with 8 cores and an empty HOME, `.ci/run` took 26 minutes on 7cfd063 (13.2 of them in
+the rows of `signoff/nentsd.toml` and 12.2 in its six faults) and 27.7 minutes on e7b0404, whose
+changes were documents and two helper merges (13.3 and 13.7).
 
 ## Sign-off
 
