@@ -70,6 +70,15 @@ clean:
 # past the trip) (outside CI): LED pin voltage, LED pin steps, supply ripple and power-up order;
 # runs in build/signoff/datasheet.CORNER.BENCH, logs in build/datasheet/
 DATASHEET := ledv ledstep ripple powerup
+# the trimmed trip at three supplies and the trim DAC's reach, which no row reads (outside CI);
+# runs in build/signoff/datasheet.CORNER.trim_records, recorded in doc/datasheet.md
+.PHONY: trim-records
+trim-records: layout
+	for corner in typical slow fast; do \
+	  signoff sim benches/datasheet/datasheet.toml trim_records --corner $$corner --samples 0 \
+	    --out build/signoff/datasheet.$$corner.trim_records || exit 1; \
+	done
+
 .PHONY: datasheet-runs datasheet-table
 datasheet-runs: layout
 	@mkdir -p build/datasheet

@@ -314,15 +314,15 @@ def iref_ramp(reference, ramp, vdd):
 
 
 def trip_hold(table, vdd, gap=(40e-6, 50e-6)):
-    """LED current and flag after an IREF gap taken while tripped; the run must be tripped when the
-    gap begins, or it tests nothing."""
+    """LED current and flag after a gap (IREF absent, or trim mode) taken while tripped; the run must
+    be tripped when the gap begins, or it tests nothing."""
     times, current, flag = column(table, "time"), column(table, "iled"), column(table, "otp")
     before = [level for t, level in zip(times, flag) if t < gap[0]]
     if not before or before[-1] < 0.5 * vdd:
-        raise MeasureError("not tripped when the IREF gap begins")
+        raise MeasureError("not tripped when the gap begins")
     after = [i for t, i in zip(times, current) if t >= gap[1]]
     if len(after) < 2:
-        raise MeasureError("no samples after IREF returns")
+        raise MeasureError("no samples after the gap")
     return {"hold_ua": 1e6 * max(after), "tripped": tripped_at_end(table, vdd)}
 
 
@@ -356,7 +356,7 @@ def main(argv):
     # a mismatch sample (the decks sweep less there: see otp.sp and derate.sp)
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
     if vdd != vdd and bench in ("derate", "otp", "startup", "restart", "iref_ramp", "trip_hold",
-                                "powerup_hot", "supply_step"):
+                                "powerup_hot", "powerup_slow", "supply_step", "trim_exit"):
         raise MeasureError("SIGNOFF_VDD not set")
     if bench == "sink":
         figures = sink(read_table(path("sink.dat")), int(float(os.environ["SIGNOFF_RANGE_HI"])))
@@ -389,8 +389,12 @@ def main(argv):
         figures = iref_ramp(read_table(path("iref_ramp_ref.dat")), read_table(path("iref_ramp.dat")), vdd)
     elif bench == "trip_hold":
         figures = trip_hold(read_table(path("trip_hold.dat")), vdd)
+    elif bench == "trim_exit":
+        figures = trip_hold(read_table(path("trim_exit.dat")), vdd, gap=(25e-6, 35e-6))
     elif bench == "powerup_hot":
-        figures = powerup_hot([read_table(path(f"powerup_{name}.dat")) for name in ("fast", "slow")], vdd)
+        figures = powerup_hot([read_table(path("powerup_fast.dat"))], vdd)
+    elif bench == "powerup_slow":
+        figures = powerup_hot([read_table(path("powerup_slow.dat"))], vdd)
     elif bench == "supply_step":
         figures = supply_step(read_table(path("supply_ramp.dat")), read_table(path("supply_step.dat")), vdd)
     elif bench == "range":

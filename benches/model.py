@@ -9,7 +9,7 @@ from measure import MeasureError, column, derate, edges, otp, read_table, value_
 T0 = 130.0          # C, centre of the fits around the trip (the model's T0)
 TK0 = 273.15
 T_SINK = 27.0       # C, centre of the sink fit
-IX_FIT = 0.5e-6     # A, Ix of core.sp (its iix), out of the ladder top
+IX_FIT = 0.5e-6     # A, Ix of core.sp (twice its iitr, at code 10000), out of the ladder top
 IEX_FIT = 1.25e-6   # A, the second Iex of sink.sp
 IREF_FIT = 10e-6    # A, IREF of sink.sp and whole.sp
 IEX_MIN = 0.1e-6    # A, Iex above which the derating fit reads the follower as linear

@@ -2,10 +2,11 @@
 .include benches/sources.inc
 xptat VDD 0 VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD 0 VB VA VG IPB clamp_amp
-xcmp VDD 0 VP IPH IX IPT OK RST VON OTP otp_cmp
+xcmp VDD 0 VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH otp_cmp
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE err_amp
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK RST sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH sink
+.include benches/trimpins.inc
 vinj GATE GATEA dc 0 ac 0
 iinj 0 GATEA dc 0 ac 0
 
@@ -14,6 +15,7 @@ rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 cvp VP 0 60f
 cvon VON 0 40f
 cix IX 0 60f
+citr ITR 0 60f
 cisub ISUB 0 60f
 cset SET 0 30f
 cfb FB 0 30f
@@ -23,4 +25,5 @@ cbias2 IPE 0 60f
 cbias3 IPS 0 60f
 cok OK 0 30f
 crst RST 0 30f
+ctmh TMH 0 30f
 cwotp OTP 0 40f

@@ -1,18 +1,18 @@
-.subckt nentsd VDD VSS LED IREF RANGE OTP lret=40
+.subckt nentsd VDD VSS LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR lret=40
 
 * PTAT CORE
 xptat VDD VSS VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD VSS VB VA VG IPB clamp_amp
 
 * OVER-TEMPERATURE
-xcmp VDD VSS VP IPH IX IPT OK RST VON OTP otp_cmp
+xcmp VDD VSS VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH otp_cmp
 
 * DERATING
 xder VDD VSS VP VON IPD ISUB derate
 
 * SINK
 xerr VDD VSS SET FB GATE IPE err_amp
-xsink VDD VSS PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK RST sink
+xsink VDD VSS PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH sink
 
 * WIRING ESTIMATES
 * From the floorplan in doc/floorplan.md. Only the sense return carries more than tens of uA, so it
@@ -20,7 +20,8 @@ xsink VDD VSS PGND LED IREF RANGE OTP ISUB IX IPS SET FB GATE OK RST sink
 rret PGND VSS sky130_fd_pr__res_generic_m4 w=20 l={lret}    $ 0.09 ohm at 40 um
 cvp VP VSS 60f         $ core to comparator and derating, 300 um
 cvon VON VSS 40f
-cix IX VSS 60f         $ sink to ladder top
+cix IX VSS 60f         $ ptat to ladder top
+citr ITR VSS 60f       $ sink to the trim DAC
 cisub ISUB VSS 60f
 cset SET VSS 30f
 cfb FB VSS 30f
@@ -30,5 +31,6 @@ cbias2 IPE VSS 60f
 cbias3 IPS VSS 60f
 cok OK VSS 30f
 crst RST VSS 30f
+ctmh TMH VSS 30f
 cotp OTP VSS 40f
 .ends nentsd

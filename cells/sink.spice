@@ -1,4 +1,4 @@
-.subckt sink VDD VSS PGND LED IREF RANGE OTP ISUB IX IS SET FB GATE OK RST
+.subckt sink VDD VSS PGND LED IREF RANGE OTP ISUB ITR IS SET FB GATE OK RST TMH
 
 * IREF INPUT
 * Each unit is a long bottom device under an lvt top device with both gates on the diode node.
@@ -54,8 +54,6 @@ xnsb04 AS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 xnst04 ISUB IREF AS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xnsb05 AS IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnst05 ISUB IREF AS VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xnxb01 AX IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 0.5 uA Ix, taken out of the ladder top
-xnxt01 IX IREF AX VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's
 xnpb01 AP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA into the PMOS diode PX
 xnpt01 PX IREF AP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's
 xnpb02 AP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -111,6 +109,16 @@ rhset10 HS10 PGND mrcp1 m=2.5
 * PX DIODE
 xpxb01 BX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ set-chain unit at 1 uA
 xpxt01 PX PX BX VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58    $ top: L 8 for low DIBL
+* ITR, the comparator's trim DAC feed: four PX units in series, one unit of four times the length
+* with a common gate and well, so 0.25 uA (IREF/40) passes as a current; the DAC splits it there.
+xptb1 BT1 PX VDD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PX unit 1
+xptt1 CT1 PX BT1 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptb2 BT2 PX CT1 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PX unit 2
+xptt2 CT2 PX BT2 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptb3 BT3 PX CT2 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PX unit 3
+xptt3 CT3 PX BT3 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xptb4 BT4 PX CT3 VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ PX unit 4
+xptt4 ITR PX BT4 VDD sky130_fd_pr__pfet_01v8_lvt w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * IREF-PRESENT DETECTOR
 * IREF/10 (1 uA) against IS (0.5 uA): DET goes high once IREF exceeds 5 uA
@@ -176,9 +184,12 @@ xni6 OK ODB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 
 * OUTPUT ENABLE AFTER OK
 * The enable waits 0.6-0.8 us more, so the comparator's first decision reaches OTP before the
-* output may conduct; it falls with OK at once.
-xpe1 OEL ODB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak charge
+* output may conduct; it falls with OK at once. Trim mode (TMH, held 0.5-1.7 us after it) holds it off,
+* and the enable then waits the same time again, so the comparator's restored state reaches OTP first.
+xpe3 OEM TMH VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ off in trim mode
+xpe1 OEL ODB OEM VDD sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42    $ weak charge
 xne1 OEL ODB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xne3 OEL TMH VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xce1 VSS OEL VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ 0.2 pF
 xpe2 OEB OEL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xne2 OEB OEL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

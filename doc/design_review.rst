@@ -252,7 +252,8 @@ from the layout scripts' printout, and the rows' figures on the extraction are i
      - EN waits for OK and then 0.6-0.8 us more (OEB), so the first decision reaches OTP first.
        The pair's inputs are swapped so that a pair starved of headroom (VDD below about 1.4 V)
        reads hot: a slow ramp otherwise lit the LED at 4.7 mA between 1.2 and 1.35 V.
-     - powerup_hot_peak, powerup_hot_trip (10 us and 200 us ramps, 140 C), with
+     - powerup_hot_peak, powerup_hot_trip (10 us ramp) and powerup_slow_peak, powerup_slow_trip
+       (200 us ramp), 140 C, with
        supply_step_settled (126 C and 128 C: the LED comes on) as the twin; fault enable_before_ok
    * - E4
      - The core-running hold (NRUN) pulled up through standard PMOS from about 1.2 V only, while
@@ -260,7 +261,7 @@ from the layout scripts' printout, and the rows' figures on the extraction are i
      - minor
      - NRUN's pull-ups and the DET hold-down are lvt, so the hold acts from about 0.5 V; RST is
        NRUN buffered.
-     - powerup_hot rows
+     - powerup_hot and powerup_slow rows
    * - E5
      - The comparator load xm3 sat 0.20 um from the n-well edge with no dummy.
      - serious (silicon)
@@ -320,8 +321,10 @@ slow corner tripped first. An IREF above 10 uA now lowers the trip, by about 0.6
 Review of the trim plan
 -----------------------
 
-A reading of the plan for the trimmed trip point found T1-T5. The trim is not built yet, so none of
-them is repaired or covered by a row; they stand here so that the trim is built against them.
+A reading of the plan for the trimmed trip point found T1-T5 before the trim was built. The trim
+DAC, trim mode and the tester's search are now built (the trim logic is not), and each finding has
+its fix and the row or run that covers it. Figures are from the trim bench (``benches/trim.py``),
+whole circuit, 10 mA range.
 
 .. list-table::
    :header-rows: 1
@@ -330,34 +333,65 @@ them is repaired or covered by a row; they stand here so that the trim is built 
    * - Id
      - Failing case
      - Severity
-     - Fix (planned)
+     - Fix
      - Covered by
    * - T1
      - A search on the raw comparator with the hysteresis frozen decides 0.46 C after the
        regenerative trip and keeps the largest code below VP, so it lands up to one step low.
      - serious
-     - In trim mode the latch is cleared at each step and the normal trip decides, with the
-       threshold half an LSB below the code's own.
-     - not built
+     - In trim mode OTP shows a trim latch, and the Ih steering follows it. TCLR clears it at each
+       step (Ih back at the ladder top), then the comparator decides as in operation and a trip
+       snaps through the steering. Two units in series put half an LSB more Ix on the ladder top
+       while TM is high, so the search, which keeps the highest threshold still below VP, rounds to
+       the nearest code.
+     - trim_trip, trim_trip_mismatch (the search at every corner and slow sample)
    * - T2
      - A search without IREF or with an unsettled core keeps wrong bits and still ends.
      - serious
      - The search starts after OK has been high 30 us, restarts if OK falls, and ends only if OK
-       stayed high.
-     - not built
+       stayed high. This belongs to the trim logic; the trim latch sets only while OK is high.
+     - not built (trim logic)
    * - T3
      - A code step through 00000 at 125 C latches a false trip.
      - serious
      - A trim register reset to mid-scale and loaded on a strobe, and a hold-off of the set after
        each load.
-     - not built
+     - not built (trim logic)
    * - T4
      - Leaving trim mode erases a trip taken before it.
      - serious
-     - The state found on entry is restored on exit; the latch of E2 is where it is held.
-     - not built
+     - The state latch is frozen in trim mode, so it holds the state found on entry, and stays
+       frozen 0.5-1.7 us after trim mode (TMR) while the comparator settles on the steering that the
+       restored state gives. The output stays off through that hold and 0.6-0.8 us more (TMH into
+       the sink's enable).
+     - trim_exit_off, trim_exit_trip (tripped at 120 C, two decisions in trim mode, then back)
    * - T5
      - The DAC and 30 trimmed samples add 12-14 minutes of CI.
      - serious (CI)
-     - Trimmed samples sweep 125-136 C only; hysteresis and onset after trim at the corners only.
-     - not built
+     - Trimmed samples search and then sweep 95-136 C only (from below the release, see
+       ``doc/failures.md``); hysteresis, onset and the trip at
+       three supplies are read at the corners only; the 31 code steps are a bench of their own at
+       the typical corner (trim_steps), which the DAC's planted fault targets.
+     - the CI time in the README
+
+Trim LSB
+~~~~~~~~
+
+The plan's LSB of about 0.6 C assumed a DAC added to a 2 uA Ix. After the E1 repair Ix is 0.5 uA
+and leaves the ladder top, and mid-scale must give the untrimmed trip, so the 16 units on at 10000
+carry all of today's Ix and the fixed part is empty. One unit is then 31.25 nA, the largest that
+keeps mid-scale where it was; a larger LSB would have moved every untrimmed trip and the rows that
+stand just under it (supply_step at 128 C). The LSB is 0.37-0.50 C over the corners (0.43 C at
+typical), with a reach of 5.6-7.5 C below and 5.9-7.9 C above mid-scale. The slow samples needed
+codes 9-21 and the corners 14-22, so every code sits at least 2 LSB inside the range. The smaller
+LSB halves the rounding error, which matters more here than reach.
+
+Beyond the plan
+~~~~~~~~~~~~~~~
+
+- The state latch could power up set inside the hysteresis band when mismatch tipped it, and with
+  VDD stepped on it stayed set if the RST pulse came late (two of the 30 slow samples at 125 C). A
+  30 fF capacitor on each node now biases it to power up cleared (``doc/failures.md``).
+- A DAC unit is steered between the ladder top and VDD, never cut. An off switch leaks 0.14 nA at
+  150 C and 1.2 V at the fast corner (a single nfet_01v8, W 1 L 0.5), 0.5 % of an LSB. The DAC's feed, ITR, is a current (IREF/40 from four PX units in
+  series in the sink), so the DAC is absent with IREF and a short IREF still raises the threshold.

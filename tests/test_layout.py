@@ -12,7 +12,8 @@ LINE = re.compile(r"^matched (\w+) (\w+): well (\d+\.\d+) um(?: vias((?: \d+)+))
 # group: kind ("mos" wants 3 um of well margin, "res" equal vias of 2 x 2 cuts at each end)
 GROUPS = {
     "ptat": {"VA": "mos", "VB": "mos", "VP": "mos", "IPH": "mos", "IPL": "mos", "R1": "res", "Rp": "res"},
-    "otp_cmp": {"pair": "mos", "loads": "mos", "Ron": "res", "Rth": "res"},
+    "otp_cmp": {"pair": "mos", "loads": "mos", "Ron": "res", "Rth": "res", "diode": "mos", "bit0": "mos",
+                "bit1": "mos", "bit2": "mos", "bit3": "mos", "bit4": "mos", "half": "mos"},
 }
 
 
@@ -72,6 +73,21 @@ def test_well_distance_known_answers():
     assert shapes.well_distance(cell, box(2, 3, 4, 4)) == pytest.approx(2.0)
     assert shapes.well_distance(cell, box(13, 14, 14, 15)) == pytest.approx(5.0)
     assert shapes.well_distance(cell, box(-1, 2, 1, 3)) == pytest.approx(0.0)
+
+
+def test_dac_groups_share_the_centre():
+    sys.path.insert(0, os.path.join(ROOT, "layout"))
+    import otp_cmp
+    grid = otp_cmp.DAC_GRID
+    places = {}
+    for r, line in enumerate(grid):
+        for c, kind in enumerate(line):
+            places.setdefault(kind.upper(), []).append((r, c))
+    sizes = {kind: len(cells) for kind, cells in places.items()}
+    assert sizes == {"D": 8, "0": 1, "1": 2, "2": 4, "3": 8, "4": 16, "H": 2, "X": 4}
+    for kind, cells in places.items():
+        assert 2 * sum(r for r, _ in cells) == (len(grid) - 1) * len(cells), kind
+        assert 2 * sum(c for _, c in cells) == (len(grid[0]) - 1) * len(cells), kind
 
 
 @pytest.mark.parametrize("cell", sorted(GROUPS))

@@ -483,6 +483,14 @@ def test_trip_hold_released_flag():
     assert figures["tripped"] == 0
 
 
+def test_trim_exit_reads_after_trim_mode():
+    table = transient(lambda t: 5e-3 if 30e-6 < t < 34e-6 else (2e-6 if t > 40e-6 else 0.0),
+                      lambda t: 0.0 if 25e-6 < t < 35e-6 else 1.8, stop=60e-6)
+    figures = measure.trip_hold(table, 1.8, gap=(25e-6, 35e-6))
+    assert figures["hold_ua"] == pytest.approx(2.0)
+    assert figures["tripped"] == 1
+
+
 def test_powerup_peak_skips_the_first_microsecond_and_takes_the_worst():
     first = transient(lambda t: 1e-3 if t < 0.9e-6 else 2e-6, lambda t: 1.8, stop=50e-6)
     second = transient(lambda t: 7e-6 if 30e-6 < t < 31e-6 else 1e-7, lambda t: 1.8, stop=240e-6)
@@ -511,7 +519,7 @@ def test_supply_step_error_and_either_flag():
 
 
 def test_protection_missing_record_fails(tmp_path):
-    for bench in ("iref_ramp", "trip_hold", "powerup_hot", "supply_step"):
+    for bench in ("iref_ramp", "trip_hold", "powerup_hot", "powerup_slow", "supply_step", "trim_exit"):
         result = run_measure(bench, tmp_path)
         assert result.returncode != 0
         assert result.stdout == ""

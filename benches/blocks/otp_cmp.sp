@@ -41,10 +41,11 @@ xrp20 rp19 0 sky130_fd_pr__res_generic_po w=1.7 l=237
 fph 0 iph vip 0.75
 fpl 0 ix vip 0.5
 fpt 0 it vip 0.5
-iix ix 0 0.5u
+iitr 0 itr 0.25u    $ trim DAC feed: Ix 0.5 uA at code 10000
 btemp t 0 v = temper
 
-xdut vdd 0 vp iph ix it vdd 0 von otp otp_cmp
+xdut vdd 0 vp iph ix it itr vdd 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh otp_cmp
+.include benches/trimpins.inc
 
 .control
 optran 0 0 0 2u 40u 0

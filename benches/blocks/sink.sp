@@ -11,7 +11,8 @@ vbias VBIAS 0 {vdd}    $ rail for the bench currents, kept out of iq
 iref VBIAS IREF dc 10u
 is VBIAS IS dc 0.5u
 ib VBIAS IB dc 2u
-vix IX 0 0.75    $ ladder top
+vitr ITR 0 0.55    $ trim DAC's diode
+vtmh TMH 0 0    $ trim mode off
 
 * CONTROL PINS
 vrange RANGES 0 {rsel*vdd}
@@ -25,7 +26,7 @@ rled LEDS LED 1
 cled LED 0 20p
 
 * DUT
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB IX IS SET FB GATE OK RST sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IS SET FB GATE OK RST TMH sink
 rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 xamp VDD 0 SET FB AOUT IB err_amp
 

@@ -12,7 +12,8 @@ rvp vp_s vp 1k
 
 iiph 0 iph 3u
 riph iph 0 100meg
-iix 0 ix 2u
+iix 0 ix 2.5u
+iitr 0 itr 0.25u    $ trim DAC feed: 0.5 uA out of IX at code 10000, so IX keeps 2 uA
 rix ix 0 100meg
 iit 0 it 2u
 rit it 0 100meg
@@ -20,7 +21,8 @@ rit it 0 100meg
 rok vdd ok 1k
 cotp otp 0 50f
 
-xdut vdd 0 vp iph ix it ok 0 von otp otp_cmp
+xdut vdd 0 vp iph ix it itr ok 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh otp_cmp
+.include benches/trimpins.inc
 
 .control
 optran 0 0 0 100n 10u 0

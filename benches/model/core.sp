@@ -1,6 +1,6 @@
 nentsd model fit: PTAT core, comparator ladder and derating over 80-150 C
-* The blocks as in nentsd (cells/nentsd.spice), with the sink replaced by what it gives them: Ix
-* out of the ladder top, the set chain's diode level at ISUB, and OK low with RST high, which
+* The blocks as in nentsd (cells/nentsd.spice), with the sink replaced by what it gives them: the
+* trim DAC's feed (Ix out of the ladder top at code 10000), the set chain's diode level at ISUB, and OK low with RST high, which
 * keep Ih at the ladder top at every temperature, so one sweep gives the trip level V(IX), the tap
 * VON and the pedestal VBE3 without a state. A second sweep with OK high and RST low finds where
 * the comparator trips, which sets its offset: its decision snaps through the Ih steering before
@@ -12,9 +12,10 @@ xptat vdd 0 va vb vg vp iph_p ipl_p ipt ipd ipb ipe ips ptat
 xclamp vdd 0 vb va vg ipb clamp_amp
 vih iph_p iph 0                       $ Ih into the ladder
 vil ipl_p ix 0                        $ Il into the ladder top
-xcmp vdd 0 vp iph ix ipt ok rst von otp otp_cmp
+xcmp vdd 0 vp iph ix ipt itr ok rst TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh otp_cmp
+.include benches/trimpins.inc
 xder vdd 0 vp von ipd isub derate
-iix ix 0 {ix_a}                        $ Ix, as the sink's copy of IREF / 20
+iitr 0 itr {ix_a / 2}                  $ ITR, as the sink's copy of IREF / 40: Ix = ix_a at code 10000
 vok ok 0 0                             $ comparator state frozen
 vrst rst 0 {vdd}                       $ and cleared
 vsub isub 0 {vdd - 0.75}               $ set-chain PMOS diode level; i(vsub) is Iex

@@ -1,7 +1,7 @@
 nentsd model fit: sink and error amplifier over -40-150 C, both ranges, with and without Iex
 * The sink with its bias from the PTAT core and clamp, as in nentsd. The derating mirror is a
-* current Iex into ISUB (0 and 1.25 uA, half the set chain's 2.5 uA), the ladder a 0.75 V source
-* at IX that gives Ix, the comparator a low OTP. LED, reference and range as in the harness.
+* current Iex into ISUB (0 and 1.25 uA, half the set chain's 2.5 uA), the trim DAC's diode a 0.55 V
+* source at ITR that takes its feed, the comparator a low OTP. LED, reference and range as in the harness.
 .param rsel=1 iref_a=10u iex_a=0
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1
@@ -12,10 +12,11 @@ rll ipl 0 300k
 rlt ipt 0 300k
 rld ipd 0 300k
 xerr vdd 0 set fb gate ipe err_amp
-xsink vdd 0 pgnd led iref range otp isub ix ips set fb gate ok rst sink
+xsink vdd 0 pgnd led iref range otp isub itr ips set fb gate ok rst tmh sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40    $ strap to the VSS pad, as in nentsd
 iex vdd isub {iex_a}                   $ derating current
-vix ix 0 0.75                          $ ladder top; -i(vix) is Ix
+vitr itr 0 0.55                        $ trim DAC's diode level; i(vitr) is ITR, Ix / 2 at code 10000
+vtmh tmh 0 0                           $ trim mode off
 votp otp 0 0
 cok ok 0 30f
 crst rst 0 30f
@@ -35,26 +36,26 @@ cisub isub 0 60f
 optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
-save i(vled) i(vix)
+save i(vled) i(vitr)
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = -i(vix)
+let ix = 2 * i(vitr)
 wrdata sink_hi_0.dat iled ix
 alter iex dc = 1.25u
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = -i(vix)
+let ix = 2 * i(vitr)
 wrdata sink_hi_1.dat iled ix
 alter vrange dc = 0
 alter iex dc = 0
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = -i(vix)
+let ix = 2 * i(vitr)
 wrdata sink_lo_0.dat iled ix
 alter iex dc = 1.25u
 dc temp -40 150 10
 let iled = -i(vled)
-let ix = -i(vix)
+let ix = 2 * i(vitr)
 wrdata sink_lo_1.dat iled ix
 .endc
 .end

@@ -1,0 +1,16 @@
+nentsd powerup_slow: VDD ramped from 0 in 200 us with IREF present, above the trip
+.param rsel={range_hi} iref_a=10u
+vsup vdd_s 0 dc 0 pwl(0 0 200u {vdd} 1 {vdd})
+rsup vdd_s VDD 0.1
+.include benches/harness.inc
+
+.control
+optran 0 0 0 2u 40u 0
+set wr_singlescale
+set wr_vecnames
+tran 100n 240u 0 200n
+let iled = -i(vled)
+let otp = v(otp)
+wrdata powerup_slow.dat iled otp
+.endc
+.end

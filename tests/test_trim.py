@@ -1,0 +1,233 @@
+import os
+import subprocess
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.dirname(__file__))
+from tables import write  # noqa: E402
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import trim  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+BENCHES = os.path.join(os.path.dirname(__file__), "..", "benches")
+
+
+def sweep(start, stop, step):
+    count = int(round((stop - start) / step)) + 1
+    return [start + k * step for k in range(count)]
+
+
+def search(threshold_code):
+    """The steps of a search on a part that trips at every code from threshold_code up."""
+    code, steps = trim.CODES - 1, []
+    for k in range(trim.BITS - 1, -1, -1):
+        trial = code - (1 << k)
+        tripped = trial >= threshold_code
+        steps.append((trial, tripped))
+        if tripped:
+            code = trial
+    return steps
+
+
+def rising(start, stop, step, trip_c, vdd=1.8):
+    temps = sweep(start, stop, step)
+    return {"temp-sweep": temps, "otp": [vdd if t >= trip_c else 0.0 for t in temps]}
+
+
+# SEARCH
+
+def test_sar_finds_the_lowest_tripping_code():
+    for threshold in (0, 1, 7, 16, 17, 25, 31):
+        assert trim.sar(search(threshold)) == threshold
+
+
+def test_sar_keeps_all_ones_when_nothing_trips():
+    assert trim.sar(search(trim.CODES)) == trim.CODES - 1
+
+
+def test_sar_rejects_a_wrong_trial():
+    steps = search(20)
+    steps[2] = (steps[2][0] + 1, steps[2][1])
+    with pytest.raises(MeasureError):
+        trim.sar(steps)
+
+
+def test_sar_rejects_a_short_search():
+    with pytest.raises(MeasureError):
+        trim.sar(search(20)[:4])
+
+
+def log_text(threshold, code=None, levels=()):
+    lines = [f"trial {trial} tripped {int(tripped)}" for trial, tripped in search(threshold)]
+    lines.append(f"code {threshold if code is None else code}")
+    lines += [f"level {k} {value:.6e}" for k, value in levels]
+    return "\n".join(lines) + "\n"
+
+
+def test_read_log_code_and_levels():
+    code, trials, levels = trim.read_log(log_text(18, levels=[(0, 0.75), (31, 0.70)]))
+    assert code == 18 and len(trials) == 5
+    assert levels == {0: pytest.approx(0.75), 31: pytest.approx(0.70)}
+
+
+def test_read_log_code_against_its_steps_fails():
+    with pytest.raises(MeasureError):
+        trim.read_log(log_text(18, code=19))
+
+
+def test_read_log_without_code_fails():
+    with pytest.raises(MeasureError):
+        trim.read_log("trial 15 tripped 0\n")
+
+
+def test_read_log_garbled_number_fails():
+    with pytest.raises(MeasureError):
+        trim.read_log(log_text(18).replace("trial 15", "trial 1x5"))
+
+
+# SWEEPS
+
+def test_trip_first_high_point():
+    assert trim.trip(rising(125, 136, 0.25, 130.1), 1.8, (125, 136)) == pytest.approx(130.25)
+
+
+def test_trip_none_inside_the_sweep():
+    assert trim.trip(rising(125, 136, 0.25, 140.0), 1.8, (125, 136)) is None
+
+
+def test_trip_already_high_fails():
+    with pytest.raises(MeasureError):
+        trim.trip(rising(125, 136, 0.25, 120.0), 1.8, (125, 136))
+
+
+def test_trip_short_sweep_fails():
+    with pytest.raises(MeasureError):
+        trim.trip(rising(127, 136, 0.25, 130.0), 1.8, (125, 136))
+
+
+def test_trip_falling_sweep_fails():
+    table = rising(125, 136, 0.25, 130.0)
+    table = {name: values[::-1] for name, values in table.items()}
+    with pytest.raises(MeasureError):
+        trim.trip(table, 1.8, (125, 136))
+
+
+def test_release_first_low_point():
+    temps = sweep(140, 90, -0.5)
+    table = {"temp-sweep": temps, "otp": [1.8 if t > 100.2 else 0.0 for t in temps]}
+    assert trim.release(table, 1.8) == pytest.approx(100.0)
+
+
+def test_release_untripped_start_fails():
+    temps = sweep(140, 90, -0.5)
+    with pytest.raises(MeasureError):
+        trim.release({"temp-sweep": temps, "otp": [0.0] * len(temps)}, 1.8)
+
+
+# CODE STEPS
+
+def rate_table(rate, vix=0.7):
+    temps = [129.0, 130.0, 131.0]
+    return {"temp-sweep": temps, "vp": [0.74 + 1.8e-3 * (t - 130) for t in temps],
+            "vix": [vix + (1.8e-3 - rate) * (t - 130) for t in temps]}
+
+
+def test_closing_rate_known_answer():
+    assert trim.closing_rate(rate_table(3.1e-3)) == pytest.approx(3.1e-3)
+
+
+def test_closing_rate_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError):
+        trim.closing_rate(rate_table(-1e-3))
+
+
+def test_code_steps_known_answer():
+    rate = 3e-3
+    moves = [1.5e-3] * 31
+    moves[15] = 0.6e-3              # the MSB step, 0.2 C
+    moves[3] = 2.4e-3               # 0.8 C
+    levels = [0.8]
+    for move in moves:
+        levels.append(levels[-1] - move)
+    figures = trim.code_steps(levels, rate)
+    assert figures["step_min_c"] == pytest.approx(0.2)
+    assert figures["step_max_c"] == pytest.approx(0.8)
+    assert figures["lsb_c"] == pytest.approx(0.5)
+    assert figures["dnl_lsb"] == pytest.approx(0.6)
+
+
+def test_code_steps_rising_threshold_fails():
+    with pytest.raises(MeasureError):
+        trim.code_steps([0.7 + 1e-3 * k for k in range(32)], 3e-3)
+
+
+def test_trim_range_known_answer():
+    figures = trim.trim_range([0.76, 0.736, 0.7135], 3e-3)
+    assert figures["lsb_c"] == pytest.approx(0.5)
+    assert figures["reach_up_c"] == pytest.approx(8.0)
+    assert figures["reach_down_c"] == pytest.approx(7.5)
+
+
+def test_trim_range_swapped_ends_fail():
+    with pytest.raises(MeasureError):
+        trim.trim_range([0.7135, 0.736, 0.76], 3e-3)
+
+
+# DECK AND COMMAND LINE
+
+def test_deck_searches_then_sweeps():
+    text = trim.deck("h.spice", "n.spice", 1.62, sample=False)
+    assert text.count("tran 20n") == trim.BITS
+    assert ".temp 130" in text and ".param vdd = 1.8" in text
+    assert "alterparam vdd = 1.62" in text and "alterparam vdd = 1.98" not in text
+    assert "level" not in text
+
+
+def test_records_deck_adds_the_supplies_and_the_reach():
+    text = trim.deck("h.spice", "n.spice", 1.62, sample=False, records=True)
+    assert "alterparam vdd = 1.8\n" in text and "alterparam vdd = 1.98" in text
+    assert text.count("echo \"level") == 3
+
+
+def test_sample_deck_sweeps_its_trip_alone():
+    text = trim.deck("h.spice", "n.spice", 1.62, sample=True)
+    assert "dc temp 95 136 0.5" in text
+    assert "level" not in text and "trim_down" not in text
+
+
+def test_sample_figures_from_records(tmp_path):
+    write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
+          [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(95, 136, 0.5)])
+    figures = trim.analyse(str(tmp_path), log_text(21), 1.62, sample=True)
+    assert figures == {"code": 21, "trip_c": pytest.approx(131.0)}
+
+
+def test_steps_deck_reads_every_code():
+    text = trim.steps_deck("h.spice", "n.spice")
+    assert text.count("echo \"level") == trim.CODES
+    assert "tran 20n" not in text
+
+
+def test_steps_figures_from_records(tmp_path):
+    write(tmp_path / "trim_rate.dat", ["temp-sweep", "vp", "vix"],
+          [(t, 0.74 + 1.8e-3 * (t - 130), 0.74 - 1.2e-3 * (t - 130)) for t in (129.0, 130.0, 131.0)])
+    text = "".join(f"level {k} {0.76 - 1.5e-3 * k:.6e}\n" for k in range(trim.CODES))
+    figures = trim.analyse_steps(str(tmp_path), text)
+    assert figures["lsb_c"] == pytest.approx(0.5)
+    assert figures["dnl_lsb"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["rate_mv_k"] == pytest.approx(3.0)
+    with pytest.raises(MeasureError):
+        trim.analyse_steps(str(tmp_path), text.replace("level 7 ", "levels 7 "))
+
+
+def test_command_without_records_fails(tmp_path):
+    env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
+               SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_VDD="1.8", SIGNOFF_SEED="",
+               PATH="/nonexistent")
+    for args in ([], ["steps"], ["records"], ["nokit"]):
+        result = subprocess.run([sys.executable, os.path.join(BENCHES, "trim.py"), *args], env=env,
+                                capture_output=True, text=True)
+        assert result.returncode != 0
+        assert result.stdout == ""

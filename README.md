@@ -18,18 +18,19 @@ anywhere from 1.0 V to 3.6 V.
       │        │VP    │IPH │IPL │IPT          │IPD          │IPE   │IPS      │
       │        v      v     v                  v             v      v         │
       │  otp_cmp: VP against Q3 + Ron ─ VON ─ Rth ladder (IPL in, Ix out) ─────┼──> OTP
-      │           Ih steered top/VON by OTP, 5T pair, state latch (OK), buffer │
+      │           Ix: 5-bit trim DAC on ITR (TD[4:0]), Ih steered top/VON,     │
+      │           5T pair, state latch (OK), trim latch (TM, TCLR), buffer     │
       │        │VP  │VON                                                       │
       │        v    v                                                          │
       │  derate: VON buffer, OTA + follower put VP on Rdeg:                     │
       │          Iex = max(0, (VP - VON) / Rdeg) ──> ISUB                       │
       │                                               │                         │
  IREF ──> sink: NMOS input diode, set chain (Iex subtracted at its PMOS diode)  │
-      │         Iset into Rset -> SET; Ix copy out of the otp_cmp ladder top    │
+      │         Iset into Rset -> SET; ITR (IREF/40) to the trim DAC          │
       │         err_amp (two-stage Miller): SET against FB -> GATE             │
  LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
       │         sense arrays, Kelvin FB mux and Rset return (PGND),             │
-      │         shutdown on OTP or OK low, OK and RST to the comparator         │
+      │         shutdown on OTP, OK low or TMH, OK and RST to the comparator    │
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
 ```
 
@@ -37,12 +38,23 @@ The LED current is Iset Rset / Rsense with Iset = 4 (IREF/4 - Iex), where Iex is
 resistance and its temperature coefficient cancel in the ratio. The trip and the derating knee
 stand on the VBE of one pnp unit, and VP is a ratio of poly units drawn in one interdigitated row,
 so neither moves far with the res corner. The ladder carries two PTAT copies (IPL) less a copy of
-the bench reference (Ix, IREF/20), so a short or missing IREF raises the threshold: a reference
-that rises slowly or arrives late can only delay a trip. The comparator's state is a latch that
+the bench reference (Ix), so a short or missing IREF raises the threshold: a reference that rises
+slowly or arrives late can only delay a trip. Ix is a 5-bit current DAC of binary-weighted units
+fed with IREF/40 (ITR), 31.25 nA a unit; mid-scale (10000) takes 0.5 uA, the untrimmed part, and a
+larger code lowers the trip by about 0.43 C a step (typical). The comparator's state is a latch that
 follows the comparator while OK is high and holds while OK is low. OK rises 9-12 us after IREF
 is present and the core runs, once VP has settled, so a trip is never set on an unsettled VP and
 never cleared by an IREF gap; the output is enabled only after OK, and a comparator starved of
 supply reads hot.
+
+In trim mode (TM high) the output is off, OTP shows a trim latch that TCLR clears, and the Ih
+steering follows that latch, so a trim decision is the comparator's normal regenerative trip at
+the code on TD[4:0], with half an LSB more Ix so that a search rounds to the nearest code. The
+state latch is frozen meanwhile and for 0.5-1.7 us after, so leaving trim mode gives back the state
+found on entry, and the output waits for it (TMH). A tester finds the code at 130 C and 1.8 V by a
+search from the MSB; the trim logic that will do this on chip is not part of this release, and the
+benches drive TD[4:0], TM and TCLR through kit inverters (`benches/trimpins.inc`), at 10000 and
+trim mode off unless they say otherwise.
 
 The sink is sensed on four terminals: FB at the sense array's top bus and the Rset return at its
 bottom bus, so the strap to the VSS pad lies outside the loop.
@@ -56,7 +68,20 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs; in trim mode, the trim decision (1: trips at this code) |
+| TD[4:0] | input | CMOS at VDD | trim code to the DAC, from the trim logic's output stage; 10000 is the untrimmed part, and each step up lowers the trip by one LSB |
+| TM | input | CMOS at VDD | 1: trim mode, output off, OTP shows the trim latch |
+| TCLR | input | CMOS at VDD | in trim mode, 1 clears the trim latch before a decision; no effect outside trim mode |
+
+The analog top `cells/nentsd.spice` has these pins in the order VDD VSS LED IREF RANGE OTP
+TD4 TD3 TD2 TD1 TD0 TM TCLR. The comparator cell carries the trim as follows.
+
+| otp_cmp port | direction | function |
+|---|---|---|
+| ITR | input | DAC feed, IREF/40 (0.25 uA) from the sink into a diode of 8 units |
+| TD4-TD0 | input | code bits; bit k steers 2^k units between the ladder top (IX) and VDD |
+| TM, TCLR | input | trim mode and trim latch clear, as at the top |
+| TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the sink's enable off |
 
 ## Results
 
@@ -154,8 +179,9 @@ CI; `doc/datasheet.md` names the runs).
 |---|---|
 | cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, sink, and the top nentsd |
 | model/ | the real-number SystemVerilog model (`nentsd.sv`), its self-checking testbench and the sweep driver of the model bench |
-| benches/ | the ngspice decks, their shared surroundings (`*.inc`) and `measure.py`, which turns their tables into figures |
+| benches/ | the ngspice decks, their shared surroundings (`*.inc`, with the trim inputs driven through kit inverters in `trimpins.inc`) and `measure.py`, which turns their tables into figures |
 | benches/model/, benches/model.py | the model bench: block sweeps that fit the model at each corner, the whole-circuit reference, the comparison |
+| benches/trim.py | the trim bench: the tester's search at 130 C and 1.8 V on the trim-mode decision, then the found code's sweeps (`trim`), and the threshold at every code (`trim_steps`) |
 | benches/datasheet/ | the datasheet's own benches (LED pin voltage and steps, supply ripple, power-up order), run by `make datasheet-runs` |
 | benches/blocks/ | short benches of each block alone, used while designing and at the crossings |
 | benches/core/ | the benches of the drawn cells alone, for `signoff/nentsd_core.toml` |

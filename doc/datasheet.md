@@ -38,7 +38,10 @@ Every figure on this sheet names the run that made it:
 | LED | input | 1.0-3.6 V | sink output, to the LED cathode; 20 pF assumed on the pin |
 | IREF | input | 10 uA | reference current pushed into the pin; present above about 5 uA |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down by over-temperature |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature; in trim mode, the trim decision |
+| TD[4:0] | input | CMOS at VDD | trim code; 10000 is the untrimmed part, each step up lowers the trip by one LSB |
+| TM | input | CMOS at VDD | 1: trim mode, output off |
+| TCLR | input | CMOS at VDD | in trim mode, 1 clears the trim decision before the next one |
 
 ## Operating conditions
 
@@ -189,6 +192,17 @@ ladder's tap VON = VBE3 + (Il + Ih - Ix) Ron is the derating knee. Hysteresis co
 Ih: while untripped it enters the ladder top, once tripped it enters at VON, so the threshold drops
 by Ih Rth and the die must cool by about 30 C before the comparator releases.
 
+**Trim DAC (otp_cmp).** Ix is a 5-bit current DAC. The sink passes IREF/40 (ITR) into a diode of
+8 units, and the code's binary-weighted units (1, 2, 4, 8 and 16 of the same 2/20 device) take
+31.25 nA each out of the ladder top; the other units are steered to VDD, never cut. Mid-scale
+(10000) takes 0.5 uA, the untrimmed part, and a larger code lowers the threshold. The units are one
+common-centroid array with the diode. In trim mode (TM) the output is off and OTP shows a trim
+latch, which TCLR clears; the Ih steering follows that latch, so a decision is the normal
+regenerative trip at the code on TD, with half an LSB more Ix (two units in series) so that a search
+from the MSB rounds to the nearest code. The state latch is frozen in trim mode and for 0.5-1.7 us
+after it, so leaving trim mode gives back the state found on entry, and the output stays off until
+0.6-0.8 us after that hold.
+
 The comparator's state is a latch. While OK is high it follows the comparator, which with the Ih
 steering gives the regenerative trip; while OK is low it holds, so an IREF gap neither sets nor
 clears a trip. OK rises 9-12 us after IREF is present and the core runs, once VP has settled,
@@ -240,8 +254,13 @@ the sink and error amplifier over -40-150 C in both ranges, with and without a d
   then ramps up with no overshoot, settling within 17.9-19.6 us of VDD when IREF is there first and
   within 13.2-17.9 us of IREF when IREF comes last (powerup bench, three corners, extracted core).
   A part powered up above the trip never lights: 1.05 uA at most over 10 us and 200 us supply ramps
-  at 140 C, with OTP high at the end (powerup_hot bench, sign-off run). A supply step 1 C under the
+  at 140 C, with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run). A supply step 1 C under the
   lowest corner's trip does not latch a false trip (supply_step bench, sign-off run).
+- **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, set TM, and search from the
+  MSB: for each bit, drive the kept code with that bit cleared and the lower bits set, raise TCLR
+  for 1 us, wait 5 us and read OTP; if OTP is high (the part trips at this code) the bit stays
+  clear. Store the code and drive it on TD[4:0] in operation, with TM low. The trim logic that does
+  this on chip is not part of this release; until then TD, TM and TCLR are driven from outside.
 - **Model.** Instantiate `nentsd_model` with the real-valued ports `temp_c`, `vdd`, `iref`,
   `range_v`, `iled` and `otp`. Its defaults are the typical corner's fit; `make model-records` after a
   sign-off run prints each corner's fine trip and release, and the run's

@@ -279,3 +279,60 @@ does show at 128 C, 1 C under the slow corner's trip: the step then latches a tr
 whole `.ci/run` in the work tree, because the Makefile passed RUN to the shell in double quotes;
 it was stopped and the sign-off run's records were copied back. The plots and table recipes now
 quote RUN in single quotes.
+
+## No model for an L 40 nfet
+The trim DAC's units were first drawn W 1 L 40 for 40 um2 in moderate inversion. ngspice stopped
+with "could not find a valid modelname": the kit's continuous nfet_01v8 models end at L 20.2 um.
+The units are W 2 L 20 (40 um2, about 2 % sigma a unit), and the half LSB is two of them in series.
+
+## A DAC node named like the comparator's
+The comparator tripped at 79 C and released at 47 C in the block bench (typical), 51 C early. The
+DAC's bit-1 drain was named D1, the net of the comparator's PMOS diode, so bit 1's units and
+switches loaded that diode. The DAC nodes are DA0-DA4. The same first cut also left the 8-unit
+diode on a net of its own, not the ITR port, so the DAC took no current at all.
+
+## Leaving trim mode cleared a trip in the band
+trim_exit (typical, 120 C, 10 mA) first read 4.7 mA and OTP low after trim mode was left. In trim
+mode Ih follows the trim latch, which the search clears, so the ladder top stood high. The state
+latch became transparent the moment TM fell, while the comparator still read that threshold, and
+cleared the restored trip before the restored steering had moved Ih back. The latch now stays
+frozen after trim mode (TMR), and the sink's enable waits for that hold (TMH) and then its usual
+0.6-0.8 us, so the restored state reaches OTP before the output may conduct. OTP then stays high and
+the LED at 0.04 uA. The hold was first one weak PMOS (W 0.42 L 8) into 0.2 pF, which we expected to
+give 1-2 us; measured, it was 0.06-0.15 us (three corners at -40, 27 and 150 C). Two W 0.42 L 20
+devices in series into 0.45 pF give 0.54-1.68 us.
+
+## The trim search's sweeps fell back on gmin stepping
+With the trim bench's first deck, each point of the sweeps after the search took about 3 s and the
+log filled with gmin and source stepping (typical, schematic). `reset`, which the bench uses to
+apply each `alterparam` and keep the sample's mismatch, also drops the `optran` setting, so every
+point was a Newton solution from scratch. The deck sets `optran` again after each `reset`, and a
+point takes about 0.15 s.
+
+## Two trimmed samples tripped at 125 C
+In the trim bench's first run of the 30 slow samples, samples 18 and 21 read OTP high from the first
+point of their 125-136 C sweep (1.62 V, schematic), although their trip lay near 130 C. That first
+point is a power-up with VDD stepped on. The state latch's two nodes start equal, so mismatch picks
+its first state, and a latch that powered up set inside the hysteresis band stayed set once OK rose
+unless the RST pulse came after it. With a 10 ns step in a fine transient RST did clear it 0.5 us
+later, but OTP pulsed high meanwhile. A 30 fF MOS capacitor from QB to VDD and one from Q to VSS now
+bias the latch to power up cleared, and both samples started low. The next run had sample 29 set
+at 125 C instead, while a 10 ns supply step in a fine transient at 125 C ended clear in sample 18
+(without the caps, after the OTP pulse) and in sample 29 (with them). The transient operating point takes 2 us steps, too coarse for the RST pulse. The caps stay,
+and every rising sweep of the trim bench now starts below the release (95 C for the samples), so
+its first point cannot start inside the band.
+
+## Two tap rows in one VSS rail
+The redrawn otp_cmp puts the trim tier's NMOS row on the VSS rail that already holds the logic
+tier's mirrored NMOS row, so both rows' p-taps lie in the rail, 0.3 um apart (diff/tap spacing is
+0.27 um). KLayout's deck still reported 38 psdm.1 errors along the rail: each tap's psdm reaches
+0.125 um beyond it, which left 0.05 um between the two rows' implants against the 0.38 um rule.
+Fix: one psdm strip covers both tap rows along the whole rail.
+
+## OK stuck high caught by iref_late again
+With the trim DAC, the planted fault ok_stuck_high passed supply_step_clear at every corner
+(extracted core): the latch's power-up bias and the hold after trim mode, which also holds the
+first microsecond after power-up, left it clear through the step at 128 C. With OK always high,
+iref_late's reference run (IREF present from the start, 2 mA, 120 C) starts tripped (OTP high at its
+operating point) and stays dark at 0.03 uA, so the late run's error against it reads 3e6 % at typical
+(schematic) and the row fails. The fault targets iref_late again.
