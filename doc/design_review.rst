@@ -324,7 +324,8 @@ Review of the trim plan
 A reading of the plan for the trimmed trip point found T1-T5 before the trim was built. The trim
 DAC, trim mode and the tester's search are now built (the trim logic is not), and each finding has
 its fix and the row or run that covers it. Figures are from the trim bench (``benches/trim.py``),
-whole circuit, 10 mA range.
+whole circuit, 10 mA range, clean-clone run of a3d53b9 with the extracted core unless they say
+otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -368,10 +369,11 @@ whole circuit, 10 mA range.
    * - T5
      - The DAC and 30 trimmed samples add 12-14 minutes of CI.
      - serious (CI)
-     - Trimmed samples search and then sweep 95-136 C only (from below the release, see
-       ``doc/failures.md``); hysteresis, onset and the trip at
-       three supplies are read at the corners only; the 31 code steps are a bench of their own at
-       the typical corner (trim_steps), which the DAC's planted fault targets.
+     - Trimmed samples search and then sweep 95-136 C at 0.5 C steps only (from below the release,
+       see ``doc/failures.md``); hysteresis and onset are read at the corners only; the trip at
+       three supplies and the DAC's reach, which no row reads, are ``make trim-records``; the 31
+       code steps are a bench of their own at the typical corner (trim_steps), which the DAC's
+       planted fault targets.
      - the CI time in the README
 
 Trim LSB
@@ -382,8 +384,10 @@ and leaves the ladder top, and mid-scale must give the untrimmed trip, so the 16
 carry all of today's Ix and the fixed part is empty. One unit is then 31.25 nA, the largest that
 keeps mid-scale where it was; a larger LSB would have moved every untrimmed trip and the rows that
 stand just under it (supply_step at 128 C). The LSB is 0.37-0.50 C over the corners (0.43 C at
-typical), with a reach of 5.6-7.5 C below and 5.9-7.9 C above mid-scale. The slow samples needed
-codes 9-21 and the corners 14-22, so every code sits at least 2 LSB inside the range. The smaller
+typical), with a reach of 5.6-7.5 C below and 5.9-7.9 C above mid-scale. In the clean-clone run
+of a3d53b9 (extracted core) the 30 slow samples needed codes 5-22 and the corners 15-23, so every
+code sits at least 2 LSB inside the range; the sample at code 5 is the one whose untrimmed trip
+was 124.5 C. The smaller
 LSB halves the rounding error, which matters more here than reach.
 
 Beyond the plan

@@ -86,7 +86,7 @@ TD4 TD3 TD2 TD1 TD0 TM TCLR. The comparator cell carries the trim as follows.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-7cfd063) with the drawn core
+a3d53b9) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
 sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
@@ -99,18 +99,24 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | sink_typical / sink_corners | error <= 2 % / 5 % | 0.27 % (2 mA), 0.43 % (10 mA) | 0.57 % (slow, 10 mA) | sink |
 | sink_flat | <= 3 % from -40 to 80 C | 0.09 % | 0.13 % (fast) | tempco |
 | derate_onset_min/max | 80-100 C | 87 C | 86 C (fast), 88 C (slow) | derate |
-| derate_120 | <= 70 % | 47.3 % | 55.6 % (slow) | derate |
+| derate_120 | <= 70 % | 47.4 % | 55.7 % (slow) | derate |
 | derate_monotonic | 0 rising steps | 0 | 0 | derate |
-| trip | 115-145 C | 131 C (release 101 C) | 129 C (slow), 133 C (fast) | otp |
-| trip_mismatch | 115-145 C, 30 samples | slow only | 125-132.5 C (slow, 1.62 V) | otp |
-| hysteresis | 20-40 C | 30 C | 29.5 C (slow), 31 C (fast) | otp |
+| trip | 115-145 C | 131.5 C (release 101 C) | 129.5 C (slow), 133 C (fast) | otp |
+| trip_mismatch | 115-145 C, 30 samples | slow only | 124.5-132.5 C (slow, 1.62 V) | otp |
+| hysteresis | 20-40 C | 30.5 C | 30 C (slow), 30.5 C (fast) | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | 1 / 1 | otp |
 | error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
-| iq | <= 90 uA | 64.5 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.66 C (30 samples) | typical only | otp |
-| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.27 % | 0 C, 1.25 % (fast) | model |
+| iq | <= 90 uA | 65.2 uA | typical only | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.61 C (30 samples) | typical only | otp |
+| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.31 % | 0.5 C (slow), 1.29 % (fast) | model |
+| trim_trip (project, code found at 130 C and 1.8 V) | 128.5-131.5 C | 130 C (code 10011) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
+| trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130 C (untrimmed 124.5-132.5 C) | trim |
+| trim_code / _mismatch (project) | 2-29 | 19 | 15-23 (corners), 5-22 (slow samples) | trim |
+| trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 30 C / 86.75 C | 29.75 C (slow) / 85.25 C (fast), 88 C (slow) | trim |
+| trim_step_min / _max / trim_dnl (project, 31 steps at 130 C) | 0.3-0.9 C, DNL <= 0.5 LSB | 0.423-0.432 C, DNL 0.012 LSB | typical only | trim_steps |
+| trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.04 uA / high | 0.04 uA / high | trim_exit |
 | model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
 | model_selfcheck (project) | 0 failed checks | 0 | no corners | model_tb |
 | shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
@@ -120,15 +126,16 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.27 % / 0.38 us | 0.41 % / 0.53 us (slow) | range |
 | iref_off (project) | <= 1 uA | 0.001 uA | 0.34 uA (fast, 150 C) | iref_off |
 | derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 74.2 / 79.3 deg | 73.1 / 76.1 deg (fast) | derate_loop |
-| iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.0001 % | below 0.0001 % | iref_late |
+| iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.001 % | below 0.001 % | iref_late |
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 2.10 % worst sample | typical only | sink |
-| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-92.5 C | typical only | derate |
-| iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.0001 % / low | below 0.0001 % / low | iref_ramp |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.88 % worst sample | typical only | sink |
+| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 81.5-91.5 C | typical only | derate |
+| iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.10 uA / high | 0.11 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.03 uA / high | 0.03 uA / high | trip_hold |
-| powerup_hot_peak / _trip (project, 10 us and 200 us VDD ramps, 140 C) | <= 10 uA / OTP high | 0.52 uA / high | 1.05 uA (fast) / high | powerup_hot |
-| supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.001 % / low | below 0.001 % / low | supply_step |
+| powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.27 uA / high | 0.29 uA (fast) / high | powerup_hot |
+| powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.52 uA / high | 1.05 uA (fast) / high | powerup_slow |
+| supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | supply_step |
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
@@ -137,10 +144,15 @@ circuit simulated in the same bench. Anything still open is listed in `signoff/p
 prints after every run. A mismatch sample reads only what its rows need: an otp sample sweeps up
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
-tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 26 minutes on 7cfd063 (13.2 of them in
-the rows of `signoff/nentsd.toml` and 12.2 in its six faults) and 27.7 minutes on e7b0404, whose
-changes were documents and two helper merges (13.3 and 13.7).
+tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. The trim DAC and trim mode added 106 devices to the
+whole circuit and made every point slower, and the trim bench's 30 searched samples add about
+three minutes, so what no row reads was moved out of CI first: the trimmed trip at three supplies
+and the DAC's reach are `make trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us
+power-up ramp is a bench of its own (powerup_slow), so the planted fault enable_before_ok reruns
+only the 10 us ramp. The longest benches are listed first, so they overlap the short ones. On a
+clean clone with 8 cores and an empty HOME, `.ci/run` took 30.6 minutes on a3d53b9 (18.6 of them in
+the rows of `signoff/nentsd.toml` and 9.7 in its seven faults), against the 30-minute aim; before the
+trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
 
 ## Sign-off
 

@@ -329,10 +329,13 @@ tier's mirrored NMOS row, so both rows' p-taps lie in the rail, 0.3 um apart (di
 0.125 um beyond it, which left 0.05 um between the two rows' implants against the 0.38 um rule.
 Fix: one psdm strip covers both tap rows along the whole rail.
 
-## OK stuck high caught by iref_late again
+## OK stuck high no longer caught by a supply step
 With the trim DAC, the planted fault ok_stuck_high passed supply_step_clear at every corner
 (extracted core): the latch's power-up bias and the hold after trim mode, which also holds the
-first microsecond after power-up, left it clear through the step at 128 C. With OK always high,
-iref_late's reference run (IREF present from the start, 2 mA, 120 C) starts tripped (OTP high at its
-operating point) and stays dark at 0.03 uA, so the late run's error against it reads 3e6 % at typical
-(schematic) and the row fails. The fault targets iref_late again.
+first microsecond after power-up, left it clear through the step at 128 C. On the schematic
+iref_late caught it, but only because the reference run's operating point came up tripped, and on
+the extracted core (clean-clone run of a3d53b9) it did not, so that was no catch. The state's
+freeze matters where an IREF gap moves the threshold: the missing Ix lifts the release level by
+about 4 C, so a trip held at 103 C, just above the release, is cleared by a gap unless the latch
+holds. The gap_hold rows now also run at 103 C; with the fault OTP ends low and the LED at
+6.7-7.7 mA at every corner, without it OTP stays high (schematic). The fault targets gap_hold_trip.

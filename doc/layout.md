@@ -48,11 +48,9 @@ comparator's gate tap.
 
 ## Sign-off of the cells
 
-One whole `signoff run signoff/nentsd_core.toml` gives zero DRC errors in the kit's KLayout deck
+One whole `signoff run signoff/nentsd_core.toml` (clean-clone `.ci/run` of a3d53b9) gives zero DRC errors in the kit's KLayout deck
 and in Magic's full rules for all three cells, an LVS match for each (135 devices and 19 ports for
-otp_cmp), and these rows on the extracted cells alone (benches in benches/core/). The ptat and
-clamp_amp rows are unchanged since the clean-clone `.ci/run` of 7cfd063, and the otp_cmp row is
-from the work-tree run of the cell with the trim DAC:
+otp_cmp), and these rows on the extracted cells alone (benches in benches/core/):
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -63,8 +61,7 @@ from the work-tree run of the cell with the trim DAC:
 The planted layout fault `q2_emitter_open` (a patch to layout/ptat.py that leaves one Q2 emitter
 without its via stack) fails LVS of ptat, as it must. In the whole circuit the extracted core
 gives the figures in the README; the start-up at slow, -40 C, 1.62 V takes 11.1 us on the
-extraction against 9.3 us on the first cut's schematic. Those whole-circuit figures were taken
-before otp_cmp gained the trim DAC.
+extraction against 9.3 us on the first cut's schematic (same run).
 
 ## Matching
 
