@@ -396,6 +396,9 @@ Beyond the plan
 - The state latch could power up set inside the hysteresis band when mismatch tipped it, and with
   VDD stepped on it stayed set if the RST pulse came late (two of the 30 slow samples at 125 C). A
   30 fF capacitor on each node now biases it to power up cleared (``doc/failures.md``).
+- An IREF gap taken while tripped within about 2 C of the release clears the trip at typical and
+  fast (extracted core): the freeze engages only after Ix has partly fallen. This is open in
+  ``signoff/pending`` as gap_hold_low_off and gap_hold_low_trip (103 C).
 - A DAC unit is steered between the ladder top and VDD, never cut. An off switch leaks 0.14 nA at
   150 C and 1.2 V at the fast corner (a single nfet_01v8, W 1 L 0.5), 0.5 % of an LSB. The DAC's feed, ITR, is a current (IREF/40 from four PX units in
   series in the sink), so the DAC is absent with IREF and a short IREF still raises the threshold.

@@ -133,6 +133,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.10 uA / high | 0.11 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.03 uA / high | 0.03 uA / high | trip_hold |
+| gap_hold_low_off / _trip (project, the same gap at 103 C; run of 5d7fa77) | <= 10 uA / OTP high | 7.27 mA / low, unmet | 6.71 mA / low (fast), unmet; slow 0.007 uA / high | trip_hold |
 | powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.27 uA / high | 0.29 uA (fast) / high | powerup_hot |
 | powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.52 uA / high | 1.05 uA (fast) / high | powerup_slow |
 | supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | supply_step |
@@ -141,7 +142,8 @@ The electrical characteristics, typical curves, the model and how to use the IP 
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
 at each corner by the model bench from block sweeps of that corner, and held against the whole
 circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
-prints after every run. A mismatch sample reads only what its rows need: an otp sample sweeps up
+prints after every run: the ladder's contact heads, and the gap_hold_low rows, where an IREF gap
+clears a trip held within about 2 C of the release at typical and fast (`doc/failures.md`). A mismatch sample reads only what its rows need: an otp sample sweeps up
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
 tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. The trim DAC and trim mode added 106 devices to the
@@ -181,7 +183,8 @@ installs Icarus Verilog from apt where it is missing, and pytest and matplotlib)
 each block's own bench, and `make crossings` each block's bench at the crossings of the
 specification's ranges (outside CI; results in `doc/crossings.md`). After a sign-off run,
 `make model-records` prints the model's trip and release on a 0.1 C grid with each corner's fit,
-`make datasheet-runs` runs the datasheet's benches at the three corners, and `make plots` and
+`make datasheet-runs` runs the datasheet's benches at the three corners, `make trim-records` the
+trimmed trip at three supplies and the trim DAC's reach, and `make plots` and
 `make datasheet-table` redraw the datasheet's plots and characteristics from those runs (outside
 CI; `doc/datasheet.md` names the runs).
 

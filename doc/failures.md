@@ -337,5 +337,17 @@ iref_late caught it, but only because the reference run's operating point came u
 the extracted core (clean-clone run of a3d53b9) it did not, so that was no catch. The state's
 freeze matters where an IREF gap moves the threshold: the missing Ix lifts the release level by
 about 4 C, so a trip held at 103 C, just above the release, is cleared by a gap unless the latch
-holds. The gap_hold rows now also run at 103 C; with the fault OTP ends low and the LED at
-6.7-7.7 mA at every corner, without it OTP stays high (schematic). The fault targets gap_hold_trip.
+holds. On the schematic the design held at 103 C at every corner and the fault cleared it at every
+corner (OTP low, LED at 6.7-7.7 mA), so the fault targets a new row at 103 C, gap_hold_low_trip.
+
+## An IREF gap clears a trip held just above the release
+On the extracted core (clean-clone run of 5d7fa77) the new 103 C rows failed at typical and fast,
+whose releases are 101 C and 102.5 C: OTP fell 3.8 us into the 10 us gap and the LED came on at
+6.7-7.3 mA. At slow (release 99.5 C) the trip held. So the freeze engages too late at the start of
+a gap. The likely cause, not yet confirmed by a probe, is that OK falls only when DET sees IREF
+under 5 uA, by which time half of Ix is gone and the release level has risen about 2 C. The
+consequence is a restart up to about 2 C above the release, with the LED derated, not a missed
+trip. The rows stand in signoff/pending. The fix to try is a DET threshold near full IREF, or a
+freeze that engages before Ix falls. Until then the fault ok_stuck_high is caught by the slow
+corner of gap_hold_low_trip, where the design holds; at typical and fast the row fails with or
+without the fault.
