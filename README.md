@@ -142,8 +142,9 @@ The electrical characteristics, typical curves, the model and how to use the IP 
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
 at each corner by the model bench from block sweeps of that corner, and held against the whole
 circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
-prints after every run: the ladder's contact heads, and the gap_hold_low rows, where an IREF gap
-clears a trip held within about 2 C of the release at typical and fast (`doc/failures.md`). A mismatch sample reads only what its rows need: an otp sample sweeps up
+prints after every run: the ladder's contact heads, the gap_hold_low rows, where an IREF gap
+clears a trip held within about 2 C of the release at typical and fast (`doc/failures.md`), and the
+planted fault ok_stuck_high, whose row is one of them. A mismatch sample reads only what its rows need: an otp sample sweeps up
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
 tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. The trim DAC and trim mode added 106 devices to the
@@ -153,8 +154,8 @@ and the DAC's reach are `make trim-records`, a trimmed sample sweeps at 0.5 C st
 power-up ramp is a bench of its own (powerup_slow), so the planted fault enable_before_ok reruns
 only the 10 us ramp. The longest benches are listed first, so they overlap the short ones. On a
 clean clone with 8 cores and an empty HOME, `.ci/run` took 30.6 minutes on a3d53b9 (18.6 of them in
-the rows of `signoff/nentsd.toml` and 9.7 in its seven faults), against the 30-minute aim; before the
-trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
+the rows of `signoff/nentsd.toml` and 9.7 in its seven faults) and 29.6 minutes on 6c6c5c2 (16.8 and
+10.3), against the 30-minute aim; before the trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
 
 ## Sign-off
 

@@ -348,6 +348,6 @@ a gap. The likely cause, not yet confirmed by a probe, is that OK falls only whe
 under 5 uA, by which time half of Ix is gone and the release level has risen about 2 C. The
 consequence is a restart up to about 2 C above the release, with the LED derated, not a missed
 trip. The rows stand in signoff/pending. The fix to try is a DET threshold near full IREF, or a
-freeze that engages before Ix falls. Until then the fault ok_stuck_high is caught by the slow
-corner of gap_hold_low_trip, where the design holds; at typical and fast the row fails with or
+freeze that engages before Ix falls. Until then the fault ok_stuck_high, which targets
+gap_hold_low_trip, is open in signoff/pending too: signoff counts no catch on a row that fails
 without the fault.
