@@ -154,8 +154,9 @@ and the DAC's reach are `make trim-records`, a trimmed sample sweeps at 0.5 C st
 power-up ramp is a bench of its own (powerup_slow), so the planted fault enable_before_ok reruns
 only the 10 us ramp. The longest benches are listed first, so they overlap the short ones. On a
 clean clone with 8 cores and an empty HOME, `.ci/run` took 30.6 minutes on a3d53b9 (18.6 of them in
-the rows of `signoff/nentsd.toml` and 9.7 in its seven faults) and 29.6 minutes on 6c6c5c2 (16.8 and
-10.3), against the 30-minute aim; before the trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
+the rows of `signoff/nentsd.toml` and 9.7 in its seven faults) 29.6 minutes on 6c6c5c2 (16.8 and 10.3)
+and 27.2 minutes on 0f05b42 (16.0 and 8.8, SIGNOFF OPEN with only the rows in `signoff/pending`),
+against the 30-minute aim; before the trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
 
 ## Sign-off
 
