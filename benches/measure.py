@@ -157,15 +157,21 @@ def otp(rising, falling, vdd):
     return figures
 
 
+def first_trip(rising, vdd, window):
+    """First temperature of a rising sweep where the flag is high; the sweep must start released
+    and span the window. No trip inside the sweep gives None."""
+    temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
+    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > window[0] or temps[-1] < window[1]:
+        raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C")
+    if flag[0] > 0.5 * vdd:
+        raise MeasureError(f"already tripped at {temps[0]:g} C")
+    return next((t for t, level in zip(temps, flag) if level > 0.5 * vdd), None)
+
+
 def otp_sample(rising, vdd):
     """Trip of a mismatch sample: its sweep rises from 85 C to 150 C and must start untripped."""
-    temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
-    if temps[1] <= temps[0] or temps[0] > 85.0 or temps[-1] < 150.0:
-        raise MeasureError("an otp sample needs a rising sweep from 85 C to 150 C")
-    if flag[0] > 0.5 * vdd:
-        raise MeasureError(f"otp sample already tripped at {temps[0]:g} C")
-    up = edges(flag, vdd)
-    return {"trip_c": temps[up[0]]} if up else {}
+    trip = first_trip(rising, vdd, (85.0, 150.0))
+    return {} if trip is None else {"trip_c": trip}
 
 
 def margin(freqs, gains):

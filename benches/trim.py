@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, derate_sample, read_table  # noqa: E402
+from measure import MeasureError, column, derate_sample, first_trip, read_table  # noqa: E402
 
 T_TEST = 130.0           # C, the tester's hot test
 VDD_TEST = 1.8           # V, supply of the search
@@ -44,17 +44,6 @@ def sar(trials):
         if tripped:
             code = trial
     return code
-
-
-def trip(rising, vdd, window):
-    """First temperature of a rising sweep where the flag is high; the sweep must start released
-    and span the window. No trip inside the sweep gives no figure."""
-    temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
-    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > window[0] or temps[-1] < window[1]:
-        raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C")
-    if flag[0] > 0.5 * vdd:
-        raise MeasureError(f"already tripped at {temps[0]:g} C")
-    return next((t for t, level in zip(temps, flag) if level > 0.5 * vdd), None)
 
 
 def release(falling, vdd):
@@ -219,12 +208,12 @@ def analyse(folder, text, corner_vdd, sample, records=False):
     code, _, levels = read_log(text)
     figures = {"code": code}
     if sample:
-        found = trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2])
+        found = first_trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2])
         if found is not None:
             figures["trip_c"] = found
         return figures
     rising = read_table(path("trim_up.dat"))
-    trips = {corner_vdd: trip(rising, corner_vdd, CORNER_UP[:2])}
+    trips = {corner_vdd: first_trip(rising, corner_vdd, CORNER_UP[:2])}
     if trips[corner_vdd] is not None:
         figures["trip_c"] = trips[corner_vdd]
         cooled = release(read_table(path("trim_down.dat")), corner_vdd)
@@ -246,7 +235,7 @@ def supply_records(folder, corner_vdd, trips, levels):
     figures = {}
     for vdd in SUPPLIES:
         if abs(vdd - corner_vdd) > 1e-6:
-            trips[vdd] = trip(read_table(os.path.join(folder, f"trim_{round(vdd * 100)}.dat")), vdd,
+            trips[vdd] = first_trip(read_table(os.path.join(folder, f"trim_{round(vdd * 100)}.dat")), vdd,
                               SUPPLY_UP[:2])
         if trips[vdd] is not None:
             figures[f"trip_{round(vdd * 100)}_c"] = trips[vdd]

@@ -90,28 +90,28 @@ def test_read_log_garbled_number_fails():
 # SWEEPS
 
 def test_trip_first_high_point():
-    assert trim.trip(rising(125, 136, 0.25, 130.1), 1.8, (125, 136)) == pytest.approx(130.25)
+    assert trim.first_trip(rising(125, 136, 0.25, 130.1), 1.8, (125, 136)) == pytest.approx(130.25)
 
 
 def test_trip_none_inside_the_sweep():
-    assert trim.trip(rising(125, 136, 0.25, 140.0), 1.8, (125, 136)) is None
+    assert trim.first_trip(rising(125, 136, 0.25, 140.0), 1.8, (125, 136)) is None
 
 
 def test_trip_already_high_fails():
     with pytest.raises(MeasureError):
-        trim.trip(rising(125, 136, 0.25, 120.0), 1.8, (125, 136))
+        trim.first_trip(rising(125, 136, 0.25, 120.0), 1.8, (125, 136))
 
 
 def test_trip_short_sweep_fails():
     with pytest.raises(MeasureError):
-        trim.trip(rising(127, 136, 0.25, 130.0), 1.8, (125, 136))
+        trim.first_trip(rising(127, 136, 0.25, 130.0), 1.8, (125, 136))
 
 
 def test_trip_falling_sweep_fails():
     table = rising(125, 136, 0.25, 130.0)
     table = {name: values[::-1] for name, values in table.items()}
     with pytest.raises(MeasureError):
-        trim.trip(table, 1.8, (125, 136))
+        trim.first_trip(table, 1.8, (125, 136))
 
 
 def test_release_first_low_point():
