@@ -119,16 +119,15 @@ def search_lines():
 def sweep_lines(name, vdd, sweep, probes="otp iled"):
     start, stop, step = sweep
     return [f"alterparam vdd = {vdd:g}", *RESET, f"dc temp {start:g} {stop:g} {step:g}",
-            "let otp = v(otp)", "let iled = -i(vled)", "let vp = v(xdut.vp)", "let vix = v(xdut.ix)",
-            f"wrdata {name}.dat {probes}"]
+            "let otp = v(otp)", "let iled = -i(vled)", f"wrdata {name}.dat {probes}"]
 
 
-def level_lines(codes, label="level"):
+def level_lines(codes):
     """The ladder top at 130 C for each code, in trim mode with the latch held clear (Ih at the top)."""
     lines = [f"alterparam vdd = {VDD_TEST:g}", "alterparam tm = 1", "alterparam tclr = 1"]
     for code in codes:
         lines += [f"let want = {code}", *alter_code("want"), *RESET, "op",
-                  "let level = v(xdut.ix)", f"echo \"{label} {code} $&level\""]
+                  "let level = v(xdut.ix)", f"echo \"level {code} $&level\""]
     lines += [f"let want = {MID}", *alter_code("want"), *RESET,
               f"dc temp {T_TEST - 1:g} {T_TEST + 1:g} 1", "let vp = v(xdut.vp)", "let vix = v(xdut.ix)",
               "wrdata trim_rate.dat vp vix", "alterparam tclr = 0"]
