@@ -11,12 +11,18 @@ sweep: layout
 	signoff sim signoff/nentsd.toml otp --corner typical --samples 0
 	$(PYTHON) scripts/curve.py build/signoff/nentsd.sim.derate/spec/derate
 
-test: unit layout signoff
+test: unit layout logic signoff
 
 # the drawn core: build/gds/{ptat,clamp_amp,otp_cmp}.gds
 DRAWN := ptat clamp_amp otp_cmp
 layout:
 	for cell in $(DRAWN); do $(PYTHON_EXE) layout/$$cell.py || exit 1; done
+
+# the trim logic compiled for the benches' d_cosim: build/logic/nentsd_trim.vvp
+.PHONY: logic
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/nentsd_trim.vvp rtl/nentsd_trim.sv
 
 unit:
 	$(PYTHON) -m pytest -q tests
@@ -30,7 +36,7 @@ signoff:
 	exit $$status
 
 # one bench at one corner while designing: make sim BENCH=sink CORNER=typical
-sim: layout
+sim: layout logic
 	signoff sim signoff/nentsd.toml $(BENCH) --corner $(or $(CORNER),typical)
 
 # long records from the last sign-off run (outside CI): the model's trip and release on a 0.1 C
@@ -42,6 +48,11 @@ model-records:
 plots:
 	$(PYTHON) scripts/datasheet_plots.py build/signoff/nentsd/spec \
 	  'build/signoff/datasheet.{corner}.{bench}/spec' '$(or $(RUN),build/signoff/nentsd)'
+
+# the trim logic through the kit's stock OpenROAD flow: make flow [WORK=build/flow]
+.PHONY: flow
+flow:
+	sh flow/run.sh $(or $(WORK),build/flow)
 
 # each block alone with its own short bench
 blocks:

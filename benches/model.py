@@ -14,6 +14,13 @@ IEX_FIT = 1.25e-6   # A, the second Iex of sink.sp
 IREF_FIT = 10e-6    # A, IREF of sink.sp and whole.sp
 IEX_MIN = 0.1e-6    # A, Iex above which the derating fit reads the follower as linear
 DECKS = ("core", "sink", "whole")
+BITS = 5
+MID = 0b10000       # the untrimmed code, that of every deck without a code of its own
+ENDS = (0b00000, 0b11111)   # core.sp's codes for the DAC fit
+CODES = (0b10000, 0b01000, 0b11000)   # the codes held against the whole circuit
+WINDOW_C = 2.5      # C either side of the model's trip: the whole circuit's window at each code
+WINDOW_STEP = 0.25  # C, its grid
+MODEL_SWEEP = (90.0, 150.0, 0.05)     # C, the model's rising sweep at each code, from below every release
 
 
 # LEAST SQUARES
@@ -111,6 +118,43 @@ def fit_core(table, trip_table, ix=IX_FIT, t0=T0):
     return p, checks
 
 
+def fit_dac(core, ends, half, params, ix=IX_FIT, t0=T0):
+    """RE3 and two checks of the trim DAC, from core.sp's sweeps at codes 00000 and 11111 (ends, by
+    code) and in trim mode at 10000 (half), all on one grid of temperatures.
+
+    The ladder current is (VON - VBE3) / Ron, with Ron from fit_core. RE3 is the change of VBE3 over
+    that of the ladder current between the two codes. dac_unit_pct compares the DAC's unit (Il + Ih
+    less the ladder current, a code step) with ix / 16, and half_lsb is trim mode's step of the ladder
+    top in units. Each is the mean over the temperatures."""
+    if sorted(ends) != sorted(ENDS):
+        raise MeasureError(f"DAC fit: sweeps at codes {sorted(ends)}, not {sorted(ENDS)}")
+    low, high = ends[ENDS[0]], ends[ENDS[1]]
+    temps = column(low, "temp-sweep")
+    if len(temps) < 2 or column(high, "temp-sweep") != temps or column(half, "temp-sweep") != temps:
+        raise MeasureError("DAC fit: the code sweeps differ or are short")
+    base_temps = column(core, "temp-sweep")
+    steps = ENDS[1] - ENDS[0]
+    re3, unit, share = [], [], []
+    for k, t in enumerate(temps):
+        ron = params["RON0"] + params["RON1"] * (t - t0)
+        ladder = {code: (column(table, "von")[k] - column(table, "ve3")[k]) / ron for code, table in ends.items()}
+        moved = ladder[ENDS[0]] - ladder[ENDS[1]]
+        span = column(low, "vix")[k] - column(high, "vix")[k]
+        if moved <= 0 or span <= 0:
+            raise MeasureError(f"DAC fit: code 11111 does not lower the ladder at {t:g} C")
+        re3.append((column(low, "ve3")[k] - column(high, "ve3")[k]) / moved)
+        sunk = [column(ends[code], "il")[k] + column(ends[code], "ih")[k] - ladder[code] for code in ENDS]
+        unit.append((sunk[1] - sunk[0]) / steps)
+        mid = value_at(base_temps, column(core, "vix"), t)
+        share.append((mid - column(half, "vix")[k]) / (span / steps))
+    p = {"RE3": sum(re3) / len(re3)}
+    if p["RE3"] <= 0:
+        raise MeasureError("DAC fit: VBE3 does not fall with the ladder current")
+    checks = {"dac_unit_pct": 100.0 * (sum(unit) / len(unit) / (ix / 16) - 1.0),
+              "half_lsb": sum(share) / len(share)}
+    return p, checks
+
+
 def fit_sink(tables, iex=IEX_FIT, iref=IREF_FIT, t_ix=T0):
     """Set current and range ratio of each range, and Ix, from sink.sp's four sweeps.
 
@@ -141,9 +185,9 @@ def fit_sink(tables, iex=IEX_FIT, iref=IREF_FIT, t_ix=T0):
 
 # THE MODEL IN ICARUS
 
-def run_model(params, folder, root, range_hi, vdd, out, sweeps):
-    """Compile model/sweep_tb.sv with the fit and run it over sweeps [(from, to, step), ...] (one or
-    two, the second continuing from the first's state); return the table it wrote."""
+def run_model(params, folder, root, range_hi, vdd, out, sweeps, code=MID):
+    """Compile model/sweep_tb.sv with the fit and run it at a trim code over sweeps [(from, to, step),
+    ...] (one or two, the second continuing from the first's state); return the table it wrote."""
     folder = os.path.abspath(folder)
     image = os.path.join(folder, "sweep.vvp")
     command = ["iverilog", "-g2012", "-s", "nentsd_sweep", "-o", image]
@@ -152,7 +196,7 @@ def run_model(params, folder, root, range_hi, vdd, out, sweeps):
     command += [os.path.join(root, "model", "sweep_tb.sv"), os.path.join(root, "model", "nentsd.sv")]
     subprocess.run(command, check=True)
     args = ["vvp", "-n", image, f"+out={out}", f"+range={range_hi}", f"+vdd={vdd:g}",
-            f"+iref={IREF_FIT:g}"]
+            f"+iref={IREF_FIT:g}", f"+code={code}"]
     (a, b, step), rest = sweeps[0], sweeps[1:]
     args += [f"+from={a:g}", f"+to={b:g}", f"+step={step:g}"]
     if rest:
@@ -174,6 +218,37 @@ def split(table):
 
 
 # COMPARISON
+
+def rising_trip(table, vdd, what):
+    """Trip of a rising sweep that starts released: the flag's crossing of vdd / 2, interpolated
+    between the last point low and the first high."""
+    temps, flag = column(table, "temp-sweep"), column(table, "otp")
+    if len(temps) < 2 or any(b <= a for a, b in zip(temps, temps[1:])):
+        raise MeasureError(f"{what}: not a rising sweep")
+    if flag[0] > 0.5 * vdd:
+        raise MeasureError(f"{what}: tripped already at {temps[0]:g} C")
+    try:
+        return crossing(temps, flag, 0.5 * vdd)
+    except MeasureError:
+        raise MeasureError(f"{what}: no trip by {temps[-1]:g} C") from None
+
+
+def window(trip, half=WINDOW_C, step=WINDOW_STEP):
+    """First and last point of a whole-circuit window about trip, on a grid of step."""
+    start = math.floor((trip - half) / step) * step
+    return start, start + 2 * half
+
+
+def trim_compare(whole, model):
+    """Largest |model - whole| trip over the codes, with each code's two trips; both {code: C}."""
+    if not whole or sorted(whole) != sorted(model):
+        raise MeasureError(f"codes differ: whole circuit {sorted(whole)}, model {sorted(model)}")
+    figures = {"trim_trip_err_c": max(abs(model[code] - whole[code]) for code in whole)}
+    for code in sorted(whole):
+        figures[f"whole_trip_{code:0{BITS}b}_c"] = whole[code]
+        figures[f"model_trip_{code:0{BITS}b}_c"] = model[code]
+    return figures
+
 
 def join(*tables):
     """One rising sweep from tables that follow each other."""
@@ -212,18 +287,39 @@ def compare(whole, model, vdd, margin=2.0):
 
 # COMMAND LINE
 
-def compose(name, root, header, netlist, folder):
-    """A run deck: the bench's title line, the corner's header and cells, then the bench."""
+def compose(name, root, header, netlist, folder, control=()):
+    """A run deck: the bench's title line, the corner's header and cells, then the bench, with
+    control lines put in front of its closing .end."""
     with open(os.path.join(root, "benches", "model", f"{name}.sp")) as handle:
         title, *body = handle.read().splitlines()
+    if control:
+        if not body or body[-1].strip().lower() != ".end":
+            raise MeasureError(f"{name}.sp does not close with .end")
+        body = body[:-1] + list(control) + body[-1:]
     path = os.path.join(folder, f"{name}.run.sp")
     with open(path, "w") as handle:
         handle.write("\n".join([title, f".include {header}", f".include {netlist}", *body]) + "\n")
     return path
 
 
-def simulate(name, root, header, netlist, folder):
-    deck = compose(name, root, header, netlist, folder)
+def code_lines(code):
+    """Control lines that put a code on the trim inputs, whose sources are their inputs inverted."""
+    return [f"alter vtd{k} dc = " + ("0" if code >> k & 1 else "$&vhigh") for k in range(BITS - 1, -1, -1)]
+
+
+def codes_control(trips):
+    """codes.sp's control section: a rising window about the model's trip at each code."""
+    lines = [".control", "optran 0 0 0 2u 40u 0", "set wr_singlescale", "set wr_vecnames", "save v(otp)",
+             "let vhigh = @vsup[dc]"]
+    for code, trip in trips.items():
+        start, stop = window(trip)
+        lines += [*code_lines(code), f"dc temp {start:g} {stop:g} {WINDOW_STEP:g}", "let otp = v(otp)",
+                  f"wrdata codes_{code:0{BITS}b}.dat otp"]
+    return lines + [".endc"]
+
+
+def simulate(name, root, header, netlist, folder, control=()):
+    deck = compose(name, root, header, netlist, folder, control)
     with open(os.path.join(folder, f"{name}.log"), "w") as log:
         done = subprocess.run(["ngspice", "-b", deck], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(os.path.join(folder, f"{name}.log")) as log:
@@ -232,16 +328,47 @@ def simulate(name, root, header, netlist, folder):
         raise MeasureError(f"{name}.sp failed: see {name}.log")
 
 
-def analyse(folder, root, vdd):
-    """The fit, the model's sweeps and the comparison, from the tables in folder."""
+def fit(folder):
+    """Every parameter and the fit's checks, from the block tables in folder; writes model_params.txt."""
     path = lambda name: os.path.join(folder, name)
-    params, checks = fit_core(read_table(path("core.dat")), read_table(path("core_trip.dat")))
+    core = read_table(path("core.dat"))
+    params, checks = fit_core(core, read_table(path("core_trip.dat")))
+    dac, dac_checks = fit_dac(core, {code: read_table(path(f"core_{code:0{BITS}b}.dat")) for code in ENDS},
+                              read_table(path("core_half.dat")), params)
+    params.update(dac)
+    checks.update(dac_checks)
     params.update(fit_sink({key: read_table(path(f"sink_{key}.dat"))
                             for key in ("hi_0", "hi_1", "lo_0", "lo_1")}))
     params["T0"], params["IREF_FIT"] = T0, IREF_FIT
     with open(path("model_params.txt"), "w") as handle:
         for name, value in sorted(params.items()):
             handle.write(f"{name} = {value:.12g}\n")
+    return params, checks
+
+
+def model_trips(params, folder, root, vdd):
+    """The model's trip at each of CODES, 10 mA range."""
+    trips = {}
+    for code in CODES:
+        up, _ = split(run_model(params, folder, root, 1, vdd, f"model_{code:0{BITS}b}.dat", [MODEL_SWEEP], code))
+        trips[code] = rising_trip(up, vdd, f"the model at code {code:0{BITS}b}")
+    return trips
+
+
+def whole_trips(folder, vdd):
+    """The whole circuit's trip at each of CODES, from codes.sp's windows."""
+    trips = {}
+    for code in CODES:
+        name = f"codes_{code:0{BITS}b}.dat"
+        trips[code] = rising_trip(read_table(os.path.join(folder, name)), vdd,
+                                  f"{name} ({WINDOW_C:g} C either side of the model's trip)")
+    return trips
+
+
+def analyse(folder, root, vdd):
+    """The fit, the model's sweeps and the comparisons, from the tables in folder."""
+    path = lambda name: os.path.join(folder, name)
+    params, checks = fit(folder)
     # the otp bench's sweep (10 mA, -40 to 150 C and back) and the derate bench's grid, 2 mA
     hi_up, hi_down = split(run_model(params, folder, root, 1, vdd, "model_hi.dat",
                                      [(-40.0, 150.0, 0.5), (150.0, -40.0, 0.5)]))
@@ -257,6 +384,11 @@ def analyse(folder, root, vdd):
         if name not in switching:
             raise MeasureError(f"the model has no {name}")
         figures[name] = switching[name]
+    model, whole = model_trips(params, folder, root, vdd), whole_trips(folder, vdd)
+    figures.update(trim_compare(whole, model))
+    # the LSB over the 16 codes from 01000 to 11000
+    figures["whole_lsb_c"] = (whole[0b01000] - whole[0b11000]) / 16
+    figures["model_lsb_c"] = (model[0b01000] - model[0b11000]) / 16
     figures.update(checks)
     return figures
 
@@ -304,6 +436,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     for name in DECKS:
         simulate(name, root, header, netlist, folder)
+    params, _ = fit(folder)
+    simulate("codes", root, header, netlist, folder, codes_control(model_trips(params, folder, root, vdd)))
     for name, value in analyse(folder, root, vdd).items():
         print(f"{name} = {value:.6g}")
 

@@ -2,10 +2,10 @@
 .include benches/sources.inc
 xptat VDD 0 VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD 0 VB VA VG IPB clamp_amp
-xcmp VDD 0 VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH otp_cmp
+xcmp VDD 0 VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LDA otp_cmp
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE err_amp
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH TL LDA RUN sink
 .include benches/trimpins.inc
 vinj GATE GATEA dc 0 ac 0
 iinj 0 GATEA dc 0 ac 0
@@ -26,4 +26,7 @@ cbias3 IPS 0 60f
 cok OK 0 30f
 crst RST 0 30f
 ctmh TMH 0 30f
+clda LDA 0 30f
+ctl TL 0 30f
+crun RUN 0 30f
 cwotp OTP 0 40f

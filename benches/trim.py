@@ -6,13 +6,23 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from measure import MeasureError, column, derate_sample, first_trip, read_table  # noqa: E402
 
+RTL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "nentsd_trim.sv")
 T_TEST = 130.0           # C, the tester's hot test
 VDD_TEST = 1.8           # V, supply of the search
 SUPPLIES = (1.62, 1.8, 1.98)
 BITS = 5
 CODES = 1 << BITS
 MID = CODES // 2         # 10000, the untrimmed part
-SETTLE = 6e-6            # s, one decision: TCLR falls at 1 us, OTP read at the end
+SEARCH_STOP = 120e-6     # s, power-up, OK, 32 cycles of OK and 5 bits of 8 cycles, with margin
+GAP_STOP = 200e-6        # s, room for the search that starts again after an IREF gap
+GAP_LENGTH = 10e-6       # s, IREF absent
+GAP_INTO = 1e-6          # s, the gap begins this long into the search's second bit
+IREF = 10e-6             # A
+READ_AHEAD = 50e-9       # s, a step's decision is read this long before the step ends
+TCODE = ("tcode4", "tcode3", "tcode2", "tcode1", "tcode0")
+TD = ("td4", "td3", "td2", "td1", "td0")
+WAVE = ("time", "tclr", "otp", *TD, "tdone")
+LOGIC_CODE = " + ".join(f"(last_{name} gt {VDD_TEST / 2:g}) * {1 << (BITS - 1 - k)}" for k, name in enumerate(TCODE))
 # Every rising sweep starts below the release: its first point is a power-up in the transient
 # operating point, whose 2 us steps can leave the latch set inside the hysteresis band.
 SAMPLE_UP = (95.0, 136.0, 0.5)          # C, the trimmed samples' trip
@@ -101,19 +111,18 @@ def alter_code(code_vector):
     return lines
 
 
-def search_lines():
-    """The tester's search at 130 C and 1.8 V: each step clears the trim latch for 1 us, then lets the
-    comparator decide for 5 us and reads OTP."""
-    lines = ["* SEARCH", f"let code = {CODES - 1}"]
-    for step in range(BITS):
-        lines += [f"let trial = code - {1 << (BITS - 1 - step)}", *alter_code("trial"),
-                  "alterparam tm = 1", *RESET,
-                  "alter @vtclr[pwl] = [ 0 0 1e-06 0 1.01e-06 $&vhigh 1 $&vhigh ]",
-                  f"tran 20n {SETTLE:g}",
-                  "let tripped = v(otp)[length(v(otp)) - 1] gt 0.5 * vhigh",
-                  "echo \"trial $&trial tripped $&tripped\"",
-                  "if tripped", "  let code = trial", "end"]
-    return lines + ["echo \"code $&code\""]
+def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
+    """The trim logic's search at 130 C and 1.8 V from power-up, with TMODE high and TCLK at 1 MHz;
+    gap is a time at which IREF goes for GAP_LENGTH."""
+    lines = ["* SEARCH BY THE TRIM LOGIC"]
+    if gap is not None:
+        points = (0, IREF, gap, IREF, gap + 10e-9, 0, gap + GAP_LENGTH, 0, gap + GAP_LENGTH + 10e-9, IREF, 1, IREF)
+        lines.append("alter @iref[pwl] = [ " + " ".join(f"{p:.9g}" for p in points) + " ]")
+    return lines + [f"tran 0.5u {stop:g}",
+            *[f"let {name} = v({name})" for name in WAVE[1:] + TCODE], f"wrdata {wave} {' '.join(WAVE[1:])}",
+            *[f"let last_{name} = {name}[length({name}) - 1]" for name in TCODE + ("tdone",)],
+            "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\"",
+            "alterparam ramp = 0"]
 
 
 def sweep_lines(name, vdd, sweep, probes="otp iled"):
@@ -134,18 +143,24 @@ def level_lines(codes):
     return lines
 
 
-def preamble(header, netlist):
-    """The corner's models and cells, then the whole circuit in its harness at 130 C and 1.8 V."""
-    return [f".include {header}", f".include {netlist}",
-            f".temp {T_TEST:g}", f".param vdd = {VDD_TEST:g}", ".param rsel = 1 iref_a = 10u",
-            "vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 0.1", ".include benches/harness.inc", ""]
+def preamble(header, netlist, logic=None):
+    """The corner's models and cells, then the whole circuit in its harness at 130 C and 1.8 V; with
+    the logic, the tester's pins: TMODE from power-up, TCLK from 12 us, TRIM and TLOAD low."""
+    lines = [f".include {header}", f".include {netlist}",
+             f".temp {T_TEST:g}", f".param vdd = {VDD_TEST:g}", ".param rsel = 1 iref_a = 10u"]
+    if logic is None:
+        return lines + ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 0.1", ".include benches/harness.inc", ""]
+    return lines + [".param ramp = 1", "vsup vdd_s 0 pwl(0 {vdd * (1 - ramp)} 10u {vdd})    $ ramp 0: VDD steady",
+                    "rsup vdd_s VDD 0.1", "etmode TMODE 0 VDD 0 1", "vtclk TCLK 0 pulse(0 {vdd} 12u 2n 2n 0.5u 1u)",
+                    "vtload TLOAD 0 0", *[f"vtrim{k} TRIM{k} 0 0" for k in range(BITS - 1, -1, -1)],
+                    f'.model trimlogic d_cosim simulation="ivlng" sim_args=["{logic}"]', ".param code_delay = 1n",
+                    ".include benches/harness_logic.inc", ""]
 
 
-def deck(header, netlist, corner_vdd, sample, records=False):
-    lines = ["nentsd trim: the tester's search at 130 C and 1.8 V, then the found code's sweeps",
-             *preamble(header, netlist), ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
-             f"let vhigh = {VDD_TEST:g}", *search_lines(), "",
-             "* THE FOUND CODE, TRIM MODE OFF", "alterparam tm = 0", *alter_code("code")]
+def deck(header, netlist, corner_vdd, sample, records=False, logic="nentsd_trim.vvp"):
+    lines = ["nentsd trim: the trim logic's search at 130 C and 1.8 V, then the found code's sweeps",
+             *preamble(header, netlist, logic), ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
+             *search_lines(), "", "* THE FOUND CODE, HELD BY THE REGISTER", *alter_code(LOGIC_CODE)]
     if sample:
         lines += sweep_lines("trim_up", corner_vdd, SAMPLE_UP)
     else:
@@ -162,18 +177,27 @@ def deck(header, netlist, corner_vdd, sample, records=False):
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
+def gap_deck(header, netlist, logic, gap=None):
+    """One search from power-up, clean or with an IREF gap; each needs an ngspice run of its own,
+    because a d_cosim run of Icarus can't be started twice in one session."""
+    title = "a clean search" if gap is None else f"a search with IREF absent from {1e6 * gap:.3f} us"
+    lines = [f"nentsd trim_gap: {title} by the trim logic at 130 C", *preamble(header, netlist, logic),
+             ".control", "set wr_singlescale", "set wr_vecnames",
+             *(search_lines() if gap is None else search_lines(GAP_STOP, gap, "trim_gap.dat"))]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
 def steps_deck(header, netlist):
     """The ladder top at every code, 130 C and 1.8 V, and the closing rate at 10000."""
     lines = ["nentsd trim_steps: the threshold at 130 C for every code of the trim DAC",
-             *preamble(header, netlist), ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
-             *level_lines(range(CODES))]
+             *preamble(header, netlist), ".control", OPTRAN, "set wr_singlescale",
+             "set wr_vecnames", *level_lines(range(CODES))]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
 # LOG
 
-TRIAL = re.compile(r"^trial\s+(\S+)\s+tripped\s+(\S+)\s*$")
-CODE = re.compile(r"^code\s+(\S+)\s*$")
+TCODE_LINE = re.compile(r"^tcode\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+tdone\s+(\S+)\s*$")
 LEVEL = re.compile(r"^level\s+(\d+)\s+(\S+)\s*$")
 
 
@@ -184,28 +208,88 @@ def number(text, line):
         raise MeasureError(f"not a number in '{line.strip()}'") from None
 
 
-def read_log(text):
-    """The search's steps, its code and the ladder levels that the deck echoed."""
-    trials, codes, levels = [], [], {}
+def logic_level(volts, vdd, name):
+    """A logic output read as 0 or 1; a level between the rails is a failure."""
+    if volts < 0.2 * vdd:
+        return 0
+    if volts > 0.8 * vdd:
+        return 1
+    raise MeasureError(f"{name} at {volts:g} V is neither low nor high")
+
+
+def read_log(text, vdd=VDD_TEST):
+    """The logic's code and TDONE at the end of the search, and the ladder levels that the deck echoed."""
+    found, levels = [], {}
     for line in text.splitlines():
-        if match := TRIAL.match(line.strip()):
-            trials.append((round(number(match[1], line)), number(match[2], line) > 0.5))
-        elif match := CODE.match(line.strip()):
-            codes.append(round(number(match[1], line)))
+        if match := TCODE_LINE.match(line.strip()):
+            bits = [logic_level(number(match[k + 1], line), vdd, TCODE[k]) for k in range(BITS)]
+            found.append((int("".join(map(str, bits)), 2), logic_level(number(match[6], line), vdd, "tdone")))
         elif match := LEVEL.match(line.strip()):
             levels[int(match[1])] = number(match[2], line)
-    if len(codes) != 1:
-        raise MeasureError(f"the log holds {len(codes)} codes, not one")
-    code = sar(trials)
-    if code != codes[0]:
-        raise MeasureError(f"the deck kept code {codes[0]}, its steps give {code}")
-    return code, trials, levels
+    if len(found) != 1:
+        raise MeasureError(f"the log holds {len(found)} codes, not one")
+    return found[0][0], found[0][1], levels
+
+
+def crossings(times, values, level):
+    """Times where values pass level, as (time, rising), interpolated."""
+    found = []
+    for k in range(len(times) - 1):
+        low, high = values[k] < level, values[k + 1] < level
+        if low != high:
+            share = (level - values[k]) / (values[k + 1] - values[k])
+            found.append((times[k] + share * (times[k + 1] - times[k]), low))
+    return found
+
+
+def sample(times, values, at):
+    """The last value at or before time at."""
+    index = max((k for k, t in enumerate(times) if t <= at), default=None)
+    if index is None:
+        raise MeasureError(f"no sample before {at:g} s")
+    return values[index]
+
+
+def search_steps(wave, vdd=VDD_TEST):
+    """The search's (trial code, tripped) steps read off the analog ports, the time TDONE rose and
+    the steps' start times.
+    A step runs from TCLR's fall to its next rise (the last one to TDONE's rise); its trial is the
+    code on TD4-TD0 and its decision OTP, both READ_AHEAD before the step ends."""
+    times = column(wave, "time")
+    edges_clr = crossings(times, column(wave, "tclr"), 0.5 * vdd)
+    done = [t for t, rising in crossings(times, column(wave, "tdone"), 0.5 * vdd) if rising]
+    if len(done) != 1:
+        raise MeasureError(f"TDONE rose {len(done)} times, not once")
+    falls = [t for t, rising in edges_clr if not rising]
+    rises = [t for t, rising in edges_clr if rising]
+    if len(falls) != BITS:
+        raise MeasureError(f"the search made {len(falls)} steps, not {BITS}")
+    steps = []
+    for k, start in enumerate(falls):
+        end = next((t for t in rises if t > start), None) if k < BITS - 1 else done[0]
+        if end is None or end <= start or (k < BITS - 1 and end > falls[k + 1]):
+            raise MeasureError(f"step {k} has no end")
+        at = end - READ_AHEAD
+        bits = [logic_level(sample(times, column(wave, name), at), vdd, name) for name in TD]
+        steps.append((int("".join(map(str, bits)), 2), logic_level(sample(times, column(wave, "otp"), at), vdd, "otp") == 1))
+    return steps, done[0], falls
+
+
+def logic_search(folder, text):
+    """The logic's code, held against a search from the MSB on the decisions that the ports show."""
+    code, tdone, levels = read_log(text)
+    if not tdone:
+        raise MeasureError("the search ended with TDONE low")
+    steps, done_at, starts = search_steps(read_table(os.path.join(folder, "trim_search.dat")))
+    if sar(steps) != code:
+        raise MeasureError(f"the logic gave code {code}, its steps give {sar(steps)}")
+    return code, done_at, levels, starts
 
 
 def analyse(folder, text, corner_vdd, sample, records=False):
     path = lambda name: os.path.join(folder, name)
-    code, _, levels = read_log(text)
-    figures = {"code": code}
+    code, done_at, levels, _ = logic_search(folder, text)
+    figures = {"code": code, "done_us": 1e6 * done_at}
     if sample:
         found = first_trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2])
         if found is not None:
@@ -248,6 +332,13 @@ def supply_records(folder, corner_vdd, trips, levels):
     return figures
 
 
+def gap_figures(clean, gap_text):
+    """The clean search's code and the gapped search's end: a TDONE there must come with the clean
+    code, so code_miss is their difference when TDONE is high and 0 when it is low."""
+    code, done = read_log(gap_text)[:2]
+    return {"clean_code": clean, "gap_code": code, "gap_done": done, "code_miss": done * abs(code - clean)}
+
+
 def analyse_steps(folder, text):
     levels = {int(match[1]): number(match[2], line) for line in text.splitlines()
               if (match := LEVEL.match(line.strip()))}
@@ -261,25 +352,47 @@ def analyse_steps(folder, text):
 
 # COMMAND LINE
 
-def main(argv):
-    steps, records = argv[1:] == ["steps"], argv[1:] == ["records"]
-    if argv[1:] and not (steps or records):
-        raise MeasureError("usage: trim.py [steps | records]")
-    folder = os.environ["SIGNOFF_DIR"]
-    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    corner_vdd = float(os.environ["SIGNOFF_VDD"])
-    sample = os.environ.get("SIGNOFF_SEED", "") != ""
-    run = os.path.join(folder, "trim.run.sp")
+def ngspice(folder, name, text):
+    """Runs one deck in folder; its log's text."""
+    run, log_path = os.path.join(folder, f"{name}.run.sp"), os.path.join(folder, f"{name}.log")
     with open(run, "w") as handle:
-        handle.write(steps_deck(header, netlist) if steps else deck(header, netlist, corner_vdd, sample, records))
-    log_path = os.path.join(folder, "trim.log")
+        handle.write(text)
     with open(log_path, "w") as log:
         done = subprocess.run(["ngspice", "-b", run], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
     with open(log_path) as log:
         text = log.read()
     if done.returncode != 0 or re.search(r"(?mi)^\s*error|interrupted due to error|timestep too small", text):
-        raise MeasureError("trim.run.sp failed: see trim.log")
-    figures = analyse_steps(folder, text) if steps else analyse(folder, text, corner_vdd, sample, records)
+        raise MeasureError(f"{name}.run.sp failed: see {name}.log")
+    return text
+
+
+def compile_logic(folder):
+    logic = os.path.join(os.path.abspath(folder), "nentsd_trim.vvp")
+    built = subprocess.run(["iverilog", "-g2012", "-o", logic, RTL], capture_output=True, text=True)
+    if built.returncode != 0:
+        raise MeasureError(f"iverilog failed on {RTL}: {built.stderr.strip()}")
+    return logic
+
+
+def main(argv):
+    mode = argv[1] if len(argv) == 2 else ""
+    if len(argv) > 2 or mode not in ("", "steps", "records", "gap"):
+        raise MeasureError("usage: trim.py [steps | records | gap]")
+    folder = os.environ["SIGNOFF_DIR"]
+    header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
+    corner_vdd = float(os.environ["SIGNOFF_VDD"])
+    sample = os.environ.get("SIGNOFF_SEED", "") != ""
+    if mode == "steps":
+        figures = analyse_steps(folder, ngspice(folder, "trim", steps_deck(header, netlist)))
+    elif mode == "gap":
+        logic = compile_logic(folder)
+        clean, _, _, starts = logic_search(folder, ngspice(folder, "trim_clean", gap_deck(header, netlist, logic)))
+        gap_text = ngspice(folder, "trim_gap", gap_deck(header, netlist, logic, starts[1] + GAP_INTO))
+        figures = gap_figures(clean, gap_text)
+        figures["gap_at_us"] = 1e6 * (starts[1] + GAP_INTO)
+    else:
+        text = deck(header, netlist, corner_vdd, sample, mode == "records", compile_logic(folder))
+        figures = analyse(folder, ngspice(folder, "trim", text), corner_vdd, sample, mode == "records")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 
@@ -287,6 +400,6 @@ def main(argv):
 if __name__ == "__main__":
     try:
         main(sys.argv)
-    except (MeasureError, KeyError, OSError) as error:
+    except (MeasureError, KeyError, OSError, ValueError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

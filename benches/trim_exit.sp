@@ -3,6 +3,7 @@ nentsd trim_exit: trim mode entered and left while tripped inside the hysteresis
 vsup vdd_s 0 {vdd}
 rsup vdd_s VDD 0.1
 .include benches/harness.inc
+* No trim logic acts: the deck drives TM and TCLR through the output stage as the logic would.
 * 10 uA out of the ladder top (the IX net) holds the threshold below VP for the first 20 us
 ihold xdut.ix 0 pwl(0 10u 20u 10u 20.1u 0)
 

@@ -1,18 +1,18 @@
-.subckt nentsd VDD VSS LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR lret=40
+.subckt nentsd VDD VSS LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR TL OK RUN lret=40
 
 * PTAT CORE
 xptat VDD VSS VA VB VG VP IPH IX IPT IPD IPB IPE IPS ptat
 xclamp VDD VSS VB VA VG IPB clamp_amp
 
 * OVER-TEMPERATURE
-xcmp VDD VSS VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH otp_cmp
+xcmp VDD VSS VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LDA otp_cmp
 
 * DERATING
 xder VDD VSS VP VON IPD ISUB derate
 
 * SINK
 xerr VDD VSS SET FB GATE IPE err_amp
-xsink VDD VSS PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH sink
+xsink VDD VSS PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH TL LDA RUN sink
 
 * WIRING ESTIMATES
 * From the floorplan in doc/floorplan.md. Only the sense return carries more than tens of uA, so it
@@ -32,5 +32,8 @@ cbias3 IPS VSS 60f
 cok OK VSS 30f
 crst RST VSS 30f
 ctmh TMH VSS 30f
+clda LDA VSS 30f
+ctl TL VSS 30f         $ trim logic to the sink
+crun RUN VSS 30f       $ sink to the trim logic
 cotp OTP VSS 40f
 .ends nentsd

@@ -1,4 +1,4 @@
-.subckt otp_cmp VDD VSS VP IPH IX IT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH
+.subckt otp_cmp VDD VSS VP IPH IX IT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LDA
 
 * LADDER
 * IPL (two core units, PTAT) enters at the top and Ix (the trim DAC below, 0.5 uA at mid-scale, bench)
@@ -124,7 +124,9 @@ xpd DECB DEC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * mode freezes it too, so leaving trim mode gives back the state found on entry. RST (core not
 * running) clears it at power-up. It stays frozen for 0.5-1.7 us after trim mode (TMR low), while the
 * comparator settles on the steering that the restored state gives; released at once, it would read
-* the trim latch's steering and clear a trip taken in the hysteresis band.
+* the trim latch's steering and clear a trip taken in the hysteresis band. LDA low (a trim load and
+* a few us after it, from the sink's one-shot) holds off the set alone: the bits of a load do not
+* reach the DAC at the same instant, and 10000 to 01111 can pass through 00000.
 xkp1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ weak keepers
 xkn1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -133,9 +135,10 @@ xkn2 QB Q VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=
 * stepped on, stay set if the RST pulse came late; the caps pull QB up and hold Q down with VDD.
 xcqb VDD QB VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58         $ 30 fF, QB to VDD
 xcq VSS Q VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58           $ 30 fF, Q to VSS
-xns1 QB OK NS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ set: OK, DEC and TMR
+xns1 QB OK NS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ set: OK, DEC, TMR and LDA
 xns2 NS DEC NS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xns3 NS2 TMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns3 NS2 TMR NS3 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xns4 NS3 LDA VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ set held off after a trim load
 xnc1 Q OK NC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58          $ clear: OK, not DEC and TMR
 xnc2 NC DECB NC2 VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xnc3 NC2 TMR VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -322,8 +322,8 @@ Review of the trim plan
 -----------------------
 
 A reading of the plan for the trimmed trip point found T1-T5 before the trim was built. The trim
-DAC, trim mode and the tester's search are now built (the trim logic is not), and each finding has
-its fix and the row or run that covers it. Figures are from the trim bench (``benches/trim.py``),
+DAC, trim mode and the trim logic are now built, and each finding has its fix and the row or run
+that covers it. Figures are from the trim bench (``benches/trim.py``),
 whole circuit, 10 mA range, clean-clone run of a3d53b9 with the extracted core unless they say
 otherwise.
 
@@ -349,15 +349,21 @@ otherwise.
    * - T2
      - A search without IREF or with an unsettled core keeps wrong bits and still ends.
      - serious
-     - The search starts after OK has been high 30 us, restarts if OK falls, and ends only if OK
-       stayed high. This belongs to the trim logic; the trim latch sets only while OK is high.
-     - not built (trim logic)
+     - The trim engine (``rtl/nentsd_trim.sv``) starts its search after 32 TCLK cycles of OK
+       (two-flop synchroniser), goes back to waiting if OK falls, and raises TDONE only at the end
+       of a search with OK high throughout. The trim latch sets only while OK is high.
+     - logic_selfcheck (IREF late, absent, lost at bit 2, reset at bit 2, around the model);
+       trim_gap_code (IREF lost for 10 us in the second bit, whole circuit, every corner)
    * - T3
-     - A code step through 00000 at 125 C latches a false trip.
+     - A code step through 00000 at 125 C latches a false trip. With the DAC as built, whose
+       units sink Ix, the lowest threshold is 11111, so a load from 10000 to 01111 is the
+       dangerous one when its falling bits come late.
      - serious
-     - A trim register reset to mid-scale and loaded on a strobe, and a hold-off of the set after
-       each load.
-     - not built (trim logic)
+     - A trim register reset to 10000 that takes TRIM only at TLOAD's falling edge, and a one-shot
+       in the sink (TL precharges 0.9 pF, a quarter of IS discharges it) that holds off the state
+       latch's set, never its clear, while TLOAD is high and about 3 us after.
+     - trim_load_led (whole circuit at 125 C, every corner, the falling bits 1 us late); the
+       planted fault holdoff_cap_missing; logic_reset
    * - T4
      - Leaving trim mode erases a trip taken before it.
      - serious

@@ -27,7 +27,7 @@ ANALOG_TRACKS = ["IT", "TAIL", "VP", "IX", "D1", "O1", "OTPB", "OTP", "IPH", "IX
 # The logic rows share most nets, so each row has its own band of tracks (PMOS low, NMOS high)
 # and their risers never meet; m4 joins a net's two tracks, and the links to the analog tier.
 PMOS_TRACKS = ["O1", "DEC", "DECB", "Q", "QB", "OTPB", "OTP"]
-NMOS_TRACKS = ["O1", "DEC", "DECB", "Q", "QB", "OTPB", "OTP", "OK", "RST", "TMR"]
+NMOS_TRACKS = ["O1", "DEC", "DECB", "Q", "QB", "OTPB", "OTP", "OK", "RST", "TMR", "LDA"]
 TD = [f"TD{k}" for k in range(5)]
 TDB = [f"TDB{k}" for k in range(5)]
 # Trim bands, bottom up; the nets of one entry share a track, the trim logic's at the left and the
@@ -67,7 +67,8 @@ LOGIC_N = [("xni", "nfet_01v8", 1, 4, "DEC", "O1", "VSS"),
            ("xnd", "nfet_01v8", 1, 0.15, "DECB", "DEC", "VSS"),
            ("xkn1", "nfet_01v8", 0.42, 1, "Q", "QB", "VSS"),
            ("xkn2", "nfet_01v8", 0.42, 1, "QB", "Q", "VSS"),
-           ("xns3", "nfet_01v8", 1, 0.15, None, "TMR", "VSS"),   # drain NS2: bridged to xns2
+           ("xns4", "nfet_01v8", 1, 0.15, None, "LDA", "VSS"),   # drain NS3: bridged to xns3
+           ("xns3", "nfet_01v8", 1, 0.15, None, "TMR", None),    # drain NS2: bridged to xns2
            ("xns2", "nfet_01v8", 1, 0.15, None, "DEC", None),    # drain NS: bridged to xns1
            ("xns1", "nfet_01v8", 1, 0.15, "QB", "OK", None),
            ("xnc3", "nfet_01v8", 1, 0.15, None, "TMR", "VSS"),   # drain NC2: bridged to xnc2
@@ -110,8 +111,9 @@ TRIM_P = [("xtmp", "pfet_01v8", 2, 0.15, "TMB", "TM", "VDD"),
 TRIM_P2 = [("xfp1", "pfet_01v8", 0.42, 20, None, "TM", "VDD"),   # drain TMW: bridged to xfp2
            ("xfp2", "pfet_01v8", 0.42, 20, "TMD", "TM", None)]
 TRIM_P2_TRACKS = ["TM", "TMD"]
-BRIDGES = [("xns3", "xns2"), ("xns2", "xns1"), ("xnc3", "xnc2"), ("xnc2", "xnc1"), ("xts3", "xts2"),
-           ("xts2", "xts1"), ("xan2", "xan1"), ("xan4", "xan3"), ("xtgp1", "xtgp2"), ("xfp1", "xfp2")]
+BRIDGES = [("xns4", "xns3"), ("xns3", "xns2"), ("xns2", "xns1"), ("xnc3", "xnc2"), ("xnc2", "xnc1"),
+           ("xts3", "xts2"), ("xts2", "xts1"), ("xan2", "xan1"), ("xan4", "xan3"), ("xtgp1", "xtgp2"),
+           ("xfp1", "xfp2")]
 # Switches: each pair is drawn with its unit side as the source, so both share one riser to the bus.
 SWITCHES = [spec for k in range(5) for spec in (
             (f"xdin{k}", "nfet_01v8", 1, 0.15, f"TDB{k}", f"TD{k}", "VSS"),
@@ -253,7 +255,7 @@ def draw_otp_cmp(layout):
                 ys.append(tier["y"][net])
         rect(cell, "m4", x - 0.25, min(ys) - 0.25, x + 0.25, max(ys) + 0.25)
     edge = {"VP": analog, "IT": analog, "IPH": analog, "OK": nband, "RST": nband, "OTP": nband,
-            "TM": trim_n, "TCLR": trim_n, "TMH": trim_n}
+            "LDA": nband, "TM": trim_n, "TCLR": trim_n, "TMH": trim_n}
     for tier in tiers:
         for net, xs in tier["reach"].items():
             if not xs:

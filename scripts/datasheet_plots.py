@@ -81,6 +81,47 @@ def trip(spec, label):
     save(fig, "plot_otp.png", label, "Over-temperature flag, rising and falling sweeps (bench otp, 10 mA)")
 
 
+def sample_trips(path, before="trip_mismatch", after="trim_trip_mismatch"):
+    """Each sample's trip before and after trim, from a sign-off run's values.csv: {sample: (C, C)}."""
+    if not os.path.exists(path):
+        raise MeasureError(f"{path}: missing")
+    trips = {before: {}, after: {}}
+    with open(path) as handle:
+        lines = [line.rstrip("\n").split(",") for line in handle if line.strip()]
+    if not lines or lines[0][:3] != ["row", "where", "value"]:
+        raise MeasureError(f"{path}: not a values table")
+    for fields in lines[1:]:
+        if fields[0] in trips:
+            where = fields[1].split()
+            if len(where) < 2 or where[-2] != "sample":
+                raise MeasureError(f"{path}: {fields[0]} at '{fields[1]}' is not a sample")
+            try:
+                trips[fields[0]][int(where[-1])] = float(fields[2])
+            except ValueError:
+                raise MeasureError(f"{path}: unreadable {fields[0]} at '{fields[1]}'") from None
+    if not trips[before] or sorted(trips[before]) != sorted(trips[after]):
+        raise MeasureError(f"{path}: {before} and {after} do not cover the same samples")
+    return {k: (trips[before][k], trips[after][k]) for k in sorted(trips[before])}
+
+
+def trim_samples(spec, label):
+    """Every slow mismatch sample's trip before trim (otp bench) and after (trim bench, same seed)."""
+    trips = sample_trips(os.path.join(spec, "values.csv"))
+    fig, axes = figure(1)
+    samples = list(trips)
+    axes[0].axhspan(128.5, 131.5, color="0.9", label="128.5-131.5 C")
+    axes[0].plot(samples, [trips[k][0] for k in samples], "o", color="tab:red", markersize=4,
+                 label="before trim, 10000")
+    axes[0].plot(samples, [trips[k][1] for k in samples], "s", color="tab:blue", markersize=4,
+                 label="after trim, the logic's code")
+    axes[0].set_xlabel("mismatch sample (fixed seed)")
+    axes[0].set_ylabel("trip (C)")
+    axes[0].grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=6, loc="lower right")
+    save(fig, "plot_trim_samples.png", label,
+         "Trip before and after trim, 30 samples, slow corner, 1.62 V (benches otp and trim)")
+
+
 def unwrap(degrees):
     """Phase without the 360 degree jumps of atan2."""
     out = [degrees[0]]
@@ -180,7 +221,7 @@ def main(argv):
     spec, template, label = argv[1:]
     if not os.path.isdir(spec):
         raise MeasureError(f"{spec}: no sign-off records")
-    for plot in (led_current, trip, loop, startup):
+    for plot in (led_current, trip, trim_samples, loop, startup):
         plot(spec, label)
     for plot in (led_voltage, power_up):
         plot(template, label)

@@ -96,3 +96,21 @@ def test_drawn_cell_matching(cell, tmp_path):
                           capture_output=True, text=True, cwd=ROOT)
     assert done.returncode == 0, done.stderr
     assert check(parse(done.stdout), cell, GROUPS[cell]) == []
+
+
+@pytest.mark.parametrize("cell", ["ptat", "clamp_amp", "otp_cmp"])
+def test_drawn_cell_ports(cell):
+    """every port of the schematic's subcircuit is labelled once in the drawn top cell, and nothing else"""
+    done = subprocess.run([PYTHON_EXE, os.path.join(ROOT, "layout", f"{cell}.py")],
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode == 0, done.stderr
+    with open(os.path.join(ROOT, "cells", f"{cell}.spice")) as f:
+        head = next(line for line in f if line.lower().startswith(f".subckt {cell} "))
+    ports = head.split()[2:]
+    import klayout.db as db
+    layout = db.Layout()
+    layout.read(os.path.join(ROOT, "build", "gds", f"{cell}.gds"))
+    top = layout.cell(cell)
+    labels = [s.text_string for li in layout.layer_indexes() if layout.get_info(li).datatype == 5
+              for s in top.shapes(li).each() if s.is_text()]
+    assert sorted(labels) == sorted(ports)

@@ -23,3 +23,35 @@ def test_missing_records_fail(tmp_path):
     done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "none"), str(tmp_path), "test"],
                           capture_output=True, text=True)
     assert done.returncode != 0
+
+
+def values(tmp_path, rows):
+    path = tmp_path / "values.csv"
+    path.write_text("row,where,value,unit,netlist\n" + "".join(f"{r}\n" for r in rows))
+    return str(path)
+
+
+def test_sample_trips_known_answer(tmp_path):
+    path = values(tmp_path, ["trip_mismatch,slow sample 2,127.5,C,schematic",
+                             "trim_trip_mismatch,slow sample 1,130.0,C,schematic",
+                             "trip_mismatch,slow sample 1,132.5,C,schematic",
+                             "sink_typical,typical range_hi=0 temp=27,0.27,%,schematic",
+                             "trim_trip_mismatch,slow sample 2,129.5,C,schematic"])
+    assert datasheet_plots.sample_trips(path) == {1: (132.5, 130.0), 2: (127.5, 129.5)}
+
+
+def test_sample_trips_unpaired_sample_fails(tmp_path):
+    path = values(tmp_path, ["trip_mismatch,slow sample 1,132.5,C,schematic",
+                             "trip_mismatch,slow sample 2,127.5,C,schematic",
+                             "trim_trip_mismatch,slow sample 1,130.0,C,schematic"])
+    with pytest.raises(MeasureError):
+        datasheet_plots.sample_trips(path)
+
+
+def test_sample_trips_garbled_value_fails(tmp_path):
+    path = values(tmp_path, ["trip_mismatch,slow sample 1,13x,C,schematic",
+                             "trim_trip_mismatch,slow sample 1,130.0,C,schematic"])
+    with pytest.raises(MeasureError):
+        datasheet_plots.sample_trips(path)
+    with pytest.raises(MeasureError):
+        datasheet_plots.sample_trips(str(tmp_path / "none.csv"))

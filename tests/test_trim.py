@@ -59,32 +59,129 @@ def test_sar_rejects_a_short_search():
         trim.sar(search(20)[:4])
 
 
-def log_text(threshold, code=None, levels=()):
-    lines = [f"trial {trial} tripped {int(tripped)}" for trial, tripped in search(threshold)]
-    lines.append(f"code {threshold if code is None else code}")
-    lines += [f"level {k} {value:.6e}" for k, value in levels]
-    return "\n".join(lines) + "\n"
+def tcode_line(code, tdone=1, vdd=1.8):
+    bits = [vdd * ((code >> k) & 1) for k in range(trim.BITS - 1, -1, -1)]
+    return "tcode " + " ".join(f"{b:.6e}" for b in bits) + f" tdone {vdd * tdone:.6e}\n"
+
+
+def log_text(code, levels=(), tdone=1):
+    return tcode_line(code, tdone) + "".join(f"level {k} {value:.6e}\n" for k, value in levels)
+
+
+def search_wave(threshold_code, vdd=1.8, step=8e-6, start=40e-6, dt=0.1e-6, flip=None):
+    """Ports of a search on a part that trips at every code from threshold_code up: TCLR high
+    until start and in the first microsecond of each step, the trial on TD, OTP high from 0.5 us
+    after TCLR falls if the trial trips, TDONE high after the last step. flip inverts one step's OTP."""
+    steps = search(threshold_code)
+    end = start + trim.BITS * step
+    rows, t = [], 0.0
+    while t < end + 5e-6:
+        k = int((t - start) // step) if t >= start else -1
+        if 0 <= k < trim.BITS:
+            trial, tripped = steps[k]
+            inside = t - start - k * step
+            clear = inside < 1e-6
+            high = (tripped != (flip == k)) and inside >= 1.5e-6
+            code = trial
+        else:
+            clear, high = k < 0, False
+            code = 16 if k < 0 else trim.sar(steps)
+        bits = [vdd * ((code >> b) & 1) for b in range(trim.BITS - 1, -1, -1)]
+        rows.append((t, vdd if clear else 0.0, vdd if high else 0.0, *bits, vdd if t >= end else 0.0))
+        t += dt
+    return rows
+
+
+def write_search(folder, threshold, **options):
+    write(folder / "trim_search.dat", list(trim.WAVE), search_wave(threshold, **options))
 
 
 def test_read_log_code_and_levels():
-    code, trials, levels = trim.read_log(log_text(18, levels=[(0, 0.75), (31, 0.70)]))
-    assert code == 18 and len(trials) == 5
+    code, tdone, levels = trim.read_log(log_text(18, levels=[(0, 0.75), (31, 0.70)]))
+    assert code == 18 and tdone == 1
     assert levels == {0: pytest.approx(0.75), 31: pytest.approx(0.70)}
 
 
-def test_read_log_code_against_its_steps_fails():
+def test_read_log_bit_order():
+    assert trim.read_log(log_text(0b10110))[0] == 22
+    assert trim.read_log(log_text(0b01101))[0] == 13
+
+
+def test_read_log_level_between_the_rails_fails():
     with pytest.raises(MeasureError):
-        trim.read_log(log_text(18, code=19))
+        trim.read_log(tcode_line(18).replace("1.800000e+00", "9.000000e-01", 1))
 
 
 def test_read_log_without_code_fails():
     with pytest.raises(MeasureError):
-        trim.read_log("trial 15 tripped 0\n")
+        trim.read_log("level 0 0.75\n")
 
 
 def test_read_log_garbled_number_fails():
     with pytest.raises(MeasureError):
-        trim.read_log(log_text(18).replace("trial 15", "trial 1x5"))
+        trim.read_log(log_text(18).replace("tcode 1.8", "tcode 1x8"))
+
+
+def test_search_steps_from_the_ports(tmp_path):
+    for threshold in (0, 5, 16, 21, 31):
+        write_search(tmp_path, threshold)
+        steps, done, starts = trim.search_steps(trim.read_table(str(tmp_path / "trim_search.dat")))
+        assert steps == search(threshold)
+        assert done == pytest.approx(80e-6, abs=0.2e-6)
+        assert starts == pytest.approx([41e-6 + 8e-6 * k for k in range(trim.BITS)], abs=0.2e-6)
+
+
+def test_logic_search_agrees_with_its_steps(tmp_path):
+    write_search(tmp_path, 21)
+    assert trim.logic_search(str(tmp_path), log_text(21))[0] == 21
+
+
+def test_logic_search_against_a_flipped_decision_fails(tmp_path):
+    write_search(tmp_path, 21, flip=1)
+    with pytest.raises(MeasureError):
+        trim.logic_search(str(tmp_path), log_text(21))
+
+
+def test_logic_search_without_tdone_fails(tmp_path):
+    write_search(tmp_path, 21)
+    with pytest.raises(MeasureError):
+        trim.logic_search(str(tmp_path), log_text(21, tdone=0))
+
+
+def test_logic_search_short_wave_fails(tmp_path):
+    rows = search_wave(21)
+    write(tmp_path / "trim_search.dat", list(trim.WAVE), rows[: len(rows) // 2])
+    with pytest.raises(MeasureError):
+        trim.logic_search(str(tmp_path), log_text(21))
+
+
+def test_gap_figures_clean_code_after_the_gap():
+    assert trim.gap_figures(21, log_text(21)) == {"clean_code": 21, "gap_code": 21, "gap_done": 1, "code_miss": 0}
+
+
+def test_gap_figures_wrong_code_with_tdone():
+    assert trim.gap_figures(21, log_text(17))["code_miss"] == 4
+    assert trim.gap_figures(17, log_text(21))["code_miss"] == 4
+
+
+def test_gap_figures_no_tdone_is_no_miss():
+    assert trim.gap_figures(21, log_text(3, tdone=0))["code_miss"] == 0
+
+
+def test_gap_figures_garbled_log_fails():
+    with pytest.raises(MeasureError):
+        trim.gap_figures(21, log_text(21).replace("tdone", "tdon"))
+
+
+def test_gap_deck_takes_iref_away_once():
+    text = trim.gap_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp", 70e-6)
+    assert "alter @iref[pwl] = [ 0 1e-05 7e-05 1e-05 7.001e-05 0 8e-05 0 8.001e-05 1e-05 1 1e-05 ]" in text
+    assert "dc temp" not in text and "trim_gap.dat" in text
+    assert "alter @iref" not in trim.gap_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp")
+
+
+def test_crossings_both_ways():
+    assert trim.crossings([0, 1, 2, 3], [0, 2, 2, 0], 1.0) == [(0.5, True), (2.5, False)]
 
 
 # SWEEPS
@@ -178,8 +275,9 @@ def test_trim_range_swapped_ends_fail():
 # DECK AND COMMAND LINE
 
 def test_deck_searches_then_sweeps():
-    text = trim.deck("h.spice", "n.spice", 1.62, sample=False)
-    assert text.count("tran 20n") == trim.BITS
+    text = trim.deck("h.spice", "n.spice", 1.62, sample=False, logic="/run/nentsd_trim.vvp")
+    assert text.count("\ntran ") == 1 and 'sim_args=["/run/nentsd_trim.vvp"]' in text
+    assert text.index("\ntran ") < text.index("dc temp")
     assert ".temp 130" in text and ".param vdd = 1.8" in text
     assert "alterparam vdd = 1.62" in text and "alterparam vdd = 1.98" not in text
     assert "level" not in text
@@ -200,14 +298,15 @@ def test_sample_deck_sweeps_its_trip_alone():
 def test_sample_figures_from_records(tmp_path):
     write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
           [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(95, 136, 0.5)])
+    write_search(tmp_path, 21)
     figures = trim.analyse(str(tmp_path), log_text(21), 1.62, sample=True)
-    assert figures == {"code": 21, "trip_c": pytest.approx(131.0)}
+    assert figures == {"code": 21, "done_us": pytest.approx(80.0, abs=0.2), "trip_c": pytest.approx(131.0)}
 
 
 def test_steps_deck_reads_every_code():
     text = trim.steps_deck("h.spice", "n.spice")
     assert text.count("echo \"level") == trim.CODES
-    assert "tran 20n" not in text
+    assert "\ntran " not in text and "d_cosim" not in text
 
 
 def test_steps_figures_from_records(tmp_path):
@@ -226,7 +325,7 @@ def test_command_without_records_fails(tmp_path):
     env = dict(os.environ, SIGNOFF_DIR=str(tmp_path), SIGNOFF_HEADER=str(tmp_path / "none.spice"),
                SIGNOFF_NETLIST=str(tmp_path / "none.spice"), SIGNOFF_VDD="1.8", SIGNOFF_SEED="",
                PATH="/nonexistent")
-    for args in ([], ["steps"], ["records"], ["nokit"]):
+    for args in ([], ["steps"], ["records"], ["gap"], ["nokit"]):
         result = subprocess.run([sys.executable, os.path.join(BENCHES, "trim.py"), *args], env=env,
                                 capture_output=True, text=True)
         assert result.returncode != 0

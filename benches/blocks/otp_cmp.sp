@@ -44,7 +44,7 @@ fpt 0 it vip 0.5
 iitr 0 itr 0.25u    $ trim DAC feed: Ix 0.5 uA at code 10000
 btemp t 0 v = temper
 
-xdut vdd 0 vp iph ix it itr vdd 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh otp_cmp
+xdut vdd 0 vp iph ix it itr vdd 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh vdd otp_cmp
 .include benches/trimpins.inc
 
 .control

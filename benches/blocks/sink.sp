@@ -13,6 +13,7 @@ is VBIAS IS dc 0.5u
 ib VBIAS IB dc 2u
 vitr ITR 0 0.55    $ trim DAC's diode
 vtmh TMH 0 0    $ trim mode off
+vtl TL 0 0      $ no trim load
 
 * CONTROL PINS
 vrange RANGES 0 {rsel*vdd}
@@ -26,7 +27,7 @@ rled LEDS LED 1
 cled LED 0 20p
 
 * DUT
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IS SET FB GATE OK RST TMH sink
+xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IS SET FB GATE OK RST TMH TL LDA RUN sink
 rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 xamp VDD 0 SET FB AOUT IB err_amp
 

@@ -21,7 +21,7 @@ rit it 0 100meg
 rok vdd ok 1k
 cotp otp 0 50f
 
-xdut vdd 0 vp iph ix it itr ok 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh otp_cmp
+xdut vdd 0 vp iph ix it itr ok 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh vdd otp_cmp
 .include benches/trimpins.inc
 
 .control

@@ -11,7 +11,7 @@ vled led_s 0 {vled}
 rled led_s LED 1
 cled LED 0 20p
 cotp OTP 0 50f
-xdut VDD 0 LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR nentsd
+xdut VDD 0 LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR TL OK RUN nentsd
 .include cells/nentsd.spice
 .include benches/trimpins.inc
 

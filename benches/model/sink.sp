@@ -12,11 +12,12 @@ rll ipl 0 300k
 rlt ipt 0 300k
 rld ipd 0 300k
 xerr vdd 0 set fb gate ipe err_amp
-xsink vdd 0 pgnd led iref range otp isub itr ips set fb gate ok rst tmh sink
+xsink vdd 0 pgnd led iref range otp isub itr ips set fb gate ok rst tmh tl lda run sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40    $ strap to the VSS pad, as in nentsd
 iex vdd isub {iex_a}                   $ derating current
 vitr itr 0 0.55                        $ trim DAC's diode level; i(vitr) is ITR, Ix / 2 at code 10000
 vtmh tmh 0 0                           $ trim mode off
+vtl tl 0 0                             $ no trim load
 votp otp 0 0
 cok ok 0 30f
 crst rst 0 30f

@@ -1,0 +1,6 @@
+set ::clock_tree_built 1
+source $::env(NENTSD_SDC)
+
+repair_timing_helper
+detailed_placement
+check_placement -verbose

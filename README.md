@@ -31,7 +31,12 @@ anywhere from 1.0 V to 3.6 V.
  LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
       │         sense arrays, Kelvin FB mux and Rset return (PGND),             │
       │         shutdown on OTP, OK low or TMH, OK and RST to the comparator    │
+      │         TL one-shot: LDA holds off the comparator's set after a load    │
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
+
+ TRIM[4:0], TLOAD ──> nentsd_trim: register (10000 at reset)  ──> TD[4:0], TM, TCLR, TL
+ TMODE, TCLK      ──>             engine (SAR on OTP, OK)      <── OTP, OK, RUN (reset)
+                                                               ──> TCODE[4:0], TDONE
 ```
 
 The LED current is Iset Rset / Rsense with Iset = 4 (IREF/4 - Iex), where Iex is the derating current, so sheet
@@ -51,10 +56,17 @@ In trim mode (TM high) the output is off, OTP shows a trim latch that TCLR clear
 steering follows that latch, so a trim decision is the comparator's normal regenerative trip at
 the code on TD[4:0], with half an LSB more Ix so that a search rounds to the nearest code. The
 state latch is frozen meanwhile and for 0.5-1.7 us after, so leaving trim mode gives back the state
-found on entry, and the output waits for it (TMH). A tester finds the code at 130 C and 1.8 V by a
-search from the MSB; the trim logic that will do this on chip is not part of this release, and the
-benches drive TD[4:0], TM and TCLR through kit inverters (`benches/trimpins.inc`), at 10000 and
-trim mode off unless they say otherwise.
+found on entry, and the output waits for it (TMH).
+
+The trim logic (`rtl/nentsd_trim.sv`) holds the code. Its register resets to 10000 and takes
+TRIM[4:0] only at the falling edge of TLOAD, and each load holds off the comparator's set for 2-5
+us (a one-shot in the sink), so a code that reaches the DAC bit by bit never latches a trip. In
+trim mode its engine searches from the MSB on the comparator's decision, on TCLK at 1 MHz, once OK
+has been high for 32 cycles, and raises TDONE with the code on TCODE only if OK stayed high. The
+tester holds the die at 130 C and 1.8 V, raises TMODE, clocks TCLK and stores TCODE. The logic
+runs in the benches through d_cosim (Icarus) and drives the analog top through a kit inverter a bit
+(`benches/trimlogic.inc`); the benches with no logic drive the same inverters from params
+(`benches/trimpins.inc`), at 10000 and trim mode off unless they say otherwise.
 
 The sink is sensed on four terminals: FB at the sense array's top bus and the Rset return at its
 bottom bus, so the strap to the VSS pad lies outside the loop.
@@ -69,12 +81,28 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
 | OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs; in trim mode, the trim decision (1: trips at this code) |
-| TD[4:0] | input | CMOS at VDD | trim code to the DAC, from the trim logic's output stage; 10000 is the untrimmed part, and each step up lowers the trip by one LSB |
-| TM | input | CMOS at VDD | 1: trim mode, output off, OTP shows the trim latch |
-| TCLR | input | CMOS at VDD | in trim mode, 1 clears the trim latch before a decision; no effect outside trim mode |
+| TRIM[4:0] | input | CMOS at VDD | trim code from the SoC's non-volatile store, taken into the trim register at the falling edge of TLOAD; the register resets to 10000, the untrimmed part |
+| TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 2-5 us after |
+| TMODE | input | CMOS at VDD | 1: trim mode; the output is off and the trim engine owns the DAC |
+| TCLK | input | CMOS at VDD | trim engine clock, 1 MHz in trim mode; held low otherwise |
+| TCODE[4:0] | output | CMOS at VDD | code found by the trim engine, held after trim mode until the next search or a reset |
+| TDONE | output | CMOS at VDD | 1: the search ended with OK high throughout, so TCODE is valid |
 
-The analog top `cells/nentsd.spice` has these pins in the order VDD VSS LED IREF RANGE OTP
-TD4 TD3 TD2 TD1 TD0 TM TCLR. The comparator cell carries the trim as follows.
+The IP is the analog top `cells/nentsd.spice` and the trim logic `rtl/nentsd_trim.sv` between the
+trim pins and the analog top. The analog top has the ports VDD VSS LED IREF RANGE OTP TD4 TD3 TD2
+TD1 TD0 TM TCLR TL OK RUN, in that order; the logic drives the first six trim ports through its
+output stage and reads the last two.
+
+| analog top port | direction | function |
+|---|---|---|
+| TD4-TD0 | input | code on the DAC: the trim register's, or the engine's in trim mode; each step up lowers the trip by one LSB |
+| TM | input | 1: trim mode, output off, OTP shows the trim latch |
+| TCLR | input | in trim mode, 1 clears the trim latch before a decision; no effect outside trim mode |
+| TL | input | TLOAD from the logic: starts the sink's hold-off one-shot |
+| OK | output | IREF present and the core settled, 9-12 us after both; the engine's qualifier |
+| RUN | output | VDD up and the core running; the logic's active-low reset |
+
+The comparator cell carries the trim as follows.
 
 | otp_cmp port | direction | function |
 |---|---|---|
@@ -82,6 +110,7 @@ TD4 TD3 TD2 TD1 TD0 TM TCLR. The comparator cell carries the trim as follows.
 | TD4-TD0 | input | code bits; bit k steers 2^k units between the ladder top (IX) and VDD |
 | TM, TCLR | input | trim mode and trim latch clear, as at the top |
 | TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the sink's enable off |
+| LDA | input | from the sink's one-shot: low during a trim load and 2-5 us after, holding off the state latch's set |
 
 ## Results
 
@@ -178,8 +207,9 @@ installs Icarus Verilog from apt where it is missing, and pytest and matplotlib)
 
 - `make` runs the whole circuit's typical temperature sweep and prints the LED current against
   temperature in both ranges, then the trip and release.
-- `make test` runs the measurement tests, draws the core (`make layout`) and runs `signoff run` on
-  every configuration in `signoff/`, then prints `signoff/pending`. This is what CI runs.
+- `make test` runs the measurement tests, draws the core (`make layout`), compiles the trim logic
+  for d_cosim (`make logic`) and runs `signoff run` on every configuration in `signoff/`, then
+  prints `signoff/pending`. This is what CI runs.
 
 `make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing, `make blocks`
 each block's own bench, and `make crossings` each block's bench at the crossings of the
@@ -196,9 +226,13 @@ CI; `doc/datasheet.md` names the runs).
 |---|---|
 | cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, sink, and the top nentsd |
 | model/ | the real-number SystemVerilog model (`nentsd.sv`), its self-checking testbench and the sweep driver of the model bench |
-| benches/ | the ngspice decks, their shared surroundings (`*.inc`, with the trim inputs driven through kit inverters in `trimpins.inc`) and `measure.py`, which turns their tables into figures |
+| benches/ | the ngspice decks, their shared surroundings (`*.inc`: the trim logic's output stage in `trimstage.inc`, driven by the logic in `trimlogic.inc` or from params in `trimpins.inc`) and `measure.py`, which turns their tables into figures |
 | benches/model/, benches/model.py | the model bench: block sweeps that fit the model at each corner, the whole-circuit reference, the comparison |
-| benches/trim.py | the trim bench: the tester's search at 130 C and 1.8 V on the trim-mode decision, then the found code's sweeps (`trim`), and the threshold at every code (`trim_steps`) |
+| rtl/ | the trim logic, `nentsd_trim.sv` (register, engine, outputs to the analog top) |
+| flow/ | the logic's OpenROAD flow: `config.mk`, `constraint.sdc`, `post_cts.tcl` and `run.sh` (`make flow`), and `sta.tcl`, the flow bench's timing at one corner's library at a time |
+| benches/trim.py | the trim bench: the logic's search at 130 C and 1.8 V, then the found code's sweeps (`trim`), the threshold at every code (`trim_steps`) and a search with an IREF gap (`trim_gap`) |
+| benches/logic/, benches/icarus.sh | the logic's Icarus benches, the reset test and the self-check around the model; `icarus.sh` compiles and runs them and the model's own self-check |
+| benches/flow.py | the flow bench: runs `flow/run.sh`, then reads the router's DRC report and each corner's slack |
 | benches/datasheet/ | the datasheet's own benches (LED pin voltage and steps, supply ripple, power-up order), run by `make datasheet-runs` |
 | benches/blocks/ | short benches of each block alone, used while designing and at the crossings |
 | benches/core/ | the benches of the drawn cells alone, for `signoff/nentsd_core.toml` |

@@ -39,9 +39,16 @@ Every figure on this sheet names the run that made it:
 | IREF | input | 10 uA | reference current pushed into the pin; present above about 5 uA |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
 | OTP | output | CMOS at VDD | 1 while shut down by over-temperature; in trim mode, the trim decision |
-| TD[4:0] | input | CMOS at VDD | trim code; 10000 is the untrimmed part, each step up lowers the trip by one LSB |
-| TM | input | CMOS at VDD | 1: trim mode, output off |
-| TCLR | input | CMOS at VDD | in trim mode, 1 clears the trim decision before the next one |
+| TRIM[4:0] | input | CMOS at VDD | trim code, taken into the trim register at TLOAD's falling edge; 10000 until the first load |
+| TLOAD | input | CMOS at VDD | load strobe; holds off the comparator's set while high and 2-5 us after |
+| TMODE | input | CMOS at VDD | 1: trim mode, output off, the trim engine searches |
+| TCLK | input | CMOS at VDD | trim engine clock, 1 MHz in trim mode, held low otherwise |
+| TCODE[4:0] | output | CMOS at VDD | code found by the trim engine |
+| TDONE | output | CMOS at VDD | 1: the search ended with OK high throughout |
+
+Each code step up lowers the trip by one LSB. The trim logic (`rtl/nentsd_trim.sv`) sits between
+these trim pins and the analog top, whose own ports TD[4:0], TM, TCLR, TL, OK and RUN it drives
+and reads (README).
 
 ## Operating conditions
 
@@ -229,6 +236,27 @@ from the MSB rounds to the nearest code. The state latch is frozen in trim mode 
 after it, so leaving trim mode gives back the state found on entry, and the output stays off until
 0.6-0.8 us after that hold.
 
+**Trim logic (nentsd_trim).** A register of five flops takes TRIM at TLOAD's falling edge and
+resets to 10000. In trim mode an engine on TCLK owns the DAC: it holds TCLR high and the register's
+code on the DAC until OK, synchronised by two flops, has been high for 32 cycles; then, from 11111,
+it clears one bit a step, from the MSB. Each step is eight cycles: TCLR high for the first, and the
+decision read through a second two-flop synchroniser at the end, 5 us after TCLR fell. A bit stays
+clear if OTP is high (the part trips at that code), which keeps the highest threshold below VP.
+OK falling anywhere in the search sends the engine back to waiting, so TDONE means a search with
+OK high throughout; OK stays low for at least its 9-12 us rise delay, so a TCLK sample cannot miss
+it. Leaving trim mode puts the register's code back on the DAC, and the engine is held in reset
+outside trim mode; TCODE and TDONE hold until the next search or a reset. RUN (VDD up and the core
+running) is the logic's asynchronous reset. The logic runs on the control supply and is built with
+the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow (`flow/`); its area and timing are in
+the Trim section.
+
+**Load hold-off (sink).** TL, the logic's copy of TLOAD, precharges a 0.9 pF MOS capacitor in the
+sink; after TL falls, a quarter of the core's IS discharges it, and until it passes an inverter's
+threshold the comparator's set stack is held off (LDA low). The clear is never held, so a load can
+never keep a hot part on. Because the register loads at the falling edge, the hold-off is already on
+when the bits move: a load from 10000 to 01111 whose bits arrive 1 us apart passes through 11111,
+the lowest threshold, without latching a trip at 125 C (trim_load bench).
+
 The comparator's state is a latch. While OK is high it follows the comparator, which with the Ih
 steering gives the regenerative trip; while OK is low it holds, so an IREF gap neither sets nor
 clears a trip. OK rises 9-12 us after IREF is present and the core runs, once VP has settled,
@@ -250,13 +278,15 @@ opens both range switches; the output is enabled 0.6-0.8 us after OK, so the com
 decision reaches OTP before the output may conduct.
 
 **The model.** `model/nentsd.sv` (module `nentsd_model`, real-valued ports, no clock) is these
-equations: VP = AP Tk + BP; Ih = AH Tk + BH; Il = AL Tk + BL; Ix = KX IREF (code 10000; the model has no trim input yet); VBE3 = VBE0 - SBE (T - T0); VON, the trip
+equations: VP = AP Tk + BP; Ih = AH Tk + BH; Il = AL Tk + BL; Ix = KX IREF (code + 1/2 in trim mode) / 16; VBE3 = VBE0 - SBE (T - T0) - RE3 (Ix - KX IREF_FIT); VON, the trip
 and the release level from the ladder; a latch set when VP - VTRIP reaches the comparator's offset
 and cleared when VP - VREL falls to it; Iex = max(0, (VP - VON - VOS_DER) / Rdeg); ILED = N (Iset -
-Iex), 0 while tripped or while IREF is absent; the latch holds while IREF is absent. The model bench fits every parameter from block
+Iex), 0 while tripped, in trim mode or while OK is low; the latch holds while OK is low and in
+trim mode, where a trim latch that TCLR clears takes the decision. The model bench fits every parameter from block
 simulations at the corner it runs at: the PTAT core, clamp, comparator and derating block over
 80-150 C, with the comparator held cleared for the ladder's levels and released for its decision;
-the sink and error amplifier over -40-150 C in both ranges, with and without a derating current.
+the sink and error amplifier over -40-150 C in both ranges, with and without a derating current;
+RE3 from the comparator's ladder at codes 00000 and 11111.
 
 ## Using it
 
@@ -282,13 +312,21 @@ the sink and error amplifier over -40-150 C in both ranges, with and without a d
   A part powered up above the trip never lights: 0.29 uA at most over a 10 us supply ramp and 1.05 uA over a 200 us one
   at 140 C, with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run). A supply step 1 C under the
   lowest corner's trip does not latch a false trip (supply_step bench, sign-off run).
-- **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, set TM, and search from the
-  MSB: for each bit, drive the kept code with that bit cleared and the lower bits set, raise TCLR
-  for 1 us, wait 5 us and read OTP; if OTP is high (the part trips at this code) the bit stays
-  clear. Store the code and drive it on TD[4:0] in operation, with TM low. The trim logic that does
-  this on chip is not part of this release; until then TD, TM and TCLR are driven from outside.
+- **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, raise TMODE and clock TCLK
+  at 1 MHz. The trim engine waits for 32 cycles of OK, then searches from the MSB, eight cycles a
+  bit, and raises TDONE with the code on TCODE[4:0] about 75 cycles after OK rose (@@DONE@@ us
+  from power-up in the trim bench). Store TCODE in the SoC's non-volatile store, lower TMODE and stop
+  TCLK. If TDONE stays low the search was interrupted (OK fell) and starts again by itself.
+- **Loading the code.** At every boot, put the stored code on TRIM[4:0] and pulse TLOAD: the
+  register takes TRIM at its falling edge. TRIM is read at no other time, so a warm reset of the SoC
+  or a code written in steps never reaches the DAC. Each load holds off the comparator's set (not its
+  clear) while TLOAD is high and for 2-5 us after, so the bits arriving at different instants cannot
+  latch a false trip in a running part. Until the first load the register holds 10000, the
+  untrimmed part.
 - **Model.** Instantiate `nentsd_model` with the real-valued ports `temp_c`, `vdd`, `iref`,
-  `range_v`, `iled` and `otp`. Its defaults are the typical corner's fit; `make model-records` after a
+  `range_v`, `iled` and `otp`, and the logic ports `td[4:0]`, `tm`, `tclr`, `ok` and `run` that
+  meet `nentsd_trim`. Its defaults are the typical corner's fit; `make model-records` after a
   sign-off run prints each corner's fine trip and release, and the run's
   `build/signoff/nentsd/spec/model/CORNER/model_params.txt` holds each corner's parameters for
-  `iverilog -P`. The model has no dynamics: no start-up, no OK delay, no loop settling.
+  `iverilog -P`. Its only dynamics are the delays of RUN (5 us) and OK (10 us); it has no loop
+  settling, and a code change acts at once, so the load hold-off is not modelled.

@@ -351,3 +351,32 @@ trip. The rows stand in signoff/pending. The fix to try is a DET threshold near 
 freeze that engages before Ix falls. Until then the fault ok_stuck_high, which targets
 gap_hold_low_trip, is open in signoff/pending too: signoff counts no catch on a row that fails
 without the fault.
+
+## The trim logic's flops stayed unknown in the whole circuit
+In the first transient with the logic in d_cosim the trim register stayed unknown, and the
+bridges showed it as 00000. RUN, the logic's reset, is low from time zero, and Icarus resets a
+flop only on an edge of the reset, so no reset ever happened. Fix: the benches pulse the reset
+input high for the first 10 ns (benches/trimlogic.inc, and the Icarus self-check likewise), so
+it gets a falling edge while RUN is still low. The RTL keeps its plain asynchronous reset.
+
+## Icarus reads $isunknown of a concatenation as 1
+The first reset test failed every check with every output known: Icarus 13 returns 1 for
+`$isunknown({a, b})` even when both are known. Fix: the benches test a reduction XOR of the
+outputs against X instead, which is X exactly when some bit is X or Z.
+
+## A second transient with the logic ran without it
+The first trim_gap deck ran the clean search and the search with the gap as two transients in
+one ngspice session. The second one printed "This VVP simulation has already run and can not be
+reused", and its outputs stayed at 0, so TDONE read low and the row passed with nothing judged.
+Fix: trim_gap is a command bench (`benches/trim.py gap`) that runs each search in an ngspice
+run of its own.
+
+## The load bench's slow bits did not slow down
+The first trim_load deck slowed the DAC bits with the DAC bridges' t_rise and t_fall, and the
+code still changed at once: this ngspice honours neither on a dac_bridge. A d_buffer's delay
+does work, so the falling bits now go through one (code_delay). The first version also delayed
+the wrong bits: it passed the code through 00000, which raises the threshold here, because the
+DAC's units sink Ix from the ladder top. A load from 10000 to 01111 is dangerous where it passes
+through 11111, the lowest threshold, so the falling bits are the late ones. At 125 C with the
+hold-off the LED moves 2.9-3.3 % (the 1 us at 11111 moves the derating knee); without its
+capacitor the hold-off ends some ns after the load and the part trips at the slow corner.

@@ -13,7 +13,7 @@ capacitance extraction. The pictures below are made from the GDS by `scripts/lay
 |---|---|---|---|
 | ptat | 256.8 x 136.4 | 35012 | 25 pnp in a 7 x 7 array with dummies, 23 poly units, 27 PMOS units in a 5 x 11 array with dummy rows and ends, start-up leg |
 | clamp_amp | 113.1 x 58.0 | 6561 | 33 devices, MIM and MOS caps, six high_po units |
-| otp_cmp | 322.1 x 97.9 | 31528 | Q3, eleven poly units, 123 MOS (41 of them the trim DAC's units) and their dummies |
+| otp_cmp | 322.1 x 97.9 | 31528 | Q3, eleven poly units, 124 MOS (41 of them the trim DAC's units) and their dummies |
 
 ## The comparator's floorplan
 
@@ -39,7 +39,7 @@ comparator's gate tap.
 | port | label |
 |---|---|
 | VP, IT, IPH | m3, left edge of the analog tier |
-| OK, RST, OTP | m3, left edge of the logic tier |
+| OK, RST, OTP, LDA | m3, left edge of the logic tier |
 | TM, TCLR, TMH | m3, left edge of the trim tier |
 | TD0-TD4 | m3, each bit's track over its switches |
 | ITR | m3, the bus track at the DAC's left end |
@@ -48,9 +48,11 @@ comparator's gate tap.
 
 ## Sign-off of the cells
 
-One whole `signoff run signoff/nentsd_core.toml` (clean-clone `.ci/run` of a3d53b9) gives zero DRC errors in the kit's KLayout deck
-and in Magic's full rules for all three cells, an LVS match for each (135 devices and 19 ports for
-otp_cmp), and these rows on the extracted cells alone (benches in benches/core/):
+One whole `signoff run signoff/nentsd_core.toml` (on bf08a99 with the trim-load hold-off LDA, the
+set stack's fourth NMOS xns4, in otp_cmp; build/signoff/nentsd_core) gives zero DRC errors in the
+kit's KLayout deck and in Magic's full rules for all three cells, an LVS match for each (136
+devices and 20 ports for otp_cmp), and these rows on the extracted cells alone (benches in
+benches/core/, where LDA is tied to VDD):
 
 | row | limit | typical | slow | fast |
 |---|---|---|---|---|
@@ -59,9 +61,10 @@ otp_cmp), and these rows on the extracted cells alone (benches in benches/core/)
 | otp_cmp_hyst: trip less release of VP at 130 C | 60-110 mV | 82.0 mV | 95.0 mV | 72.0 mV |
 
 The planted layout fault `q2_emitter_open` (a patch to layout/ptat.py that leaves one Q2 emitter
-without its via stack) fails LVS of ptat, as it must. In the whole circuit the extracted core
-gives the figures in the README; the start-up at slow, -40 C, 1.62 V takes 11.1 us on the
-extraction against 9.3 us on the first cut's schematic (same run).
+without its via stack) fails LVS of ptat, as it must (same run). In the whole circuit the
+extracted core gives the figures in the README; in the clean-clone `.ci/run` of a3d53b9, before
+LDA, the start-up at slow, -40 C, 1.62 V took 11.1 us on the extraction against 9.3 us on the
+first cut's schematic.
 
 ## Matching
 
@@ -111,8 +114,9 @@ extraction against 9.3 us on the first cut's schematic (same run).
 Each script prints every matched group's distance to the nearest n-well edge and, for resistor
 strings, the via cuts on each unit's path; `tests/test_layout.py` reads that printout and wants at
 least 3 um of well margin for every matched MOS group and equal counts of at least 8 cuts. It also
-checks that every group in the DAC's assignment has its centroid at the array's centre. The
-printout reads:
+checks that every group in the DAC's assignment has its centroid at the array's centre, and that
+each drawn top cell labels exactly its schematic subcircuit's ports, once each. The printout
+reads:
 
 ```
 matched ptat VA: well 11.40 um
