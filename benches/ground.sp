@@ -4,7 +4,7 @@ vsup vdd_s 0 {vdd}
 rsup vdd_s VDD 0.1
 .include benches/sources.inc
 * the strap is metal 4, 20 um wide: its length for rret at this corner's sheet resistance
-xdut VDD 0 LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR nentsd lret={rret * 20 / rm4}
+xdut VDD 0 LED IREF RANGE OTP TD4 TD3 TD2 TD1 TD0 TM TCLR TL OK RUN nentsd lret={rret * 20 / rm4}
 .include cells/nentsd.spice
 .include benches/trimpins.inc
 

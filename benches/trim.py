@@ -22,7 +22,6 @@ READ_AHEAD = 50e-9       # s, a step's decision is read this long before the ste
 TCODE = ("tcode4", "tcode3", "tcode2", "tcode1", "tcode0")
 TD = ("td4", "td3", "td2", "td1", "td0")
 WAVE = ("time", "tclr", "otp", *TD, "tdone")
-LOGIC_CODE = " + ".join(f"(last_{name} gt {VDD_TEST / 2:g}) * {1 << (BITS - 1 - k)}" for k, name in enumerate(TCODE))
 # Every rising sweep starts below the release: its first point is a power-up in the transient
 # operating point, whose 2 us steps can leave the latch set inside the hysteresis band.
 SAMPLE_UP = (95.0, 136.0, 0.5)          # C, the trimmed samples' trip
@@ -121,8 +120,7 @@ def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
     return lines + [f"tran 0.5u {stop:g}",
             *[f"let {name} = v({name})" for name in WAVE[1:] + TCODE], f"wrdata {wave} {' '.join(WAVE[1:])}",
             *[f"let last_{name} = {name}[length({name}) - 1]" for name in TCODE + ("tdone",)],
-            "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\"",
-            "alterparam ramp = 0"]
+            "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\""]
 
 
 def sweep_lines(name, vdd, sweep, probes="otp iled"):
@@ -150,17 +148,28 @@ def preamble(header, netlist, logic=None):
              f".temp {T_TEST:g}", f".param vdd = {VDD_TEST:g}", ".param rsel = 1 iref_a = 10u"]
     if logic is None:
         return lines + ["vsup vdd_s 0 {vdd}", "rsup vdd_s VDD 0.1", ".include benches/harness.inc", ""]
-    return lines + [".param ramp = 1", "vsup vdd_s 0 pwl(0 {vdd * (1 - ramp)} 10u {vdd})    $ ramp 0: VDD steady",
-                    "rsup vdd_s VDD 0.1", "etmode TMODE 0 VDD 0 1", "vtclk TCLK 0 pulse(0 {vdd} 12u 2n 2n 0.5u 1u)",
+    return lines + ["vsup vdd_s 0 pwl(0 0 10u {vdd})", "rsup vdd_s VDD 0.1", "etmode TMODE 0 VDD 0 1", "vtclk TCLK 0 pulse(0 {vdd} 12u 2n 2n 0.5u 1u)",
                     "vtload TLOAD 0 0", *[f"vtrim{k} TRIM{k} 0 0" for k in range(BITS - 1, -1, -1)],
                     f'.model trimlogic d_cosim simulation="ivlng" sim_args=["{logic}"]', ".param code_delay = 1n",
                     ".include benches/harness_logic.inc", ""]
 
 
-def deck(header, netlist, corner_vdd, sample, records=False, logic="nentsd_trim.vvp"):
-    lines = ["nentsd trim: the trim logic's search at 130 C and 1.8 V, then the found code's sweeps",
-             *preamble(header, netlist, logic), ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
-             *search_lines(), "", "* THE FOUND CODE, HELD BY THE REGISTER", *alter_code(LOGIC_CODE)]
+def search_deck(header, netlist, logic, gap=None):
+    """One search from power-up, clean or with an IREF gap. A d_cosim run of Icarus can't be started
+    twice in one session, so each search is an ngspice run of its own, and the sweeps that follow
+    are another, with no logic in the circuit: the same header and instance order give the same
+    mismatch draw."""
+    title = "a clean search" if gap is None else f"a search with IREF absent from {1e6 * gap:.3f} us"
+    lines = [f"nentsd trim: {title} by the trim logic at 130 C and 1.8 V", *preamble(header, netlist, logic),
+             ".control", OPTRAN, "set wr_singlescale", "set wr_vecnames",
+             *(search_lines() if gap is None else search_lines(GAP_STOP, gap, "trim_gap.dat"))]
+    return "\n".join(lines + [".endc", ".end"]) + "\n"
+
+
+def sweep_deck(header, netlist, code, corner_vdd, sample, records=False):
+    """The found code's sweeps, the register holding it, at the corner's own supply."""
+    lines = ["nentsd trim: the found code's sweeps", *preamble(header, netlist), ".control", OPTRAN,
+             "set wr_singlescale", "set wr_vecnames", f"let found = {code}", *alter_code("found")]
     if sample:
         lines += sweep_lines("trim_up", corner_vdd, SAMPLE_UP)
     else:
@@ -174,16 +183,6 @@ def deck(header, netlist, corner_vdd, sample, records=False, logic="nentsd_trim.
             if abs(vdd - corner_vdd) > 1e-6:
                 lines += sweep_lines(f"trim_{round(vdd * 100)}", vdd, SUPPLY_UP, "otp")
         lines += ["", "* REACH", *level_lines((0, MID, CODES - 1))]
-    return "\n".join(lines + [".endc", ".end"]) + "\n"
-
-
-def gap_deck(header, netlist, logic, gap=None):
-    """One search from power-up, clean or with an IREF gap; each needs an ngspice run of its own,
-    because a d_cosim run of Icarus can't be started twice in one session."""
-    title = "a clean search" if gap is None else f"a search with IREF absent from {1e6 * gap:.3f} us"
-    lines = [f"nentsd trim_gap: {title} by the trim logic at 130 C", *preamble(header, netlist, logic),
-             ".control", "set wr_singlescale", "set wr_vecnames",
-             *(search_lines() if gap is None else search_lines(GAP_STOP, gap, "trim_gap.dat"))]
     return "\n".join(lines + [".endc", ".end"]) + "\n"
 
 
@@ -218,17 +217,21 @@ def logic_level(volts, vdd, name):
 
 
 def read_log(text, vdd=VDD_TEST):
-    """The logic's code and TDONE at the end of the search, and the ladder levels that the deck echoed."""
-    found, levels = [], {}
+    """The logic's code and TDONE at the end of the search."""
+    found = []
     for line in text.splitlines():
         if match := TCODE_LINE.match(line.strip()):
             bits = [logic_level(number(match[k + 1], line), vdd, TCODE[k]) for k in range(BITS)]
             found.append((int("".join(map(str, bits)), 2), logic_level(number(match[6], line), vdd, "tdone")))
-        elif match := LEVEL.match(line.strip()):
-            levels[int(match[1])] = number(match[2], line)
     if len(found) != 1:
         raise MeasureError(f"the log holds {len(found)} codes, not one")
-    return found[0][0], found[0][1], levels
+    return found[0]
+
+
+def read_levels(text):
+    """The ladder levels that a sweep deck echoed, by code."""
+    return {int(match[1]): number(match[2], line) for line in text.splitlines()
+            if (match := LEVEL.match(line.strip()))}
 
 
 def crossings(times, values, level):
@@ -277,18 +280,19 @@ def search_steps(wave, vdd=VDD_TEST):
 
 def logic_search(folder, text):
     """The logic's code, held against a search from the MSB on the decisions that the ports show."""
-    code, tdone, levels = read_log(text)
+    code, tdone = read_log(text)
     if not tdone:
         raise MeasureError("the search ended with TDONE low")
     steps, done_at, starts = search_steps(read_table(os.path.join(folder, "trim_search.dat")))
     if sar(steps) != code:
         raise MeasureError(f"the logic gave code {code}, its steps give {sar(steps)}")
-    return code, done_at, levels, starts
+    return code, done_at, starts
 
 
-def analyse(folder, text, corner_vdd, sample, records=False):
+def analyse(folder, code, done_at, text, corner_vdd, sample, records=False):
+    """Figures of the found code's sweeps; text is their log."""
     path = lambda name: os.path.join(folder, name)
-    code, done_at, levels, _ = logic_search(folder, text)
+    levels = read_levels(text)
     figures = {"code": code, "done_us": 1e6 * done_at}
     if sample:
         found = first_trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2])
@@ -335,13 +339,12 @@ def supply_records(folder, corner_vdd, trips, levels):
 def gap_figures(clean, gap_text):
     """The clean search's code and the gapped search's end: a TDONE there must come with the clean
     code, so code_miss is their difference when TDONE is high and 0 when it is low."""
-    code, done = read_log(gap_text)[:2]
+    code, done = read_log(gap_text)
     return {"clean_code": clean, "gap_code": code, "gap_done": done, "code_miss": done * abs(code - clean)}
 
 
 def analyse_steps(folder, text):
-    levels = {int(match[1]): number(match[2], line) for line in text.splitlines()
-              if (match := LEVEL.match(line.strip()))}
+    levels = read_levels(text)
     if sorted(levels) != list(range(CODES)):
         raise MeasureError("the log lacks the ladder level of some code")
     rate = closing_rate(read_table(os.path.join(folder, "trim_rate.dat")))
@@ -384,15 +387,16 @@ def main(argv):
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
     if mode == "steps":
         figures = analyse_steps(folder, ngspice(folder, "trim", steps_deck(header, netlist)))
-    elif mode == "gap":
-        logic = compile_logic(folder)
-        clean, _, _, starts = logic_search(folder, ngspice(folder, "trim_clean", gap_deck(header, netlist, logic)))
-        gap_text = ngspice(folder, "trim_gap", gap_deck(header, netlist, logic, starts[1] + GAP_INTO))
-        figures = gap_figures(clean, gap_text)
-        figures["gap_at_us"] = 1e6 * (starts[1] + GAP_INTO)
     else:
-        text = deck(header, netlist, corner_vdd, sample, mode == "records", compile_logic(folder))
-        figures = analyse(folder, ngspice(folder, "trim", text), corner_vdd, sample, mode == "records")
+        logic = compile_logic(folder)
+        code, done_at, starts = logic_search(folder, ngspice(folder, "trim_search", search_deck(header, netlist, logic)))
+        if mode == "gap":
+            gap_text = ngspice(folder, "trim_gap", search_deck(header, netlist, logic, starts[1] + GAP_INTO))
+            figures = gap_figures(code, gap_text)
+            figures["gap_at_us"] = 1e6 * (starts[1] + GAP_INTO)
+        else:
+            text = ngspice(folder, "trim_sweep", sweep_deck(header, netlist, code, corner_vdd, sample, mode == "records"))
+            figures = analyse(folder, code, done_at, text, corner_vdd, sample, mode == "records")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

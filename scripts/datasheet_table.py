@@ -39,6 +39,15 @@ ROWS = [
     ("Model trip error", "against the whole circuit", "model", "*", "trip_err_c", "C", MODEL),
     ("Model 10 mA error", "-40 C to trip - 2 C, share of I(27)", "model", "*", "isink_err_pct", "%", MODEL),
     ("Model I(120) share", "worse range", "model", "*", "i120_pct", "%", MODEL),
+    ("Model trip error, trim codes", "01000, 10000 and 11000, against the whole circuit", "model", "*", "trim_trip_err_c", "C", MODEL),
+    ("Trim code found", "trim logic at 130 C, 1.8 V, corners", "trim", ("typical", "slow", "fast"), "code", "", SIGNOFF),
+    ("Trim code found", "slow corner, 30 mismatch samples", "trim", "slow_sample_*", "code", "", SIGNOFF),
+    ("Trip after trim", "rising sweep, 0.25 C steps, corner's own supply", "trim", ("typical", "slow", "fast"), "trip_c", "C", SIGNOFF),
+    ("Trip after trim", "slow corner, 1.62 V, 30 mismatch samples, 0.5 C steps", "trim", "slow_sample_*", "trip_c", "C", SIGNOFF),
+    ("Hysteresis after trim", "trip less release", "trim", ("typical", "slow", "fast"), "hyst_c", "C", SIGNOFF),
+    ("Trim search, TDONE", "from the start of a 10 us VDD ramp, TCLK at 1 MHz", "trim", ("typical", "slow", "fast"), "done_us", "us", SIGNOFF),
+    ("Trim load, LED current move", "10000 to 01111 at 125 C, 10 mA, falling bits 1 us late", "trim_load", "*", "dev_pct", "%", SIGNOFF),
+    ("Trim load, set hold-off", "after TLOAD falls, 125 C", "trim_load", "*", "holdoff_us", "us", SIGNOFF),
 ]
 DATASHEET_ROWS = [
     ("LED current change", "LED pin 1.0 to 3.6 V against 2.0 V, both ranges", "ledv", "*", "dev_pct", "%", DATASHEET),

@@ -64,8 +64,8 @@ def tcode_line(code, tdone=1, vdd=1.8):
     return "tcode " + " ".join(f"{b:.6e}" for b in bits) + f" tdone {vdd * tdone:.6e}\n"
 
 
-def log_text(code, levels=(), tdone=1):
-    return tcode_line(code, tdone) + "".join(f"level {k} {value:.6e}\n" for k, value in levels)
+def log_text(code, tdone=1):
+    return tcode_line(code, tdone)
 
 
 def search_wave(threshold_code, vdd=1.8, step=8e-6, start=40e-6, dt=0.1e-6, flip=None):
@@ -96,9 +96,13 @@ def write_search(folder, threshold, **options):
     write(folder / "trim_search.dat", list(trim.WAVE), search_wave(threshold, **options))
 
 
-def test_read_log_code_and_levels():
-    code, tdone, levels = trim.read_log(log_text(18, levels=[(0, 0.75), (31, 0.70)]))
-    assert code == 18 and tdone == 1
+def test_read_log_code_and_tdone():
+    assert trim.read_log(log_text(18)) == (18, 1)
+    assert trim.read_log(log_text(18, tdone=0)) == (18, 0)
+
+
+def test_read_levels():
+    levels = trim.read_levels("".join(f"level {k} {v:.6e}\n" for k, v in [(0, 0.75), (31, 0.70)]))
     assert levels == {0: pytest.approx(0.75), 31: pytest.approx(0.70)}
 
 
@@ -174,10 +178,9 @@ def test_gap_figures_garbled_log_fails():
 
 
 def test_gap_deck_takes_iref_away_once():
-    text = trim.gap_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp", 70e-6)
+    text = trim.search_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp", 70e-6)
     assert "alter @iref[pwl] = [ 0 1e-05 7e-05 1e-05 7.001e-05 0 8e-05 0 8.001e-05 1e-05 1 1e-05 ]" in text
-    assert "dc temp" not in text and "trim_gap.dat" in text
-    assert "alter @iref" not in trim.gap_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp")
+    assert "dc temp" not in text and "trim_gap.dat" in text and "tran 0.5u 0.0002" in text
 
 
 def test_crossings_both_ways():
@@ -274,23 +277,29 @@ def test_trim_range_swapped_ends_fail():
 
 # DECK AND COMMAND LINE
 
-def test_deck_searches_then_sweeps():
-    text = trim.deck("h.spice", "n.spice", 1.62, sample=False, logic="/run/nentsd_trim.vvp")
+def test_search_deck_runs_the_logic_from_power_up():
+    text = trim.search_deck("h.spice", "n.spice", "/run/nentsd_trim.vvp")
     assert text.count("\ntran ") == 1 and 'sim_args=["/run/nentsd_trim.vvp"]' in text
-    assert text.index("\ntran ") < text.index("dc temp")
-    assert ".temp 130" in text and ".param vdd = 1.8" in text
+    assert ".temp 130" in text and ".param vdd = 1.8" in text and "pwl(0 0 10u {vdd})" in text
+    assert "dc temp" not in text and "alter @iref" not in text
+
+
+def test_sweep_deck_holds_the_code_without_the_logic():
+    text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=False)
+    assert "d_cosim" not in text and "\ntran " not in text and "harness.inc" in text
+    assert "let found = 21" in text and "alterparam td4 = $&b4" in text
     assert "alterparam vdd = 1.62" in text and "alterparam vdd = 1.98" not in text
     assert "level" not in text
 
 
 def test_records_deck_adds_the_supplies_and_the_reach():
-    text = trim.deck("h.spice", "n.spice", 1.62, sample=False, records=True)
+    text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=False, records=True)
     assert "alterparam vdd = 1.8\n" in text and "alterparam vdd = 1.98" in text
     assert text.count("echo \"level") == 3
 
 
 def test_sample_deck_sweeps_its_trip_alone():
-    text = trim.deck("h.spice", "n.spice", 1.62, sample=True)
+    text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=True)
     assert "dc temp 95 136 0.5" in text
     assert "level" not in text and "trim_down" not in text
 
@@ -298,9 +307,8 @@ def test_sample_deck_sweeps_its_trip_alone():
 def test_sample_figures_from_records(tmp_path):
     write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
           [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(95, 136, 0.5)])
-    write_search(tmp_path, 21)
-    figures = trim.analyse(str(tmp_path), log_text(21), 1.62, sample=True)
-    assert figures == {"code": 21, "done_us": pytest.approx(80.0, abs=0.2), "trip_c": pytest.approx(131.0)}
+    figures = trim.analyse(str(tmp_path), 21, 80e-6, "", 1.62, sample=True)
+    assert figures == {"code": 21, "done_us": pytest.approx(80.0), "trip_c": pytest.approx(131.0)}
 
 
 def test_steps_deck_reads_every_code():

@@ -121,29 +121,46 @@ on the otp bench's 0.5 C grid.
 
 ## Trim
 
-The trip is trimmed once, hot, by a 5-bit DAC on the comparator's ladder (how it works and the
-procedure are below). Each code step up lowers the trip by one LSB; 10000 is the untrimmed part.
-Runs: the trim and trim_steps benches of the sign-off run of a3d53b9 (clean-clone `.ci/run`,
-extracted core, 10 mA range), and `make trim-records` on the same commit for the trip at three
-supplies and the reach, which no row reads. Every code is found by a search at 130 C and 1.8 V,
-then swept at the corner's own supply on a 0.25 C grid (samples 0.5 C).
+The trip is trimmed once, hot, by a 5-bit DAC on the comparator's ladder and the trim logic's
+search (how both work and the procedure are below). Each code step up lowers the trip by one LSB;
+10000 is the untrimmed part. Runs: the trim, trim_steps, trim_gap and trim_load benches of the
+sign-off run of @@RUN@@ (extracted core, 10 mA range), and `make trim-records` @@RECORDS@@ for the
+trip at three supplies and the reach, which no row reads. Every code is found by the logic, in
+d_cosim, at 130 C and 1.8 V from power-up, and then swept at the corner's own supply on a 0.25 C
+grid (samples 0.5 C).
 
-| parameter | typical | slow | fast | unit |
-|---|---|---|---|---|
-| LSB (mean step at 130 C) | 0.43 | 0.50 | 0.37 | C |
-| reach below / above 10000 | 6.4 / 6.8 | 7.5 / 7.9 | 5.6 / 5.9 | C |
-| code found | 10011 | 01111 | 10111 | |
-| trip before trim (otp bench) | 131.5 | 129.5 | 133 | C |
-| trip after trim, corner's own supply | 130 | 129.75 | 130.25 | C |
-| trip after trim at 1.62 / 1.8 / 1.98 V | 129.75 / 130 / 130.25 | 129.75 / 130 / 130.25 | 129.75 / 130 / 130.25 | C |
-| release / hysteresis after trim | 100 / 30 | 100 / 29.75 | 100 / 30.25 | C |
-| 10 mA derating onset after trim | 86.75 | 88 | 85.25 | C |
+@@TRIMTABLE@@
 
-At typical the 31 code steps read 0.423-0.432 C, so the DAC is monotonic with a DNL of 0.012 LSB
-(trim_steps, no mismatch). Over the 30 fixed-seed samples of the slow corner at 1.62 V the untrimmed
-trip spreads over 124.5-132.5 C; the search finds codes 00101-10110, and the trimmed trip is
-129.5-130 C. The closing rate of VP and the ladder is 3.10-3.14 mV/K at 130 C, so a millivolt of
-ladder move is 0.32 C.
+![Trip before and after trim](plot_trim_samples.png)
+
+*The trip of each of the 30 fixed-seed mismatch samples of the slow corner at 1.62 V, before trim
+(otp bench, code 10000) and after (trim bench, the code the logic found at 130 C and 1.8 V), each
+sample with the same seed in both; sign-off run of @@RUN@@, extracted core.*
+
+### Trim logic
+
+`rtl/nentsd_trim.sv` is built by the kit's stock OpenROAD flow (`flow/`, sky130_fd_sc_hd) and timed
+by OpenSTA on the routed layout's extraction with one corner's library at a time and a 5 % derate
+(flow bench, sign-off run of @@RUN@@). The kit's libraries stop at 100 C and 1.95 V, while the part
+runs to 150 C and 1.98 V, so the slack below is the kit's extremes and not the part's. Both clocks
+are constrained at 1 MHz, so the setup slack is mostly the 200 ns port budgets' margin.
+
+@@FLOWTABLE@@
+
+| register | bits | reset | function |
+|---|---|---|---|
+| code_reg | 5 | 10000 | trim register, TRIM at TLOAD's falling edge |
+| ok_m, ok_s | 2 | 0 | OK synchroniser |
+| otp_m, otp_s | 2 | 0 | decision synchroniser |
+| state | 2 | QUALIFY | QUALIFY (waiting for 32 cycles of OK), SEARCH, DONE |
+| count | 6 | 0 | cycles of OK, or the cycle of a step |
+| bitn | 3 | 4 | bit under trial |
+| code | 5 | 11111 | bits kept so far |
+| eng_td, eng_tclr | 6 | 10000, 1 | the engine's code and TCLR, registered |
+| tcode, tdone | 6 | 0 | result, held until the next search or a reset |
+
+The engine's flops are reset by RUN low and while TMODE is low; the register and the result only by
+RUN. Outside trim mode the DAC takes the register's code and TCLR is low.
 
 ## Long records
 
