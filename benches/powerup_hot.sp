@@ -8,7 +8,9 @@ rsup vdd_s VDD 0.1
 optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
-tran 50n 50u 0 200n
+* uic: every node starts at 0 V with VDD, unpowered; an operating point at VDD = 0 took minutes
+* at 140 C (typical and fast corners)
+tran 50n 50u 0 200n uic
 let iled = -i(vled)
 let otp = v(otp)
 wrdata powerup_fast.dat iled otp

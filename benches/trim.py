@@ -117,7 +117,9 @@ def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
     if gap is not None:
         points = (0, IREF, gap, IREF, gap + 10e-9, 0, gap + GAP_LENGTH, 0, gap + GAP_LENGTH + 10e-9, IREF, 1, IREF)
         lines.append("alter @iref[pwl] = [ " + " ".join(f"{p:.9g}" for p in points) + " ]")
-    return lines + [f"tran 0.5u {stop:g}",
+    # uic: every node starts at 0 V with VDD, unpowered; the operating point at VDD = 0 took 2.5 minutes
+    # at the fast corner
+    return lines + [f"tran 0.5u {stop:g} uic",
             *[f"let {name} = v({name})" for name in WAVE[1:] + TCODE], f"wrdata {wave} {' '.join(WAVE[1:])}",
             *[f"let last_{name} = {name}[length({name}) - 1]" for name in TCODE + ("tdone",)],
             "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\""]

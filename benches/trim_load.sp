@@ -18,7 +18,8 @@ etrim0 TRIM0 0 VDD 0 1
 .include benches/harness_logic.inc
 
 .control
-tran 0.1u 70u
+* uic: every node starts at 0 V with VDD, unpowered, as in the trim bench's search
+tran 0.1u 70u uic
 let iled = -i(vled)
 meas tran before avg iled from=45u to=50u
 meas tran low min iled from=50u to=70u

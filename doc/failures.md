@@ -379,4 +379,27 @@ the wrong bits: it passed the code through 00000, which raises the threshold her
 DAC's units sink Ix from the ladder top. A load from 10000 to 01111 is dangerous where it passes
 through 11111, the lowest threshold, so the falling bits are the late ones. At 125 C with the
 hold-off the LED moves 2.9-3.3 % (the 1 us at 11111 moves the derating knee); without its
-capacitor the hold-off ends some ns after the load and the part trips at the slow corner.
+capacitor the hold-off ends some ns after the load and the part trips at the slow corner. At
+typical and fast the threshold at 11111 stays just above VP at 125 C (their untrimmed trips are
+131.5 C and 133 C), so there the load is harmless even with no hold-off.
+
+## The trim bench stalled at the fast corner
+The first trim bench with the logic ran the search and then the found code's sweeps in one
+ngspice session, with the spent d_cosim still in the circuit (after a `reset` it prints "This
+VVP simulation has already run"). In the clean-clone run of 8dce058 the fast corner's falling
+sweep never left the transient operating point of its first point, at 140 C, and the bench timed
+out after 30 minutes; typical, slow and every sample passed. Fix: the search and the sweeps are
+two ngspice runs, the sweeps with no logic in the circuit (benches/harness.inc), which took 3.9
+minutes at the fast corner. A mismatch sample keeps its draw across the two runs because both
+have the same header and the same instance order: in slow sample 3, VP at 130 C read 0.743900 V
+in both harnesses (operating point, trim mode off, code 10000), and over the 30 samples the
+codes the logic found follow the untrimmed trips of the otp bench.
+
+## Power-up benches spent minutes on an operating point at VDD = 0
+In the clean-clone run of b50ef6f the power-up runs at 140 C took 5-6 minutes each at typical and
+fast (11-18 s at slow), and the trim search at the fast corner 3 minutes against half a minute at
+the others: almost all of it the operating point at time zero, with VDD at 0 V, which ngspice
+solved through gmin and source stepping. Fix: those transients start with uic, every node at 0 V
+with VDD, which is the unpowered state the operating point stood for. powerup_hot at typical then
+takes 17 s and reads 0.25 uA (0.27 uA before), and the planted fault enable_before_ok still reads
+2.8 mA.
