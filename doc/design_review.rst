@@ -323,8 +323,8 @@ Review of the trim plan
 
 A reading of the plan for the trimmed trip point found T1-T5 before the trim was built. The trim
 DAC, trim mode and the trim logic are now built, and each finding has its fix and the row or run
-that covers it. Figures are from the trim bench (``benches/trim.py``),
-whole circuit, 10 mA range, clean-clone run of a3d53b9 with the extracted core unless they say
+that covers it. Figures are from the trim benches (``benches/trim.py``, ``benches/trim_load.sp``),
+whole circuit, 10 mA range, clean-clone run of b49dbab with the extracted core unless they say
 otherwise.
 
 .. list-table::
@@ -360,7 +360,7 @@ otherwise.
        dangerous one when its falling bits come late.
      - serious
      - A trim register reset to 10000 that takes TRIM only at TLOAD's falling edge, and a one-shot
-       in the sink (TL precharges 0.9 pF, a quarter of IS discharges it) that holds off the state
+       in the sink (TL precharges 0.9 pF, half of IS discharges it) that holds off the state
        latch's set, never its clear, while TLOAD is high and about 3 us after.
      - trim_load_led (whole circuit at 125 C, every corner, the falling bits 1 us late); the
        planted fault holdoff_cap_missing; logic_reset
@@ -391,9 +391,9 @@ carry all of today's Ix and the fixed part is empty. One unit is then 31.25 nA, 
 keeps mid-scale where it was; a larger LSB would have moved every untrimmed trip and the rows that
 stand just under it (supply_step at 128 C). The LSB is 0.37-0.50 C over the corners (0.43 C at
 typical), with a reach of 5.6-7.5 C below and 5.9-7.9 C above mid-scale. In the clean-clone run
-of a3d53b9 (extracted core) the 30 slow samples needed codes 5-22 and the corners 15-23, so every
-code sits at least 2 LSB inside the range; the sample at code 5 is the one whose untrimmed trip
-was 124.5 C. The smaller
+of b49dbab (extracted core) the 30 slow samples needed codes 8-24 and the corners 15-23, so every
+code sits at least 2 LSB inside the range; the samples at codes 8 and 24 are those whose untrimmed
+trips were 126 C and 134 C. The smaller
 LSB halves the rounding error, which matters more here than reach.
 
 Beyond the plan
@@ -402,8 +402,9 @@ Beyond the plan
 - The state latch could power up set inside the hysteresis band when mismatch tipped it, and with
   VDD stepped on it stayed set if the RST pulse came late (two of the 30 slow samples at 125 C). A
   30 fF capacitor on each node now biases it to power up cleared (``doc/failures.md``).
-- An IREF gap taken while tripped within about 2 C of the release clears the trip at typical and
-  fast (extracted core): the freeze engages only after Ix has partly fallen. This is open in
+- An IREF gap taken while tripped within about 2 C of the release clears the trip at typical
+  (extracted core, clean-clone run of b49dbab; fast did too before the trim logic): the freeze
+  engages only after Ix has partly fallen. This is open in
   ``signoff/pending`` as gap_hold_low_off and gap_hold_low_trip (103 C).
 - A DAC unit is steered between the ladder top and VDD, never cut. An off switch leaks 0.14 nA at
   150 C and 1.2 V at the fast corner (a single nfet_01v8, W 1 L 0.5), 0.5 % of an LSB. The DAC's feed, ITR, is a current (IREF/40 from four PX units in

@@ -117,7 +117,9 @@ def trim_samples(spec, label):
     axes[0].set_xlabel("mismatch sample (fixed seed)")
     axes[0].set_ylabel("trip (C)")
     axes[0].grid(True, linewidth=0.3)
-    axes[0].legend(fontsize=6, loc="lower right")
+    low, high = axes[0].get_ylim()
+    axes[0].set_ylim(low, high + 0.3 * (high - low))
+    axes[0].legend(fontsize=6, ncol=3, loc="upper center")
     save(fig, "plot_trim_samples.png", label,
          "Trip before and after trim, 30 samples, slow corner, 1.62 V (benches otp and trim)")
 

@@ -59,8 +59,8 @@ state latch is frozen meanwhile and for 0.5-1.7 us after, so leaving trim mode g
 found on entry, and the output waits for it (TMH).
 
 The trim logic (`rtl/nentsd_trim.sv`) holds the code. Its register resets to 10000 and takes
-TRIM[4:0] only at the falling edge of TLOAD, and each load holds off the comparator's set for 2-5
-us (a one-shot in the sink), so a code that reaches the DAC bit by bit never latches a trip. In
+TRIM[4:0] only at the falling edge of TLOAD, and each load holds off the comparator's set for about
+3 us (a one-shot in the sink), so a code that reaches the DAC bit by bit never latches a trip. In
 trim mode its engine searches from the MSB on the comparator's decision, on TCLK at 1 MHz, once OK
 has been high for 32 cycles, and raises TDONE with the code on TCODE only if OK stayed high. The
 tester holds the die at 130 C and 1.8 V, raises TMODE, clocks TCLK and stores TCODE. The logic
@@ -82,7 +82,7 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
 | OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs; in trim mode, the trim decision (1: trips at this code) |
 | TRIM[4:0] | input | CMOS at VDD | trim code from the SoC's non-volatile store, taken into the trim register at the falling edge of TLOAD; the register resets to 10000, the untrimmed part |
-| TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 2-5 us after |
+| TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 3.0-3.4 us after |
 | TMODE | input | CMOS at VDD | 1: trim mode; the output is off and the trim engine owns the DAC |
 | TCLK | input | CMOS at VDD | trim engine clock, 1 MHz in trim mode; held low otherwise |
 | TCODE[4:0] | output | CMOS at VDD | code found by the trim engine, held after trim mode until the next search or a reset |
@@ -110,12 +110,12 @@ The comparator cell carries the trim as follows.
 | TD4-TD0 | input | code bits; bit k steers 2^k units between the ladder top (IX) and VDD |
 | TM, TCLR | input | trim mode and trim latch clear, as at the top |
 | TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the sink's enable off |
-| LDA | input | from the sink's one-shot: low during a trim load and 2-5 us after, holding off the state latch's set |
+| LDA | input | from the sink's one-shot: low during a trim load and 3.0-3.4 us after, holding off the state latch's set |
 
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-a3d53b9) with the drawn core
+b49dbab) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
 sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
@@ -131,23 +131,28 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | derate_120 | <= 70 % | 47.4 % | 55.7 % (slow) | derate |
 | derate_monotonic | 0 rising steps | 0 | 0 | derate |
 | trip | 115-145 C | 131.5 C (release 101 C) | 129.5 C (slow), 133 C (fast) | otp |
-| trip_mismatch | 115-145 C, 30 samples | slow only | 124.5-132.5 C (slow, 1.62 V) | otp |
+| trip_mismatch | 115-145 C, 30 samples | slow only | 126-134 C (slow, 1.62 V) | otp |
 | hysteresis | 20-40 C | 30.5 C | 30 C (slow), 30.5 C (fast) | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | 1 / 1 | otp |
 | error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
 | iq | <= 90 uA | 65.2 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.61 C (30 samples) | typical only | otp |
+| trip_spread (stretch) | sigma <= 2 C | 1.60 C (30 samples) | typical only | otp |
 | model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.31 % | 0.5 C (slow), 1.29 % (fast) | model |
-| trim_trip (project, code found at 130 C and 1.8 V) | 128.5-131.5 C | 130 C (code 10011) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
-| trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130 C (untrimmed 124.5-132.5 C) | trim |
-| trim_code / _mismatch (project) | 2-29 | 19 | 15-23 (corners), 5-22 (slow samples) | trim |
+| trim_trip (project, code found by the trim logic at 130 C and 1.8 V) | 128.5-131.5 C | 130 C (code 10011) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
+| trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130.5 C (untrimmed 126-134 C) | trim |
+| trim_code / _mismatch (project) | 2-29 | 19 | 15-23 (corners), 8-24 (slow samples) | trim |
 | trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 30 C / 86.75 C | 29.75 C (slow) / 85.25 C (fast), 88 C (slow) | trim |
 | trim_step_min / _max / trim_dnl (project, 31 steps at 130 C) | 0.3-0.9 C, DNL <= 0.5 LSB | 0.423-0.432 C, DNL 0.012 LSB | typical only | trim_steps |
 | trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.04 uA / high | 0.04 uA / high | trim_exit |
+| trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 19 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
+| trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.08 % | 3.26 % (fast) | trim_load |
+| logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
+| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.97 ns at ss_100C_1v60 / 0.152 ns at ff_n40C_1v95 | the kit's libraries, which stop at 100 C and 1.95 V | flow |
 | model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
-| model_selfcheck (project) | 0 failed checks | 0 | no corners | model_tb |
+| model_trim_trip (project, codes 01000, 10000, 11000) | <= 2 C | 0.1 C | 0.3 C (slow) | model |
+| model_selfcheck (project) | 0 failed checks | 0 | no corners (Icarus) | model_tb |
 | shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
 | startup_final (project) | <= 1 % | 0.0002 % | 0.0002 % | startup |
 | restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.004 uA / 0 % / 0.51 % | 0.004 uA / 0.0001 % / 0.64 % (slow) | restart |
@@ -157,14 +162,14 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 74.2 / 79.3 deg | 73.1 / 76.1 deg (fast) | derate_loop |
 | iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.001 % | below 0.001 % | iref_late |
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.88 % worst sample | typical only | sink |
-| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 81.5-91.5 C | typical only | derate |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.57 % worst sample | typical only | sink |
+| onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-90.5 C | typical only | derate |
 | iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.10 uA / high | 0.11 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.03 uA / high | 0.03 uA / high | trip_hold |
-| gap_hold_low_off / _trip (project, the same gap at 103 C; run of 5d7fa77) | <= 10 uA / OTP high | 7.27 mA / low, unmet | 6.71 mA / low (fast), unmet; slow 0.007 uA / high | trip_hold |
-| powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.27 uA / high | 0.29 uA (fast) / high | powerup_hot |
-| powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.52 uA / high | 1.05 uA (fast) / high | powerup_slow |
+| gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 7.27 mA / low, unmet | slow and fast 0.007 uA / high | trip_hold |
+| powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.25 uA / high | 0.40 uA (fast) / high | powerup_hot |
+| powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.49 uA / high | 1.01 uA (fast) / high | powerup_slow |
 | supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | supply_step |
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
@@ -172,20 +177,27 @@ The electrical characteristics, typical curves, the model and how to use the IP 
 at each corner by the model bench from block sweeps of that corner, and held against the whole
 circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
 prints after every run: the ladder's contact heads, the gap_hold_low rows, where an IREF gap
-clears a trip held within about 2 C of the release at typical and fast (`doc/failures.md`), and the
+clears a trip held within about 2 C of the release at typical (`doc/failures.md`), and the
 planted fault ok_stuck_high, whose row is one of them. A mismatch sample reads only what its rows need: an otp sample sweeps up
 from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
 sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
-tripped nor begun to derate where its sweep starts). The corners still sweep the whole range. The trim DAC and trim mode added 106 devices to the
-whole circuit and made every point slower, and the trim bench's 30 searched samples add about
-three minutes, so what no row reads was moved out of CI first: the trimmed trip at three supplies
-and the DAC's reach are `make trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us
-power-up ramp is a bench of its own (powerup_slow), so the planted fault enable_before_ok reruns
-only the 10 us ramp. The longest benches are listed first, so they overlap the short ones. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 30.6 minutes on a3d53b9 (18.6 of them in
-the rows of `signoff/nentsd.toml` and 9.7 in its seven faults) 29.6 minutes on 6c6c5c2 (16.8 and 10.3)
-and 27.2 minutes on 0f05b42 (16.0 and 8.8, SIGNOFF OPEN with only the rows in `signoff/pending`),
-against the 30-minute aim; before the trim DAC it took 26-27.7 minutes (7cfd063, e7b0404).
+tripped nor begun to derate where its sweep starts). The corners still sweep the whole range.
+
+The trim logic added a search of 120 us from power-up to every trim run, a second search to
+trim_gap and the flow (about 2 minutes) to CI. Every transient that starts unpowered now starts
+with uic: the operating point at VDD = 0 had cost the power-up benches 5-6 minutes a run at
+typical and fast and the trim search 3 minutes at fast (`doc/failures.md`). What no row reads
+stays outside CI: the trimmed trip at three supplies and the DAC's reach are `make
+trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us power-up ramp is a bench of
+its own (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the
+longest benches come first, and the flow and logic rows are read at the typical corner only. On a
+clean clone with 8 cores and an empty HOME, `.ci/run` took 32.8 minutes on b49dbab (21.7 of them in
+the rows of `signoff/nentsd.toml` and 8.0 in its nine faults), SIGNOFF OPEN with only the rows in
+`signoff/pending`, against the 30-minute aim. The runs before it on the way to the trim logic took
+42.7 minutes (b50ef6f, power-up and fast-corner searches from an operating point) and 53.2 minutes
+(8dce058, which failed: the fast trim bench timed out at 30 minutes, and ground.sp lacked the
+top's new ports). Before the trim logic it took 26.7-27.2
+minutes (bf08a99, 0f05b42), and before the trim DAC 26-27.7 minutes.
 
 ## Sign-off
 

@@ -351,6 +351,8 @@ trip. The rows stand in signoff/pending. The fix to try is a DET threshold near 
 freeze that engages before Ix falls. Until then the fault ok_stuck_high, which targets
 gap_hold_low_trip, is open in signoff/pending too: signoff counts no catch on a row that fails
 without the fault.
+In the clean-clone run of b49dbab, with the trim logic, the fast corner holds at 103 C (0.007 uA,
+OTP high) and only typical still fails (7.27 mA).
 
 ## The trim logic's flops stayed unknown in the whole circuit
 In the first transient with the logic in d_cosim the trim register stayed unknown, and the

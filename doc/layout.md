@@ -48,8 +48,8 @@ comparator's gate tap.
 
 ## Sign-off of the cells
 
-One whole `signoff run signoff/nentsd_core.toml` (on bf08a99 with the trim-load hold-off LDA, the
-set stack's fourth NMOS xns4, in otp_cmp; build/signoff/nentsd_core) gives zero DRC errors in the
+One whole `signoff run signoff/nentsd_core.toml` (in the clean-clone `.ci/run` of b49dbab, with the
+trim-load hold-off LDA, the set stack's fourth NMOS xns4, in otp_cmp) gives zero DRC errors in the
 kit's KLayout deck and in Magic's full rules for all three cells, an LVS match for each (136
 devices and 20 ports for otp_cmp), and these rows on the extracted cells alone (benches in
 benches/core/, where LDA is tied to VDD):
@@ -62,9 +62,8 @@ benches/core/, where LDA is tied to VDD):
 
 The planted layout fault `q2_emitter_open` (a patch to layout/ptat.py that leaves one Q2 emitter
 without its via stack) fails LVS of ptat, as it must (same run). In the whole circuit the
-extracted core gives the figures in the README; in the clean-clone `.ci/run` of a3d53b9, before
-LDA, the start-up at slow, -40 C, 1.62 V took 11.1 us on the extraction against 9.3 us on the
-first cut's schematic.
+extracted core gives the figures in the README; in the same run the start-up at slow, -40 C,
+1.62 V took 11.1 us on the extraction against 9.3 us on the first cut's schematic.
 
 ## Matching
 
