@@ -191,9 +191,10 @@ stays outside CI: the trimmed trip at three supplies and the DAC's reach are `ma
 trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us power-up ramp is a bench of
 its own (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the
 longest benches come first, and the flow and logic rows are read at the typical corner only. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 32.8 minutes on b49dbab (21.7 of them in
-the rows of `signoff/nentsd.toml` and 8.0 in its nine faults), SIGNOFF OPEN with only the rows in
-`signoff/pending`, against the 30-minute aim. The runs before it on the way to the trim logic took
+clean clone with 8 cores and an empty HOME, `.ci/run` took 28.1 minutes on 9b84e33 (18.6 of them in
+the rows of `signoff/nentsd.toml` and 7.0 in its nine faults) and 32.8 minutes on b49dbab (21.7 and
+8.0), each SIGNOFF OPEN with only the rows in `signoff/pending`, against the 30-minute aim; the two
+gave the same figures (9b84e33 changed only comments and documents). The runs before them on the way to the trim logic took
 42.7 minutes (b50ef6f, power-up and fast-corner searches from an operating point) and 53.2 minutes
 (8dce058, which failed: the fast trim bench timed out at 30 minutes, and ground.sp lacked the
 top's new ports). Before the trim logic it took 26.7-27.2
@@ -213,9 +214,10 @@ edited here.
 
 ## Use
 
-Two commands do everything from a fresh clone (ngspice, Magic, Netgen, Icarus Verilog, KLayout's
-Python module in $PYTHON_EXE, signoff and sky130A under PDK_ROOT must be on the machine; `.ci/run`
-installs Icarus Verilog from apt where it is missing, and pytest and matplotlib):
+Two commands do everything from a fresh clone (ngspice, Magic, Netgen, Icarus Verilog, Yosys,
+OpenROAD, KLayout's Python module in $PYTHON_EXE, signoff, sky130A under PDK_ROOT and the OpenROAD
+flow under FLOW_HOME, by default /opt/orfs/flow, must be on the machine; `.ci/run` installs Icarus
+Verilog from apt where it is missing, and pytest and matplotlib):
 
 - `make` runs the whole circuit's typical temperature sweep and prints the LED current against
   temperature in both ranges, then the trip and release.
@@ -223,7 +225,8 @@ installs Icarus Verilog from apt where it is missing, and pytest and matplotlib)
   for d_cosim (`make logic`) and runs `signoff run` on every configuration in `signoff/`, then
   prints `signoff/pending`. This is what CI runs.
 
-`make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing, `make blocks`
+`make sim BENCH=derate CORNER=slow` runs one bench at one corner while designing, `make flow`
+the trim logic's OpenROAD flow alone (into build/flow), `make blocks`
 each block's own bench, and `make crossings` each block's bench at the crossings of the
 specification's ranges (outside CI; results in `doc/crossings.md`). After a sign-off run,
 `make model-records` prints the model's trip and release on a 0.1 C grid with each corner's fit,
