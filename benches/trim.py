@@ -101,13 +101,9 @@ def trim_range(levels, rate):
 
 # DECK
 
-def alter_code(code_vector):
-    """Control lines that set the DAC's five inputs from a vector holding the code."""
-    lines = [f"let rest = {code_vector}"]
-    for k in range(BITS - 1, -1, -1):
-        lines += [f"let b{k} = floor(rest / {1 << k})", f"let rest = rest - b{k} * {1 << k}",
-                  f"alterparam td{k} = $&b{k}"]
-    return lines
+def alter_code(code):
+    """Control lines that set the DAC's five inputs to a code."""
+    return [f"alterparam td{k} = {code >> k & 1}" for k in range(BITS - 1, -1, -1)]
 
 
 def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
@@ -135,9 +131,9 @@ def level_lines(codes):
     """The ladder top at 130 C for each code, in trim mode with the latch held clear (Ih at the top)."""
     lines = [f"alterparam vdd = {VDD_TEST:g}", "alterparam tm = 1", "alterparam tclr = 1"]
     for code in codes:
-        lines += [f"let want = {code}", *alter_code("want"), *RESET, "op",
+        lines += [*alter_code(code), *RESET, "op",
                   "let level = v(xdut.ix)", f"echo \"level {code} $&level\""]
-    lines += [f"let want = {MID}", *alter_code("want"), *RESET,
+    lines += [*alter_code(MID), *RESET,
               f"dc temp {T_TEST - 1:g} {T_TEST + 1:g} 1", "let vp = v(xdut.vp)", "let vix = v(xdut.ix)",
               "wrdata trim_rate.dat vp vix", "alterparam tclr = 0"]
     return lines
@@ -171,7 +167,7 @@ def search_deck(header, netlist, logic, gap=None):
 def sweep_deck(header, netlist, code, corner_vdd, sample, records=False):
     """The found code's sweeps, the register holding it, at the corner's own supply."""
     lines = ["nentsd trim: the found code's sweeps", *preamble(header, netlist), ".control", OPTRAN,
-             "set wr_singlescale", "set wr_vecnames", f"let found = {code}", *alter_code("found")]
+             "set wr_singlescale", "set wr_vecnames", *alter_code(code)]
     if sample:
         lines += sweep_lines("trim_up", corner_vdd, SAMPLE_UP)
     else:

@@ -4,7 +4,8 @@
 * The deck gives the tester's pins (TRIM4-TRIM0, TLOAD, TMODE, TCLK) and the model trimlogic, a
 * d_cosim of the compiled RTL, and reads TCODE4-TCODE0 and TDONE.
 * Where no logic acts (operating points, DC sweeps) the series sources put a code that the register
-* holds (params td4-td0), and trim mode and clear (tm, tclr), on the output stage; they must stay 0 in a transient with the logic.
+* holds (params td4-td0), and trim mode and clear (tm, tclr), on the output stage; they must stay 0
+* in a transient with the logic.
 .param td4=0 td3=0 td2=0 td1=0 td0=0 tm=0 tclr=0
 .model logicin adc_bridge(in_low=0.9 in_high=0.9)
 .model stagein dac_bridge(out_low={vdd} out_high=0 out_undef={vdd / 2} t_rise=1n t_fall=1n)    $ the complement, which the kit inverter restores

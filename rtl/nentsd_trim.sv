@@ -47,8 +47,11 @@ module nentsd_trim #(
   logic [5:0] count;   // QUALIFY: cycles of OK; SEARCH: cycle of the step
   logic [2:0] bitn;    // bit under trial, 4 down to 0
   logic [4:0] code;    // bits kept so far, the rest still 1
-  logic [4:0] trial;
+  logic [4:0] trial, kept;
+  logic       last;
   assign trial = code & ~(5'b00001 << bitn);
+  assign kept  = otp_s ? trial : code;             // the code once this step's decision is in
+  assign last  = state == SEARCH && count == 6'(STEP - 1) && bitn == 3'd0;
 
   logic [4:0] eng_td;
   logic       eng_tclr;
@@ -82,13 +85,13 @@ module nentsd_trim #(
           eng_tclr <= 1'b0;
           if (count == 6'(STEP - 1)) begin
             count <= '0;
-            if (otp_s) code <= trial;
+            code  <= kept;
             if (bitn == 3'd0) begin
               state    <= DONE;
-              eng_td   <= otp_s ? trial : code;
+              eng_td   <= kept;
             end else begin
               bitn     <= bitn - 3'd1;
-              eng_td   <= (otp_s ? trial : code) & ~(5'b00001 << (bitn - 3'd1));
+              eng_td   <= kept & ~(5'b00001 << (bitn - 3'd1));
               eng_tclr <= 1'b1;
             end
           end else begin
@@ -110,8 +113,8 @@ module nentsd_trim #(
     end else if (tmode && state == QUALIFY) begin
       tcode <= '0;
       tdone <= 1'b0;
-    end else if (tmode && state == SEARCH && count == 6'(STEP - 1) && bitn == 3'd0 && ok_s) begin
-      tcode <= otp_s ? trial : code;
+    end else if (last && ok_s) begin
+      tcode <= kept;
       tdone <= 1'b1;
     end
 

@@ -287,7 +287,8 @@ def test_search_deck_runs_the_logic_from_power_up():
 def test_sweep_deck_holds_the_code_without_the_logic():
     text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=False)
     assert "d_cosim" not in text and "\ntran " not in text and "harness.inc" in text
-    assert "let found = 21" in text and "alterparam td4 = $&b4" in text
+    assert [line for line in text.splitlines() if line.startswith("alterparam td")] == [
+        "alterparam td4 = 1", "alterparam td3 = 0", "alterparam td2 = 1", "alterparam td1 = 0", "alterparam td0 = 1"]
     assert "alterparam vdd = 1.62" in text and "alterparam vdd = 1.98" not in text
     assert "level" not in text
 
