@@ -362,8 +362,9 @@ otherwise.
      - A trim register reset to 10000 that takes TRIM only at TLOAD's falling edge, and a one-shot
        in the sink (TL precharges 0.9 pF, half of IS discharges it) that holds off the state
        latch's set, never its clear, while TLOAD is high and about 3 us after.
-     - trim_load_led (whole circuit at 125 C, every corner, the falling bits 1 us late); the
-       planted fault holdoff_cap_missing; logic_reset
+     - trim_load_led (whole circuit at 125 C, every corner, the falling bits 1 us late), and its
+       twin trim_load_off / trim_load_trip (a load of 11111 at 128.5 C must trip once the hold-off
+       ends); the planted fault holdoff_cap_missing; logic_reset
    * - T4
      - Leaving trim mode erases a trip taken before it.
      - serious

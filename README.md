@@ -148,8 +148,9 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.04 uA / high | 0.04 uA / high | trim_exit |
 | trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 19 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
 | trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.08 % | 3.26 % (fast) | trim_load |
+| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C; `signoff sim` of trim_load at each corner, circuit of 00cb9ca) | <= 10 uA / OTP high | 0.064 uA / high | 0.064 uA (fast) / high | trim_load |
 | logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
-| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.97 ns at ss_100C_1v60 / 0.152 ns at ff_n40C_1v95 | the kit's libraries, which stop at 100 C and 1.95 V | flow |
+| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 (flow bench on 00cb9ca, by `signoff sim`) | the kit's libraries, which stop at 100 C and 1.95 V | flow |
 | model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
 | model_trim_trip (project, codes 01000, 10000, 11000) | <= 2 C | 0.1 C | 0.3 C (slow) | model |
 | model_selfcheck (project) | 0 failed checks | 0 | no corners (Icarus) | model_tb |

@@ -153,6 +153,7 @@ grid (samples 0.5 C).
 | search that loses IREF for 10 us in its second bit | 10011, TDONE | 01111, TDONE | 10111, TDONE | |
 | LED current move, load 10000 to 01111 at 125 C | 3.08 | 2.91 | 3.26 | % |
 | set hold-off after TLOAD falls, 125 C | 2.99 | 2.98 | 3.39 | us |
+| LED current 18 us after a load of 11111 at 128.5 C (OTP high) | 0.064 | 0.060 | 0.064 | uA |
 
 At typical the 31 code steps read 0.423-0.432 C, so the DAC is monotonic with a DNL of 0.012 LSB
 (trim_steps, no mismatch). Over the 30 fixed-seed samples of the slow corner at 1.62 V the untrimmed
@@ -161,7 +162,9 @@ trip spreads over 126-134 C; the logic finds codes 01000-11000, and the trimmed 
 ladder move is 0.32 C. The search after an IREF gap restarts once OK is back and ends with the clean
 code (trim_gap). In the load bench the DAC's falling bits arrive 1 us late, so the code sits at
 11111, the lowest threshold (about 125 C at typical), for 1 us; the hold-off keeps the state latch's
-set off through it, and the LED current moves only with the derating knee.
+set off through it, and the LED current moves only with the derating knee. A load of 11111 at
+128.5 C, between every corner's trip at 10000 and at 11111, trips the part once the hold-off ends
+(the last row, trim_load bench by `signoff sim` on the committed circuit).
 
 ![Trip before and after trim](plot_trim_samples.png)
 
@@ -173,17 +176,17 @@ sample with the same seed in both; sign-off run of b49dbab, extracted core.*
 
 `rtl/nentsd_trim.sv` is built by the kit's stock OpenROAD flow (`flow/`, sky130_fd_sc_hd) and timed
 by OpenSTA on the routed layout's extraction with one corner's library at a time and a 5 % derate
-(flow bench, sign-off run of b49dbab). The kit's libraries stop at 100 C and 1.95 V, while the part
+(flow bench on 00cb9ca, whose RTL derives the kept code once; run by `signoff sim` at typical). The kit's libraries stop at 100 C and 1.95 V, while the part
 runs to 150 C and 1.98 V, so the slack below is the kit's extremes and not the part's. Both clocks
 are constrained at 1 MHz, so the setup slack is mostly the 200 ns port budgets' margin.
 
 | figure | value | unit |
 |---|---|---|
-| cells after synthesis | 159, 37 of them flip-flops | |
-| design area (80 x 80 um die, 52 % of the core) | 2457 | um2 |
+| cells after synthesis | 170, 37 of them flip-flops | |
+| design area (80 x 80 um die, 52 % of the core) | 2446 | um2 |
 | routed DRC violations | 0 | |
-| worst setup slack, ss_100C_1v60, 5 % derate | 296.97 | ns |
-| worst hold slack, ff_n40C_1v95, 5 % derate | 0.152 | ns |
+| worst setup slack, ss_100C_1v60, 5 % derate | 296.98 | ns |
+| worst hold slack, ff_n40C_1v95, 5 % derate | 0.156 | ns |
 
 | register | bits | reset | function |
 |---|---|---|---|
