@@ -148,9 +148,9 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.04 uA / high | 0.04 uA / high | trim_exit |
 | trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 19 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
 | trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.08 % | 3.26 % (fast) | trim_load |
-| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C; `signoff sim` of trim_load at each corner, circuit of 00cb9ca) | <= 10 uA / OTP high | 0.064 uA / high | 0.064 uA (fast) / high | trim_load |
+| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C; clean-clone run of 5db8416) | <= 10 uA / OTP high | 0.064 uA / high | 0.064 uA (fast) / high | trim_load |
 | logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
-| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 (flow bench on 00cb9ca, by `signoff sim`) | the kit's libraries, which stop at 100 C and 1.95 V | flow |
+| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 (clean-clone run of 5db8416) | the kit's libraries, which stop at 100 C and 1.95 V | flow |
 | model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
 | model_trim_trip (project, codes 01000, 10000, 11000) | <= 2 C | 0.1 C | 0.3 C (slow) | model |
 | model_selfcheck (project) | 0 failed checks | 0 | no corners (Icarus) | model_tb |
@@ -192,10 +192,11 @@ stays outside CI: the trimmed trip at three supplies and the DAC's reach are `ma
 trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us power-up ramp is a bench of
 its own (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the
 longest benches come first, and the flow and logic rows are read at the typical corner only. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 28.1 minutes on 9b84e33 (18.6 of them in
-the rows of `signoff/nentsd.toml` and 7.0 in its nine faults) and 32.8 minutes on b49dbab (21.7 and
-8.0), each SIGNOFF OPEN with only the rows in `signoff/pending`, against the 30-minute aim; the two
-gave the same figures (9b84e33 changed only comments and documents). The runs before them on the way to the trim logic took
+clean clone with 8 cores and an empty HOME, `.ci/run` took 27.7 minutes on 5db8416 (18.0 of them in
+the rows of `signoff/nentsd.toml` and 6.8 in its nine faults), 28.1 minutes on 9b84e33 (18.6 and
+7.0) and 32.8 minutes on b49dbab (21.7 and 8.0), each SIGNOFF OPEN with only the rows in
+`signoff/pending`, against the 30-minute aim. The three gave the same figures, except the flow's
+(5db8416's RTL derives the kept code once) and the two rows that 5db8416 added. The runs before them on the way to the trim logic took
 42.7 minutes (b50ef6f, power-up and fast-corner searches from an operating point) and 53.2 minutes
 (8dce058, which failed: the fast trim bench timed out at 30 minutes, and ground.sp lacked the
 top's new ports). Before the trim logic it took 26.7-27.2

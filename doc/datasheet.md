@@ -164,7 +164,7 @@ code (trim_gap). In the load bench the DAC's falling bits arrive 1 us late, so t
 11111, the lowest threshold (about 125 C at typical), for 1 us; the hold-off keeps the state latch's
 set off through it, and the LED current moves only with the derating knee. A load of 11111 at
 128.5 C, between every corner's trip at 10000 and at 11111, trips the part once the hold-off ends
-(the last row, trim_load bench by `signoff sim` on the committed circuit).
+(the last row, trim_load bench, clean-clone run of 5db8416).
 
 ![Trip before and after trim](plot_trim_samples.png)
 
@@ -176,7 +176,7 @@ sample with the same seed in both; sign-off run of b49dbab, extracted core.*
 
 `rtl/nentsd_trim.sv` is built by the kit's stock OpenROAD flow (`flow/`, sky130_fd_sc_hd) and timed
 by OpenSTA on the routed layout's extraction with one corner's library at a time and a 5 % derate
-(flow bench on 00cb9ca, whose RTL derives the kept code once; run by `signoff sim` at typical). The kit's libraries stop at 100 C and 1.95 V, while the part
+(flow bench, clean-clone run of 5db8416, whose RTL derives the kept code once). The kit's libraries stop at 100 C and 1.95 V, while the part
 runs to 150 C and 1.98 V, so the slack below is the kit's extremes and not the part's. Both clocks
 are constrained at 1 MHz, so the setup slack is mostly the 200 ns port budgets' margin.
 
