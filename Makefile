@@ -54,9 +54,9 @@ plots:
 flow:
 	sh flow/run.sh $(or $(WORK),build/flow)
 
-# each block alone with its own short bench
+# each block alone with its own short bench, its next stage as its load
 blocks:
-	for block in ptat otp_cmp derate sink; do \
+	for block in ptat otp_cmp derate mirror supervisor sink; do \
 	  signoff sim benches/blocks/blocks.toml blk_$$block --corner $(or $(CORNER),typical) || exit 1; \
 	done
 
@@ -89,6 +89,11 @@ trim-records: layout
 	  signoff sim benches/datasheet/datasheet.toml trim_records --corner $$corner --samples 0 \
 	    --out build/signoff/datasheet.$$corner.trim_records || exit 1; \
 	done
+
+# netgen LVS of the flat sink as it was before the split against mirror, supervisor and sink
+.PHONY: split-lvs
+split-lvs:
+	sh scripts/split_lvs.sh
 
 .PHONY: datasheet-runs datasheet-table
 datasheet-runs: layout

@@ -5,7 +5,9 @@ xclamp VDD 0 VB VA VG IPB clamp_amp
 xcmp VDD 0 VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LDA otp_cmp
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE err_amp
-xsink VDD 0 PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH TL LDA RUN sink
+xmirror VDD 0 IREF ISUB SET ITR IPS DET PX mirror
+xsup VDD 0 IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB supervisor
+xsink VDD 0 PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 .include benches/trimpins.inc
 vinj GATE GATEA dc 0 ac 0
 iinj 0 GATEA dc 0 ac 0

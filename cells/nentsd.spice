@@ -12,7 +12,9 @@ xder VDD VSS VP VON IPD ISUB derate
 
 * SINK
 xerr VDD VSS SET FB GATE IPE err_amp
-xsink VDD VSS PGND LED IREF RANGE OTP ISUB ITR IPS SET FB GATE OK RST TMH TL LDA RUN sink
+xmirror VDD VSS IREF ISUB SET ITR IPS DET PX mirror
+xsup VDD VSS IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB supervisor
+xsink VDD VSS PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 
 * WIRING ESTIMATES
 * From the floorplan in doc/floorplan.md. Only the sense return carries more than tens of uA, so it
