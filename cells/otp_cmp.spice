@@ -125,8 +125,9 @@ xpd DECB DEC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 
 * running) clears it at power-up. It stays frozen for 0.5-1.7 us after trim mode (TMR low), while the
 * comparator settles on the steering that the restored state gives; released at once, it would read
 * the trim latch's steering and clear a trip taken in the hysteresis band. LDA low (a trim load and
-* a few us after it, from the sink's one-shot) holds off the set alone: the bits of a load do not
-* reach the DAC at the same instant, and 10000 to 01111 can pass through 00000.
+* a few us after it, from the supervisor's one-shot) holds off the set alone: the bits of a load do
+* not reach the DAC at the same instant, and 10000 to 01111 can pass through 11111, the lowest
+* threshold.
 xkp1 Q QB VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42       $ weak keepers
 xkn1 Q QB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xkp2 QB Q VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -167,7 +168,7 @@ xtc1 QT TCL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 xtc2 QT RST VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * TRIM MODE HELD
-* TMH is high in trim mode and 0.5-1.7 us after it; it holds the state latch and the sink's enable.
+* TMH is high in trim mode and 0.5-1.7 us after it; it holds the state latch and the supervisor's enable.
 xfp1 TMW TM VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42     $ weak charge after trim mode, two in series
 xfp2 TMD TM TMW VDD sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.12 as=0.12 pd=1.42 ps=1.42
 xfn TMD TM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58         $ fast discharge on entry
@@ -187,6 +188,6 @@ xap1 AP TM VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps
 xap2 AP QT VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xap3 OTPB TMB AP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xap4 OTPB Q AP VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xnb OTP OTPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ drives the sink's gates and the pin
+xnb OTP OTPB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58       $ drives the supervisor's gates and the pin
 xpb OTP OTPB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends otp_cmp

@@ -71,7 +71,7 @@ xmc1 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=
 xmc2 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc3 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmc4 VP VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* IPH is the comparator's hysteresis current; IPL stands in the ladder, and the sink's Ix is
+* IPH is the comparator's hysteresis current; IPL stands in the ladder, and the mirror's Ix is
 * taken out of it there, so a missing IREF raises the threshold
 xmh1 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmh2 IPH VG VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=11 ad=2.32 as=2.32 pd=16.58 ps=16.58
