@@ -10,7 +10,9 @@ set wr_singlescale
 set wr_vecnames
 * uic: every node starts at 0 V with VDD, unpowered; an operating point at VDD = 0 took minutes
 * at 140 C (typical and fast corners)
-tran 50n 50u 0 200n uic
+* 100 ns max step: the peak is within 1 % of its value at 50 ns and 25 ns, and 4 % low at 200 ns
+* (time-step study)
+tran 50n 50u 0 100n uic
 let iled = -i(vled)
 let otp = v(otp)
 wrdata powerup_fast.dat iled otp

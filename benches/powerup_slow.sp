@@ -10,6 +10,7 @@ set wr_singlescale
 set wr_vecnames
 * uic: every node starts at 0 V with VDD, unpowered; an operating point at VDD = 0 took minutes
 * at 140 C (typical and fast corners)
+* 200 ns max step: the figures are the same at 100 ns and 50 ns (time-step study)
 tran 100n 240u 0 200n uic
 let iled = -i(vled)
 let otp = v(otp)

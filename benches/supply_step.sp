@@ -8,6 +8,7 @@ rsup vdd_s VDD 0.1
 optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
+* 200 ns max step in both transients: the figures are the same at 100 ns and 50 ns (time-step study)
 
 * 10 US RAMP
 tran 50n 60u 0 200n

@@ -20,7 +20,8 @@ etrim0 TRIM0 0 VDD 0 {load - 2 * floor(load / 2)}
 
 .control
 * uic: every node starts at 0 V with VDD, unpowered, as in the trim bench's search
-tran 0.1u 70u uic
+* 100 ns max step: the figures are the same at 50 ns and 25 ns (time-step study)
+tran 0.1u 70u 0 100n uic
 let iled = -i(vled)
 meas tran before avg iled from=45u to=50u
 meas tran low min iled from=50u to=70u

@@ -11,7 +11,9 @@ optran 0 0 0 2u 40u 0
 set wr_singlescale
 set wr_vecnames
 alter @iref[pwl] = [ 0 10e-6 40e-6 10e-6 40.1e-6 0 50e-6 0 50.1e-6 10e-6 1 10e-6 ]
-tran 50n 90u 0 200n
+* 20 ns max step: the state latch flipped inside one step of 200, 100 or 50 ns at a decision edge
+* while frozen, at 102-105 C, and held at 20 ns and 10 ns (doc/failures.md, time-step study)
+tran 50n 90u 0 20n
 let otp0 = v(otp)[0]
 echo "otp_start = $&otp0"
 let iled = -i(vled)
