@@ -4,7 +4,7 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from measure import MeasureError, column, derate_sample, first_trip, read_table  # noqa: E402
+from measure import MeasureError, column, derate_sample, first_trip, read_table, value_at  # noqa: E402
 
 RTL = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "rtl", "nentsd_trim.sv")
 T_TEST = 130.0           # C, the tester's hot test
@@ -18,10 +18,13 @@ GAP_STOP = 200e-6        # s, room for the search that starts again after an IRE
 GAP_LENGTH = 10e-6       # s, IREF absent
 GAP_INTO = 1e-6          # s, the gap begins this long into the search's second bit
 IREF = 10e-6             # A
-READ_AHEAD = 50e-9       # s, a step's decision is read this long before the step ends
+STEP_EDGES = 7           # rising TCLK edges after TCLR falls, the last one ending the step
+CAPTURE_EDGE = 5         # the edge at which the synchroniser's first flop takes OTP
+CLOCK_TO_OUT = 250e-9    # s, TCLR and TDONE follow a rising TCLK edge by less (a quarter period)
+BRIDGE_LEVEL = 0.9       # V, where the logic's input bridges switch
 TCODE = ("tcode4", "tcode3", "tcode2", "tcode1", "tcode0")
 TD = ("td4", "td3", "td2", "td1", "td0")
-WAVE = ("time", "tclr", "otp", *TD, "tdone")
+WAVE = ("time", "tclk", "tclr", "otp", *TD, "tdone")
 # Every rising sweep starts below the release: its first point is a power-up in the transient
 # operating point, whose 2 us steps can leave the latch set inside the hysteresis band.
 SAMPLE_UP = (95.0, 136.0, 0.5)          # C, the trimmed samples' trip
@@ -243,20 +246,23 @@ def crossings(times, values, level):
     return found
 
 
-def sample(times, values, at):
-    """The last value at or before time at."""
-    index = max((k for k, t in enumerate(times) if t <= at), default=None)
-    if index is None:
-        raise MeasureError(f"no sample before {at:g} s")
-    return values[index]
+def clock_edge_before(clock, at):
+    """The last rising TCLK edge before time at; an output of the logic must follow one closely."""
+    edge = max((t for t in clock if t <= at), default=None)
+    if edge is None or at - edge > CLOCK_TO_OUT:
+        raise MeasureError(f"no rising TCLK edge just before {1e6 * at:.4f} us")
+    return edge
 
 
 def search_steps(wave, vdd=VDD_TEST):
     """The search's (trial code, tripped) steps read off the analog ports, the time TDONE rose and
     the steps' start times.
-    A step runs from TCLR's fall to its next rise (the last one to TDONE's rise); its trial is the
-    code on TD4-TD0 and its decision OTP, both READ_AHEAD before the step ends."""
+    A step runs from TCLR's fall to its next rise (the last one to TDONE's rise), and both follow a
+    rising TCLK edge. The logic takes OTP into its synchroniser at the fifth rising edge after TCLR
+    falls and keeps or clears the bit at the seventh, so the trial on TD4-TD0 and the decision are
+    read at the fifth: a trip after it is one that the logic never sees."""
     times = column(wave, "time")
+    clock = [t for t, rising in crossings(times, column(wave, "tclk"), 0.5 * vdd) if rising]
     edges_clr = crossings(times, column(wave, "tclr"), 0.5 * vdd)
     done = [t for t, rising in crossings(times, column(wave, "tdone"), 0.5 * vdd) if rising]
     if len(done) != 1:
@@ -265,14 +271,19 @@ def search_steps(wave, vdd=VDD_TEST):
     rises = [t for t, rising in edges_clr if rising]
     if len(falls) != BITS:
         raise MeasureError(f"the search made {len(falls)} steps, not {BITS}")
+    otp = column(wave, "otp")
     steps = []
     for k, start in enumerate(falls):
         end = next((t for t in rises if t > start), None) if k < BITS - 1 else done[0]
         if end is None or end <= start or (k < BITS - 1 and end > falls[k + 1]):
             raise MeasureError(f"step {k} has no end")
-        at = end - READ_AHEAD
-        bits = [logic_level(sample(times, column(wave, name), at), vdd, name) for name in TD]
-        steps.append((int("".join(map(str, bits)), 2), logic_level(sample(times, column(wave, "otp"), at), vdd, "otp") == 1))
+        first, last = clock_edge_before(clock, start), clock_edge_before(clock, end)
+        inside = [t for t in clock if first < t <= last]
+        if len(inside) != STEP_EDGES:
+            raise MeasureError(f"step {k} holds {len(inside)} rising TCLK edges, not {STEP_EDGES}")
+        at = inside[CAPTURE_EDGE - 1]
+        bits = [logic_level(value_at(times, column(wave, name), at), vdd, name) for name in TD]
+        steps.append((int("".join(map(str, bits)), 2), value_at(times, otp, at) > BRIDGE_LEVEL))
     return steps, done[0], falls
 
 

@@ -68,32 +68,76 @@ def log_text(code, tdone=1):
     return tcode_line(code, tdone)
 
 
-def search_wave(threshold_code, vdd=1.8, step=8e-6, start=40e-6, dt=0.1e-6, flip=None):
-    """Ports of a search on a part that trips at every code from threshold_code up: TCLR high
-    until start and in the first microsecond of each step, the trial on TD, OTP high from 0.5 us
-    after TCLR falls if the trial trips, TDONE high after the last step. flip inverts one step's OTP."""
-    steps = search(threshold_code)
-    end = start + trim.BITS * step
-    rows, t = [], 0.0
-    while t < end + 5e-6:
-        k = int((t - start) // step) if t >= start else -1
-        if 0 <= k < trim.BITS:
-            trial, tripped = steps[k]
-            inside = t - start - k * step
-            clear = inside < 1e-6
-            high = (tripped != (flip == k)) and inside >= 1.5e-6
+EDGE = 2e-9            # s, rise and fall time of every port
+DELAY = 3e-9           # s, from a rising TCLK edge to the logic's outputs
+
+
+def ports(changes, t, vdd):
+    """Level at time t of a port that starts low and moves to each (time, high) of changes in EDGE."""
+    level = 0.0
+    for at, high in changes:
+        target = vdd if high else 0.0
+        if t >= at + EDGE:
+            level = target
+        elif t > at:
+            level += (target - level) * (t - at) / EDGE
+    return level
+
+
+def search_wave(threshold_code, vdd=1.8, start=40e-6, decide=1.5e-6, late=None, clock_shift=0.0, missing=None,
+                tclr_inverted=False):
+    """Ports of the logic's search on a part that trips at every code from threshold_code up, TCLK at
+    1 MHz with its rising edges on whole microseconds: TCLR high until start + 1 us and in the first
+    cycle of each 8 us step, the trial on TD, OTP high from decide after TCLR falls if the trial
+    trips, TDONE high after the last step. late maps a step to its own OTP delay, and the logic
+    keeps the bit of a trip later than 5 us; clock_shift moves TCLK alone and missing drops the
+    rising TCLK edge at that time."""
+    late = late or {}
+    code, steps = trim.CODES - 1, []
+    for k in range(trim.BITS):
+        trial = code - (1 << (trim.BITS - 1 - k))
+        steps.append((trial, trial >= threshold_code))
+        if trial >= threshold_code and late.get(k, decide) < 5e-6:
             code = trial
-        else:
-            clear, high = k < 0, False
-            code = 16 if k < 0 else trim.sar(steps)
-        bits = [vdd * ((code >> b) & 1) for b in range(trim.BITS - 1, -1, -1)]
-        rows.append((t, vdd if clear else 0.0, vdd if high else 0.0, *bits, vdd if t >= end else 0.0))
-        t += dt
+    end = start + trim.BITS * 8e-6
+    edges = [start - 8e-6 + 1e-6 * n for n in range(int(round((end - start) / 1e-6)) + 16)]
+    clock = []
+    for edge in edges:
+        if missing is None or abs(edge - missing) > 1e-9:
+            clock.append((edge + clock_shift, True))
+        clock.append((edge + clock_shift + 0.5e-6, False))
+    tclr, otp, tdone = [(0.0, True)], [], [(end + DELAY, True)]
+    code_changes = [(0.0, 16)]
+    for k, (trial, tripped) in enumerate(steps):
+        step = start + 8e-6 * k
+        if k > 0:
+            tclr.append((step + DELAY, True))
+        tclr.append((step + 1e-6 + DELAY, False))
+        code_changes.append((step + DELAY, trial))
+        if tripped:
+            otp += [(step + 1e-6 + DELAY + late.get(k, decide), True), (step + 8e-6 + DELAY, False)]
+    code_changes.append((end + DELAY, code))
+    if tclr_inverted:
+        tclr = [(0.0, False)] + [(at, not high) for at, high in tclr[1:]]
+    marks = {0.0, end + 10e-6}
+    for at, _ in clock + tclr + otp + tdone + code_changes:
+        marks.update((at, at + EDGE))
+    marks.update(1e-7 * n for n in range(int((end + 10e-6) / 1e-7)))
+    rows = []
+    for t in sorted(marks):
+        bits = []
+        for b in range(trim.BITS - 1, -1, -1):
+            bits.append(ports([(at, code >> b & 1) for at, code in code_changes], t, vdd))
+        rows.append((t, ports(clock, t, vdd), ports(tclr, t, vdd), ports(otp, t, vdd), *bits, ports(tdone, t, vdd)))
     return rows
 
 
 def write_search(folder, threshold, **options):
     write(folder / "trim_search.dat", list(trim.WAVE), search_wave(threshold, **options))
+
+
+def read_search(folder):
+    return trim.search_steps(trim.read_table(str(folder / "trim_search.dat")))
 
 
 def test_read_log_code_and_tdone():
@@ -129,10 +173,36 @@ def test_read_log_garbled_number_fails():
 def test_search_steps_from_the_ports(tmp_path):
     for threshold in (0, 5, 16, 21, 31):
         write_search(tmp_path, threshold)
-        steps, done, starts = trim.search_steps(trim.read_table(str(tmp_path / "trim_search.dat")))
+        steps, done, starts = read_search(tmp_path)
         assert steps == search(threshold)
-        assert done == pytest.approx(80e-6, abs=0.2e-6)
-        assert starts == pytest.approx([41e-6 + 8e-6 * k for k in range(trim.BITS)], abs=0.2e-6)
+        assert done == pytest.approx(80e-6, abs=0.01e-6)
+        assert starts == pytest.approx([41e-6 + 8e-6 * k for k in range(trim.BITS)], abs=0.01e-6)
+
+
+def test_decision_read_at_the_fifth_edge_after_tclr_falls(tmp_path):
+    # the second trial, 10111, trips on a part at 10101; the edge is 5 us after TCLR falls, less DELAY
+    write_search(tmp_path, 21, late={1: 4.99e-6})
+    assert read_search(tmp_path)[0][1] == (23, True)
+    write_search(tmp_path, 21, late={1: 5.01e-6})
+    assert read_search(tmp_path)[0][1] == (23, False)
+    assert read_search(tmp_path)[0][2] == (27, True)
+
+
+def test_late_decision_gives_the_logic_code(tmp_path):
+    # trial 10101 trips 6.3 us after TCLR falls: the logic keeps bit 1 and ends one code higher
+    steps = search(21)
+    assert steps[3] == (21, True)
+    write_search(tmp_path, 21, late={3: 6.3e-6})
+    assert trim.logic_search(str(tmp_path), log_text(22))[0] == 22
+    with pytest.raises(MeasureError):
+        trim.logic_search(str(tmp_path), log_text(21))
+
+
+def test_early_decision_gives_the_lowest_tripping_code(tmp_path):
+    write_search(tmp_path, 21, late={3: 4.5e-6})
+    assert trim.logic_search(str(tmp_path), log_text(21))[0] == 21
+    with pytest.raises(MeasureError):
+        trim.logic_search(str(tmp_path), log_text(22))
 
 
 def test_logic_search_agrees_with_its_steps(tmp_path):
@@ -140,10 +210,32 @@ def test_logic_search_agrees_with_its_steps(tmp_path):
     assert trim.logic_search(str(tmp_path), log_text(21))[0] == 21
 
 
-def test_logic_search_against_a_flipped_decision_fails(tmp_path):
-    write_search(tmp_path, 21, flip=1)
+def test_missing_tclk_edge_fails(tmp_path):
+    for edge in (44e-6, 48e-6, 72e-6, 80e-6):
+        write_search(tmp_path, 21, missing=edge)
+        with pytest.raises(MeasureError):
+            read_search(tmp_path)
+
+
+def test_inverted_tclk_fails(tmp_path):
+    write_search(tmp_path, 21, clock_shift=0.5e-6)
     with pytest.raises(MeasureError):
-        trim.logic_search(str(tmp_path), log_text(21))
+        read_search(tmp_path)
+
+
+def test_inverted_tclr_fails(tmp_path):
+    write_search(tmp_path, 21, tclr_inverted=True)
+    with pytest.raises(MeasureError):
+        read_search(tmp_path)
+
+
+def test_missing_tclk_column_fails(tmp_path):
+    rows = search_wave(21)
+    names = list(trim.WAVE)
+    drop = names.index("tclk")
+    write(tmp_path / "trim_search.dat", names[:drop] + names[drop + 1:], [row[:drop] + row[drop + 1:] for row in rows])
+    with pytest.raises(MeasureError):
+        read_search(tmp_path)
 
 
 def test_logic_search_without_tdone_fails(tmp_path):
