@@ -54,6 +54,22 @@ def value_at(xs, ys, x0):
     raise MeasureError(f"{x0} outside the sweep")
 
 
+def mean_between(times, values, start, stop):
+    """Time-weighted mean of values over [start, stop]."""
+    if start < times[0] or stop > times[-1] or stop <= start:
+        raise MeasureError(f"window {start:g}-{stop:g} s outside the transient")
+    area = 0.0
+    for k in range(len(times) - 1):
+        t0, t1 = max(times[k], start), min(times[k + 1], stop)
+        if t1 <= t0:
+            continue
+        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
+        v0 = values[k] + slope * (t0 - times[k])
+        v1 = values[k] + slope * (t1 - times[k])
+        area += 0.5 * (v0 + v1) * (t1 - t0)
+    return area / (stop - start)
+
+
 def tail_mean(times, values, window):
     """Mean over the last `window` seconds of a transient, weighted by the time steps."""
     start = times[-1] - window
@@ -350,6 +366,33 @@ def supply_step(ramp, step, vdd):
             "tripped": max(tripped_at_end(ramp, vdd), tripped_at_end(step, vdd))}
 
 
+PIN_STEPS = (5e-6, 15e-6)    # pin_step.sp: LED supply up at 5 us, down at 15 us
+
+
+def pin_step(table, nominal, steps=PIN_STEPS, window=2e-6):
+    """Output device current (pin current less the 20 pF load's) after the LED supply steps up and
+    back down: the largest current after each step as a ratio to the set current, the larger of the
+    two, and the lowest. The device must carry the set current within 10 % before the first step,
+    and the pin must rise at least 2 V and fall back, or the run tests nothing."""
+    times, pin = column(table, "time"), column(table, "vpin")
+    device = [i - c for i, c in zip(column(table, "ipin"), column(table, "icap"))]
+    up, down = steps
+    if times[-1] < down + (down - up):
+        raise MeasureError("transient shorter than the falling step's window")
+    low, high = (mean_between(times, pin, edge - window, edge) for edge in steps)
+    if high - low < 2.0 or high - mean_between(times, pin, times[-1] - window, times[-1]) < 2.0:
+        raise MeasureError("the LED pin does not step up and back down")
+    before = mean_between(times, device, up - window, up)
+    if abs(before - nominal) > 0.1 * nominal:
+        raise MeasureError(f"device at {1e3 * before:.3g} mA before the step")
+    rising = [i for t, i in zip(times, device) if up <= t < down]
+    falling = [i for t, i in zip(times, device) if t >= down]
+    figures = {"up_x": max(rising) / nominal, "down_x": max(falling) / nominal,
+               "low_x": min(rising + falling) / nominal}
+    figures["peak_x"] = max(figures["up_x"], figures["down_x"])
+    return figures
+
+
 # COMMAND LINE
 
 def main(argv):
@@ -403,6 +446,9 @@ def main(argv):
         figures = powerup_hot([read_table(path("powerup_slow.dat"))], vdd)
     elif bench == "supply_step":
         figures = supply_step(read_table(path("supply_ramp.dat")), read_table(path("supply_step.dat")), vdd)
+    elif bench == "pin_step":
+        nominal = 10e-3 if int(float(os.environ["SIGNOFF_RANGE_HI"])) else 2e-3
+        figures = pin_step(read_table(path("pin_step.dat")), nominal)
     elif bench == "range":
         figures = range_steps(read_table(path("range.dat")))
     else:

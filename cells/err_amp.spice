@@ -1,10 +1,10 @@
-.subckt err_amp VDD VSS INP INN OUT IB
+.subckt err_amp VDD VSS INP INN OUT IB IRP IRS EN
 
 * BIAS
 xnb1 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA unit, 0.12 V overdrive; IB diode of two
 xnb2 IB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnb3 PB IB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 1 uA into the PMOS diode
-xpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ W/L 2: low VSD sat for the output swing
+xpb PB PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ W/L 2: low VSD sat for the tail
 
 * TAIL
 xpt1 TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 2 uA, two units
@@ -18,21 +18,47 @@ xpip X INP TAIL VDD sky130_fd_pr__pfet_01v8 w=30 l=5 ad=8.7 as=8.7 pd=60.58 ps=6
 xnl1 DIO DIO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ W/L 1/8: low gm, so the load adds 0.25 mV sigma
 xnl2 X DIO VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* SECOND STAGE
-xn2 OUT X VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ short L: little gate load on X
-xp2a OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ 10 uA, ten units
-xp2b OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2c OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2d OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2e OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2f OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2g OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2h OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2i OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xp2j OUT PB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* CLASS-AB BIAS
+* IRP and IRS are flat IREF copies (0.5 uA each) from the sink. The control current enters A and,
+* from a matched copy, the load diode, so the mirror sinks it again at X and no difference current
+* reaches the pair as offset.
+xpc IRP IRP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ 0.5 uA diode, L 8 for low DIBL
+xpca A IRP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ control current into A
+xpcd DIO IRP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ its twin into the load diode
+xpcs VBN IRP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ feeds the VBN stack
+xdn2 VBN VBN N1 VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ replica of xcn
+xdn1 N1 N1 VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ replica of one xno unit
+xdp1 P1 P1 VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ replica of one xpo unit
+xdp2 IRS IRS P1 VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ replica of xcp; IRS is VBP
+
+* FLOATING CONTROL
+* Translinear loops VGS(xno) + VGS(xcn) = VGS(xdn1) + VGS(xdn2) and the same for the PMOS side
+* set 1.5 uA a unit (7.5 uA in the output pair at 27 C, typical); the device that is not driving
+* keeps about half of that.
+xcn A VBN X VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ lvt: both stacks fit in 1.62 V at -40 C
+xcp X IRS A VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* OUTPUT PAIR
+* Common-source push-pull, five units a side: each side can move the gate by more than 1 mA, and
+* the PMOS holds 1.35 V at 1.62 V and -40 C with 0.27 V across it.
+xno1 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58    $ W/L 10 a unit: weak inversion at idle, for gm
+xno2 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xno3 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xno4 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xno5 OUT X VSS VSS sky130_fd_pr__nfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpo1 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58    $ W/L 20 a unit, twice the NMOS for the hole mobility
+xpo2 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpo3 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpo4 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xpo5 OUT A VDD VDD sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* SHUTDOWN
+* EN low parks A at VDD, so the PMOS side cannot fight the sink's gate pull-down (xnpdg) with
+* milliamperes; xcp then lifts X and the NMOS side pulls the gate down as well.
+xpen A EN VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * COMPENSATION
 xrz X RZ sky130_fd_pr__res_generic_po w=1 l=196    $ 10 kohm: zero into the left half plane
-xcc1 RZ OUT sky130_fd_pr__cap_mim_m3_1 w=30 l=25    $ 1.5 pF: loop UGF near 1 MHz
+xcc1 RZ OUT sky130_fd_pr__cap_mim_m3_1 w=25 l=25    $ 1.25 pF: loop UGF near 1 MHz
 
 .ends err_amp

@@ -1,4 +1,4 @@
-.subckt mirror VDD VSS IREF ISUB SET ITR IS DET PX
+.subckt mirror VDD VSS IREF ISUB SET ITR IS DET PX IRP IRS
 
 * IREF INPUT
 * Each unit is a long bottom device under an lvt top device with both gates on the diode node.
@@ -58,6 +58,11 @@ xnpb01 AP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 
 xnpt01 PX IREF AP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's
 xnpb02 AP IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xnpt02 PX IREF AP VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* class-AB bias of err_amp's output stage: two flat 0.5 uA copies
+xnab01 AB1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ IRP: into err_amp's PMOS diode
+xnat01 IRP IREF AB1 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's
+xnab02 AB2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ IRS: the foot of err_amp's VBP stack
+xnat02 IRS IREF AB2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * SET CHAIN
 * Self-cascoded PMOS units as above. The derate current enters at ISUB.

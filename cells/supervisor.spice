@@ -1,4 +1,4 @@
-.subckt supervisor VDD VSS IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUNB LDA SEL10 SEL2 RNG RNGB
+.subckt supervisor VDD VSS IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUNB LDA SEL10 SEL2 RNG RNGB EN
 
 * CORE RUNNING
 * Until IS flows, a weak pull-up holds NRUN high and NRUN holds DET low. Without it DET

@@ -529,3 +529,102 @@ def test_protection_missing_flag_column_fails():
     table = {"time": sweep(0, 60e-6, 1e-7), "iled": [1e-3] * 601}
     with pytest.raises(MeasureError):
         measure.supply_step(table, table, 1.8)
+
+
+# LED PIN STEP
+
+def pin_record(nominal, up_bump, down_bump, dip=0.0, step=5e-9, stop=25e-6):
+    """The pin_step deck's record: the pin ramps 1.0 to 3.6 V over 5.0-5.1 us and back over
+    15.0-15.1 us, 20 pF on it; the device current carries a bump of up_bump at 5.05 us and of
+    down_bump at 15.5 us, and a dip of dip at 15.05 us (all in A, 20 ns wide)."""
+    times = sweep(0, stop, step)
+    table = {"time": times, "ipin": [], "icap": [], "vpin": []}
+    for t in times:
+        if t < 5e-6 or t >= 15.1e-6:
+            volts, slope = (1.0, 0.0)
+        elif t < 5.1e-6:
+            volts, slope = (1.0 + 2.6 * (t - 5e-6) / 1e-7, 2.6 / 1e-7)
+        elif t < 15e-6:
+            volts, slope = (3.6, 0.0)
+        else:
+            volts, slope = (3.6 - 2.6 * (t - 15e-6) / 1e-7, -2.6 / 1e-7)
+        device = (nominal + up_bump * math.exp(-((t - 5.05e-6) / 2e-8) ** 2)
+                  + down_bump * math.exp(-((t - 15.5e-6) / 2e-8) ** 2)
+                  - dip * math.exp(-((t - 15.05e-6) / 2e-8) ** 2))
+        table["vpin"].append(volts)
+        table["icap"].append(20e-12 * slope)
+        table["ipin"].append(device + 20e-12 * slope)
+    return table
+
+
+def test_pin_step_known_answer():
+    figures = measure.pin_step(pin_record(10e-3, 3e-3, 1e-3, dip=4e-3), 10e-3)
+    assert figures["up_x"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["down_x"] == pytest.approx(1.1, abs=2e-3)
+    assert figures["peak_x"] == pytest.approx(1.3, abs=2e-3)
+    assert figures["low_x"] == pytest.approx(0.6, abs=2e-3)
+
+
+def test_pin_step_load_current_is_taken_out():
+    # 0.52 mA of pin capacitor current on each edge; counted in, or with its sign swapped, the
+    # flat 2 mA device would read 1.26 on the rising step
+    figures = measure.pin_step(pin_record(2e-3, 0.0, 0.0), 2e-3)
+    assert figures["up_x"] == pytest.approx(1.0, abs=1e-3)
+    assert figures["low_x"] == pytest.approx(1.0, abs=1e-3)
+
+
+def test_pin_step_ratio_to_the_set_current():
+    assert measure.pin_step(pin_record(2e-3, 0.4e-3, 0.0), 2e-3)["peak_x"] == pytest.approx(1.2, abs=2e-3)
+    with pytest.raises(MeasureError):
+        measure.pin_step(pin_record(2e-3, 0.4e-3, 0.0), 10e-3)
+
+
+@pytest.mark.parametrize("up, down, worst", [(1e-3, 4e-3, 1.4), (4e-3, 1e-3, 1.4)])
+def test_pin_step_takes_the_larger_step_either_way(up, down, worst):
+    figures = measure.pin_step(pin_record(10e-3, up, down), 10e-3)
+    assert figures["peak_x"] == pytest.approx(worst, abs=2e-3)
+    assert figures["up_x"] == pytest.approx(1 + up / 10e-3, abs=2e-3)
+    assert figures["down_x"] == pytest.approx(1 + down / 10e-3, abs=2e-3)
+
+
+def test_pin_step_without_the_pin_stepping_fails():
+    table = pin_record(10e-3, 0.0, 0.0)
+    table["vpin"] = [1.0] * len(table["time"])
+    with pytest.raises(MeasureError):
+        measure.pin_step(table, 10e-3)
+
+
+def test_pin_step_edges_swapped_fail():
+    table = pin_record(10e-3, 0.0, 0.0)
+    table["vpin"] = [4.6 - v for v in table["vpin"]]
+    with pytest.raises(MeasureError):
+        measure.pin_step(table, 10e-3)
+
+
+def test_pin_step_output_off_fails():
+    table = pin_record(10e-3, 0.0, 0.0)
+    table["ipin"] = [i - 10e-3 for i in table["ipin"]]
+    with pytest.raises(MeasureError):
+        measure.pin_step(table, 10e-3)
+
+
+def test_pin_step_short_record_fails():
+    with pytest.raises(MeasureError):
+        measure.pin_step(pin_record(10e-3, 0.0, 0.0, stop=16e-6), 10e-3)
+
+
+def test_pin_step_command(tmp_path):
+    table = pin_record(2e-3, 0.2e-3, 0.5e-3, step=1e-8)
+    names = ["time", "ipin", "icap", "vpin"]
+    write(tmp_path / "pin_step.dat", names, zip(*(table[name] for name in names)))
+    result = run_measure("pin_step", tmp_path, SIGNOFF_RANGE_HI="0")
+    assert result.returncode == 0
+    assert "peak_x = 1.25" in result.stdout
+
+
+def test_pin_step_command_garbled_or_missing_fails(tmp_path):
+    result = run_measure("pin_step", tmp_path, SIGNOFF_RANGE_HI="1")
+    assert result.returncode != 0 and result.stdout == ""
+    (tmp_path / "pin_step.dat").write_text("time ipin icap vpin\n0 1e-2 0 1.0\n1e-9 x 0 1.0\n")
+    result = run_measure("pin_step", tmp_path, SIGNOFF_RANGE_HI="1")
+    assert result.returncode != 0 and result.stdout == ""

@@ -10,7 +10,7 @@ is vbias is dc 0.5u
 iex vdd isub dc 0
 
 * DUT
-xdut vdd 0 iref isub set itr is det px mirror
+xdut vdd 0 iref isub set itr is det px irp irs mirror
 
 * LOADS
 * SET into the sink's Rset, its gate held off; ITR into the trim DAC's diode of 8 units;
@@ -18,7 +18,7 @@ xdut vdd 0 iref isub set itr is det px mirror
 xsink vdd 0 pgnd led set fb gate sel10 sel2 rng rngb sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 vled led 0 2.0
-xsup vdd 0 is px det rng_in otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb supervisor
+xsup vdd 0 is px det rng_in otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en supervisor
 vrng rng_in 0 {vdd}
 votp otp 0 {vdd}
 vtmh tmh 0 0
@@ -31,6 +31,11 @@ xdd5 itr itr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.5
 xdd6 itr itr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdd7 itr itr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdd8 itr itr 0 0 sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* IRP and IRS into err_amp's class-AB bias, its output on a bench node; IRP read through virp
+ib vbias ib dc 2u
+virp irpa irp 0
+xamp vdd 0 set fb aout ib irpa irs en err_amp
+caout aout 0 1p
 
 .control
 optran 0 0 0 2u 40u 0
@@ -44,6 +49,9 @@ meas tran vitr avg v(itr) from=30u to=40u
 echo "set_v = $&vset"
 set vset0 = "$&vset"
 echo "itr_v = $&vitr"
+meas tran irp avg i(virp) from=30u to=40u
+let irp_ua = irp*1e6
+echo "irp_ua = $&irp_ua"
 
 * IEX SUBTRACTED
 alter @iex[dc] = 1.25u

@@ -27,11 +27,11 @@ rled LEDS LED 1
 cled LED 0 20p
 
 * DUT
-xmirror VDD 0 IREF ISUB SET ITR IS DET PX mirror
-xsup VDD 0 IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB supervisor
+xmirror VDD 0 IREF ISUB SET ITR IS DET PX IRP IRS mirror
+xsup VDD 0 IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN supervisor
 xsink VDD 0 PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
-xamp VDD 0 SET FB AOUT IB err_amp
+xamp VDD 0 SET FB AOUT IB IRP IRS EN err_amp
 
 * LOOP PROBE
 * Tian probe between the amplifier output and GATE: voltage injected in series,

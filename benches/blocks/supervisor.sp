@@ -20,15 +20,15 @@ rrange rngs range 1k
 vtmh tmh 0 0
 
 * DUT
-xdut vdd 0 is px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb supervisor
+xdut vdd 0 is px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en supervisor
 
 * DRIVER AND LOADS
 * the mirror feeds IS, PX, DET and ISUB; the sink's switches, FB mux and gate bus and err_amp load the outputs
-xmirror vdd 0 iref isub set itr is det px mirror
+xmirror vdd 0 iref isub set itr is det px irp irs mirror
 vitr itr 0 0.55    $ trim DAC's diode level
 xsink vdd 0 pgnd led set fb gate sel10 sel2 rng rngb sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40
-xamp vdd 0 set fb gate ib err_amp
+xamp vdd 0 set fb gate ib irp irs en err_amp
 vled leds 0 2.0
 rled leds led 1
 cled led 0 20p

@@ -5,26 +5,10 @@ import os
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from measure import MeasureError, column, read_table  # noqa: E402  (benches/measure.py)
+from measure import MeasureError, column, mean_between, read_table  # noqa: E402  (benches/measure.py)
 
 BAND = 0.02                                    # settled: within 2 % of the final current
 STEPS = (("up", 10e-6, 40e-6), ("down", 40e-6, 70e-6))   # the LED supply edges of ledstep.sp
-
-
-def mean_between(times, values, start, stop):
-    """Time-weighted mean of values over [start, stop]."""
-    if start < times[0] or stop > times[-1] or stop <= start:
-        raise MeasureError(f"window {start:g}-{stop:g} s outside the transient")
-    area = 0.0
-    for k in range(len(times) - 1):
-        t0, t1 = max(times[k], start), min(times[k + 1], stop)
-        if t1 <= t0:
-            continue
-        slope = (values[k + 1] - values[k]) / (times[k + 1] - times[k])
-        v0 = values[k] + slope * (t0 - times[k])
-        v1 = values[k] + slope * (t1 - times[k])
-        area += 0.5 * (v0 + v1) * (t1 - t0)
-    return area / (stop - start)
 
 
 def settle_time(times, values, start, final, stop=math.inf):
