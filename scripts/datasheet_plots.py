@@ -3,6 +3,7 @@
 import cmath
 import math
 import os
+import re
 import sys
 
 import matplotlib
@@ -11,7 +12,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
-from measure import MeasureError, column, read_table, tian_gains  # noqa: E402
+from measure import PIN_STEPS, MeasureError, column, read_table, tian_gains  # noqa: E402
 from model import split  # noqa: E402
 
 CORNERS = ("typical", "slow", "fast")
@@ -217,16 +218,58 @@ def power_up(template, label):
     save(fig, "plot_powerup.png", label, "Power-up in either order, typical corner, 10 mA (bench powerup)")
 
 
+def run_folder(spec, bench, corner, range_hi):
+    """The one run folder of a bench at a corner and range, whatever its temperature."""
+    folder = os.path.join(spec, bench)
+    name = re.compile(rf"{corner}_range_hi_{range_hi}(\.0)?(_.*)?$")
+    runs = [run for run in sorted(os.listdir(folder)) if name.match(run)] if os.path.isdir(folder) else []
+    if len(runs) != 1:
+        raise MeasureError(f"{bench} {corner} range_hi {range_hi}: {len(runs)} run folders")
+    return runs[0]
+
+
+def pin_step(spec, label):
+    """Output device current (pin current less the 20 pF load's) as a ratio to the set current
+    through the LED supply's rising and falling steps, three corners, both ranges."""
+    fig, axes = figure(2)
+    for axis, edge, name in ((axes[0], PIN_STEPS[0], "1.0 V to 3.6 V"), (axes[1], PIN_STEPS[1], "3.6 V to 1.0 V")):
+        for corner in CORNERS:
+            for range_hi, nominal, style in ((1, 10e-3, "-"), (0, 2e-3, "--")):
+                run = run_folder(spec, "pin_step", corner, range_hi)
+                table = record(spec, "pin_step", run, "pin_step.dat")
+                window = [(t, i - c) for t, i, c in zip(column(table, "time"), column(table, "ipin"),
+                                                       column(table, "icap")) if edge - 0.5e-6 <= t <= edge + 2e-6]
+                axis.plot([1e6 * (t - edge) for t, _ in window], [i / nominal for _, i in window],
+                          color=COLOURS[corner], linestyle=style,
+                          label=f"{corner}, {'10' if range_hi else '2'} mA")
+        axis.axhline(1.2, color="black", linewidth=0.5, linestyle=":")
+        axis.set_ylabel("ID / ISET")
+        axis.set_title(f"LED supply {name} in 100 ns", fontsize=8)
+        axis.grid(True, linewidth=0.3)
+    axes[0].legend(fontsize=6, ncol=3)
+    axes[1].set_xlabel("time from the edge (us); dotted: the 1.2 limit")
+    save(fig, "plot_pin_step.png", label, "Output device current through LED pin steps (bench pin_step)")
+
+
+PLOTS = {plot.__name__: plot for plot in (led_current, trip, trim_samples, loop, startup, pin_step)}
+DATASHEET_PLOTS = {plot.__name__: plot for plot in (led_voltage, power_up)}
+
+
 def main(argv):
-    if len(argv) != 4:
-        raise MeasureError("usage: datasheet_plots.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS LABEL")
-    spec, template, label = argv[1:]
+    if len(argv) < 4:
+        raise MeasureError("usage: datasheet_plots.py SPEC_FOLDER DATASHEET_SPEC_FOLDERS LABEL [PLOT ...]")
+    spec, template, label = argv[1:4]
+    chosen = argv[4:] or list(PLOTS) + list(DATASHEET_PLOTS)
+    unknown = [name for name in chosen if name not in PLOTS and name not in DATASHEET_PLOTS]
+    if unknown:
+        raise MeasureError(f"unknown plots: {' '.join(unknown)}")
     if not os.path.isdir(spec):
         raise MeasureError(f"{spec}: no sign-off records")
-    for plot in (led_current, trip, trim_samples, loop, startup):
-        plot(spec, label)
-    for plot in (led_voltage, power_up):
-        plot(template, label)
+    for name in chosen:
+        if name in PLOTS:
+            PLOTS[name](spec, label)
+        else:
+            DATASHEET_PLOTS[name](template, label)
 
 
 if __name__ == "__main__":

@@ -55,3 +55,22 @@ def test_sample_trips_garbled_value_fails(tmp_path):
         datasheet_plots.sample_trips(path)
     with pytest.raises(MeasureError):
         datasheet_plots.sample_trips(str(tmp_path / "none.csv"))
+
+
+def test_run_folder_takes_the_one_run_of_a_range(tmp_path):
+    for run in ("fast_range_hi_1_temp_27", "fast_range_hi_0_temp_27", "typical_range_hi_1.0"):
+        (tmp_path / "pin_step" / run).mkdir(parents=True)
+    assert datasheet_plots.run_folder(str(tmp_path), "pin_step", "fast", 1) == "fast_range_hi_1_temp_27"
+    assert datasheet_plots.run_folder(str(tmp_path), "pin_step", "typical", 1) == "typical_range_hi_1.0"
+    with pytest.raises(MeasureError):
+        datasheet_plots.run_folder(str(tmp_path), "pin_step", "slow", 1)
+    (tmp_path / "pin_step" / "fast_range_hi_1_temp_150").mkdir()
+    with pytest.raises(MeasureError):
+        datasheet_plots.run_folder(str(tmp_path), "pin_step", "fast", 1)
+
+
+def test_unknown_plot_fails(tmp_path):
+    (tmp_path / "spec").mkdir()
+    done = subprocess.run([sys.executable, SCRIPT, str(tmp_path / "spec"), str(tmp_path), "test", "nothing"],
+                          capture_output=True, text=True)
+    assert done.returncode != 0
