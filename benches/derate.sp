@@ -1,4 +1,4 @@
-nentsd derate: rising temperature sweep from 27 C to 150 C
+nentsd derate: the current at 27 C, then a rising temperature sweep from 75 C to 150 C
 .param rsel={range_hi} iref_a=10u
 vsup vdd_s 0 {vdd}
 rsup vdd_s VDD 0.1
@@ -13,18 +13,19 @@ set wr_vecnames
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
+* The rows read the onset (80-100 C) and what follows it: the room current comes from one point at
+* 27 C and the rest from a rising sweep that starts at 75 C, where measure.py checks that the
+* current is still above the onset level. A MISMATCH SAMPLE reads only the onset, to 110 C; a
+* corner sweeps on to 150 C (120 C current, monotonic fall, output off once tripped).
+dc temp 27 27 1
+let iled = -i(vled)
+let otp = v(otp)
+wrdata derate_room.dat iled otp
 let sample = v(mm_flag)
 if sample > 0.5
-* MISMATCH SAMPLE: its rows read only the onset (80-100 C). The room current comes from one point
-* at 27 C and the onset from a sweep over 75-110 C; measure.py checks that the current at 75 C is
-* still above the onset level.
-  dc temp 27 27 1
-  let iled = -i(vled)
-  let otp = v(otp)
-  wrdata derate_room.dat iled otp
   dc temp 75 110 0.5
 else
-  dc temp 27 150 0.5
+  dc temp 75 150 0.5
 end
 let iled = -i(vled)
 let otp = v(otp)

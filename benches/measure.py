@@ -112,15 +112,27 @@ def onset_index(current, room):
     return onset
 
 
-def derate(table, vdd):
-    """Onset, I(120) share, rises after the onset and current left on while tripped, from a rising
-    sweep over 27-150 C."""
+def room_onset(room_table, table, high):
+    """Room current and onset index from the current at 27 C alone and a rising sweep from 75 C to
+    `high`, which must start above the onset level (98 % of the room current)."""
+    room_temps, room_current = column(room_table, "temp-sweep"), column(room_table, "iled")
+    temps, current = column(table, "temp-sweep"), column(table, "iled")
+    if len(room_temps) != 1 or abs(room_temps[0] - 27.0) > 1e-6:
+        raise MeasureError("derate needs its room current at 27 C alone")
+    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > 75.0 or temps[-1] < high:
+        raise MeasureError(f"derate needs a rising sweep from 75 C to {high:g} C")
+    onset = onset_index(current, room_current[0])
+    if onset == 0:
+        raise MeasureError(f"derating already begun at {temps[0]:g} C")
+    return room_current[0], onset
+
+
+def derate(room_table, table, vdd):
+    """Onset, I(120) share, rises after the onset and current left on while tripped, from the
+    current at 27 C and a rising sweep over 75-150 C."""
+    room, onset = room_onset(room_table, table, 150.0)
     temps, current = column(table, "temp-sweep"), column(table, "iled")
     flag = column(table, "otp")
-    if temps[0] > 27.0 or temps[-1] < 150.0 or temps[1] <= temps[0]:
-        raise MeasureError("derate needs a rising sweep from 27 C to 150 C")
-    room = value_at(temps, current, 27.0)
-    onset = onset_index(current, room)
     rises = sum(1 for k in range(onset, len(current) - 1)
                 if current[k + 1] - current[k] > 1e-3 * room)
     figures = {"onset_c": temps[onset],
@@ -133,18 +145,9 @@ def derate(table, vdd):
 
 
 def derate_sample(room_table, table):
-    """Onset of a mismatch sample: the current at 27 C, then a rising sweep over 75-110 C that must
-    start above the onset level (98 % of the room current)."""
-    room_temps, room_current = column(room_table, "temp-sweep"), column(room_table, "iled")
-    temps, current = column(table, "temp-sweep"), column(table, "iled")
-    if len(room_temps) != 1 or room_temps[0] != 27.0:
-        raise MeasureError("a derate sample needs its room current at 27 C alone")
-    if temps[1] <= temps[0] or temps[0] > 75.0 or temps[-1] < 110.0:
-        raise MeasureError("a derate sample needs a rising sweep from 75 C to 110 C")
-    onset = onset_index(current, room_current[0])
-    if onset == 0:
-        raise MeasureError(f"derating already begun at {temps[0]:g} C")
-    return {"onset_c": temps[onset]}
+    """Onset of a mismatch sample: the current at 27 C, then a rising sweep over 75-110 C."""
+    _, onset = room_onset(room_table, table, 110.0)
+    return {"onset_c": column(table, "temp-sweep")[onset]}
 
 
 def edges(levels, vdd):
@@ -185,8 +188,8 @@ def first_trip(rising, vdd, window):
 
 
 def otp_sample(rising, vdd):
-    """Trip of a mismatch sample: its sweep rises from 85 C to 150 C and must start untripped."""
-    trip = first_trip(rising, vdd, (85.0, 150.0))
+    """Trip of a mismatch sample: its sweep rises from 115 C to 145 C and must start untripped."""
+    trip = first_trip(rising, vdd, (115.0, 145.0))
     return {} if trip is None else {"trip_c": trip}
 
 
@@ -414,7 +417,7 @@ def main(argv):
     elif bench == "derate" and sample:
         figures = derate_sample(read_table(path("derate_room.dat")), read_table(path("derate.dat")))
     elif bench == "derate":
-        figures = derate(read_table(path("derate.dat")), vdd)
+        figures = derate(read_table(path("derate_room.dat")), read_table(path("derate.dat")), vdd)
     elif bench == "otp" and sample:
         figures = otp_sample(read_table(path("otp_up.dat")), vdd)
     elif bench == "otp":

@@ -365,6 +365,14 @@ def whole_trips(folder, vdd):
     return trips
 
 
+def room_and_rise(table):
+    """The 27 C point and the rise from 75 C of a sweep, as the derate bench records them."""
+    temps = column(table, "temp-sweep")
+    pick = lambda keep: {name: [v for t, v in zip(temps, values) if keep(t)]
+                         for name, values in table.items()}
+    return pick(lambda t: abs(t - 27.0) < 1e-6), pick(lambda t: t >= 75.0 - 1e-6)
+
+
 def analyse(folder, root, vdd):
     """The fit, the model's sweeps and the comparisons, from the tables in folder."""
     path = lambda name: os.path.join(folder, name)
@@ -373,7 +381,7 @@ def analyse(folder, root, vdd):
     hi_up, hi_down = split(run_model(params, folder, root, 1, vdd, "model_hi.dat",
                                      [(-40.0, 150.0, 0.5), (150.0, -40.0, 0.5)]))
     lo_up, _ = split(run_model(params, folder, root, 0, vdd, "model_lo.dat", [(-40.0, 150.0, 0.5)]))
-    hi, lo = derate(hi_up, vdd), derate(lo_up, vdd)
+    hi, lo = derate(*room_and_rise(hi_up), vdd), derate(*room_and_rise(lo_up), vdd)
     switching = otp(hi_up, hi_down, vdd)
     whole = join(read_table(path("whole_low.dat")), read_table(path("whole_high.dat")))
     figures = compare(whole, hi_up, vdd)

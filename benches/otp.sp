@@ -15,10 +15,11 @@ echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
 let sample = v(mm_flag)
 if sample > 0.5
-* MISMATCH SAMPLE: the trip alone. Its rows read only the trip, so the sweep rises from 85 C,
-* below every release met at the corners (97.5 C and up), and measure.py checks that the flag is
-* still low there. The corners sweep the whole range both ways.
-  dc temp 85 150 0.5
+* MISMATCH SAMPLE: the trip alone, from 115 C to 145 C, the trip row's limits. 115 C lies inside
+* the hysteresis band, and a .nodeset does not act under optran: the first point is a power-up,
+* which the state latch's bias caps bring up cleared. measure.py checks that the flag is low there.
+* The corners sweep the whole range both ways.
+  dc temp 115 145 0.5
   let otp = v(otp)
   wrdata otp_up.dat otp
 else

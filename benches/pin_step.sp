@@ -9,9 +9,9 @@ optran 0 0 0 2u 40u 0
 * the harness's LED supply, through its 1 ohm and 20 pF; the operating point is at 1.0 V
 alter @vled[pwl] = [ 0 1.0 5e-6 1.0 5.1e-6 3.6 15e-6 3.6 15.1e-6 1.0 ]
 save i(vled) @cled[i] v(led) v(xdut.gate) v(otp)
-* 1 ns step cap: at typical the peak moved 0.0002 of the set current from 4 ns to 0.5 ns, and the
-* falling step's own peak 0.0025 from 1 ns to 0.5 ns
-tran 1n 25u 0 1n
+* 4 ns step cap: at fast, 27 C, 2 mA (the largest peak) the peak read 1.1227, 1.1208, 1.1218 and
+* 1.1201 times the set current at 4, 2, 1 and 0.5 ns, so halving the step moves it by 0.002 at most
+tran 1n 25u 0 4n
 let otp0 = v(otp)[0]
 echo "otp_start = $&otp0"
 * ipin flows from the LED supply into the pin; icap is the 20 pF load's share of it

@@ -25,9 +25,11 @@ BRIDGE_LEVEL = 0.9       # V, where the logic's input bridges switch
 TCODE = ("tcode4", "tcode3", "tcode2", "tcode1", "tcode0")
 TD = ("td4", "td3", "td2", "td1", "td0")
 WAVE = ("time", "tclk", "tclr", "otp", *TD, "tdone")
-# Every rising sweep starts below the release: its first point is a power-up in the transient
-# operating point, whose 2 us steps can leave the latch set inside the hysteresis band.
-SAMPLE_UP = (95.0, 136.0, 0.5)          # C, the trimmed samples' trip
+# A rising sweep's first point is a power-up in the transient operating point, which the state
+# latch's 30 fF bias caps bring up cleared even inside the hysteresis band (the otp bench's
+# mismatch samples start at 115 C); first_trip checks that the flag is low there. The corners'
+# sweeps start below the release all the same, since they read the onset and the release too.
+SAMPLE_UP = (115.0, 136.0, 0.5)         # C, the trimmed samples' trip
 CORNER_UP = (75.0, 140.0, 0.25)         # C, onset and trip at the corner's own supply
 CORNER_DOWN = (140.0, 90.0, -0.5)       # C, release
 SUPPLY_UP = (95.0, 140.0, 0.25)         # C, trip at the other supplies (records)

@@ -30,7 +30,11 @@ rhset10 HS10 PGND mrcp1 m=2.5
 * One device for both ranges: a range change only moves FB, so no gate charge is shared
 rwd LED LEDD sky130_fd_pr__res_generic_m4 w=50 l=40    $ pad to drain bus, 0.04 ohm
 cwg GATE VSS 0.2p    $ gate bus along the 80 fingers
-xo LEDD GATE S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=80 ad=1160 as=1160 pd=8046 ps=8046    $ W/L 8000: gate 1.22 V at slow, -40 C, 10 mA
+* A cascode with its gate on VDD holds the output device's drain M at VDD less its VGS, so a step
+* on the LED pin reaches neither the output gate through Cgd (1.2 pF) nor the current through the
+* output device's DIBL (at a held gate, 1.0 V to 3.6 V on its drain raises 10.8 mA to 13.0 mA)
+xoc LEDD VDD M VSS sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=80 ad=1160 as=1160 pd=8046 ps=8046    $ as wide as xo: M at 0.48 V at slow, -40 C, 1.62 V, 10 mA
+xo M GATE S VSS sky130_fd_pr__nfet_g5v0d10v5 w=4000 l=0.5 nf=80 ad=1160 as=1160 pd=8046 ps=8046    $ W/L 8000: gate 1.31 V at slow, -40 C, 10 mA, under the cascode
 
 * RANGE SWITCHES
 * In series with the sense arrays, inside the Kelvin loop; both open in shutdown, which blocks the

@@ -403,10 +403,112 @@ Beyond the plan
 - The state latch could power up set inside the hysteresis band when mismatch tipped it, and with
   VDD stepped on it stayed set if the RST pulse came late (two of the 30 slow samples at 125 C). A
   30 fF capacitor on each node now biases it to power up cleared (``doc/failures.md``).
-- An IREF gap taken while tripped within about 2 C of the release clears the trip at typical
-  (extracted core, clean-clone run of b49dbab; fast did too before the trim logic): the freeze
-  engages only after Ix has partly fallen. This is open in
-  ``signoff/pending`` as gap_hold_low_off and gap_hold_low_trip (103 C).
+- An IREF gap taken while tripped within about 2 C of the release cleared the trip at typical
+  (extracted core, clean-clone run of b49dbab). The cause was the bench's 200 ns time step, not the
+  freeze (F1 below).
 - A DAC unit is steered between the ladder top and VDD, never cut. An off switch leaks 0.14 nA at
   150 C and 1.2 V at the fast corner (a single nfet_01v8, W 1 L 0.5), 0.5 % of an LSB. The DAC's feed, ITR, is a current (IREF/40 from four PX units in
   series in the sink), so the DAC is absent with IREF and a short IREF still raises the threshold.
+
+Review of the trim landing and the dimming plan
+-----------------------------------------------
+
+A fourth reading ran the landed trim logic on a clean clone, probed the open gap_hold_low rows and
+read the plan for dimming, the sink split, the selectable onset and the drawing of the rest. F1, F4,
+F5 and F7 are built and covered below; F2, F3 and F6 are findings of the plan for dimming and for
+the selectable onset, and are covered by that work when it is built (the DIM rows and iq_dim, and
+the onset rows at each code), not yet. Figures in the fixes are from the sign-off run named in the
+README (clean-clone run of RUNC, extracted core) unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 30 20
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - F1
+     - trip_hold at 103 C, typical: OK falls 1.4 us into the IREF gap and the state latch flips
+       2.4 us later with OK at 0 V and its clear stack off, inside one 80 ns step on the
+       decision's edge (maximum step 200 ns); at 50 ns or 20 ns the same run holds.
+     - serious
+     - A step study (200, 100, 50, 20 ns, and 10 ns where 20 ns was set) on every bench whose rows
+       read a latched state, at the rows' temperatures and, for trip_hold and trim_exit, around
+       them: trip_hold and trim_exit run at 20 ns, powerup_hot at 100 ns, trim_load at 100 ns,
+       iref_ramp, supply_step and powerup_slow at 200 ns, where halving the step leaves their
+       figures where they are. The latch is not changed: at 20 ns and 10 ns it held at every
+       temperature tried at three corners.
+     - gap_hold_low_off, gap_hold_low_trip and the planted fault ok_stuck_high, met and caught at
+       every corner; the study in ``doc/datasheet.md`` (Time-step study)
+   * - F2
+     - A DIM rising edge with the gate parked at 0 V winds the error amplifier up: +17-29 %.
+     - serious
+     - None yet: DIM is not built. The plan parks the gate 0.35 V under a replica's and holds the
+       loop on the replica until FB reaches about 90 % of SET.
+     - the dimming work that follows (dim_overshoot)
+   * - F3
+     - One replica cannot serve both ranges, nor a RANGE change while DIM is low.
+     - serious
+     - None yet: DIM is not built. The plan switches the replica with RANGE (23 sense units or
+       more in series, 5 uA, a scaled range switch).
+     - the dimming work that follows (dim_rise, dim_overshoot in both ranges and after a RANGE
+       change)
+   * - F4
+     - The pin-step limit counted the 20 pF pin capacitor: 0.52 mA, 26 % of 2 mA, with a
+       perfectly held gate.
+     - serious
+     - The row holds the output device's current, the pin current less the 20 pF load's, to 1.2
+       times the set current, both ranges, every corner (fast at 27 C). The class-AB stage alone
+       left 1.33-1.36 times at typical: the output device's DIBL (at a held gate its current rises
+       from 10.8 mA to 13.0 mA as its drain goes from 1.0 V to 3.6 V) and its 1.2 pF drain-gate
+       capacitance, which the stage holds only to about 70 mV. A cascode with its gate on VDD
+       now holds the output device's drain, and the peak is 1.02-1.12 times
+       (``doc/failures.md``).
+     - pin_step_peak (typical, slow), pin_step_peak_fast (fast, 27 C), both ranges
+   * - F5
+     - A separate gate stage and a 15 uA replica put the quiescent current over 90 uA with DIM
+       low; a source follower cannot put 1.35 V on the gate from 1.62 V at -40 C.
+     - serious
+     - err_amp's second stage is a class-AB common-source push-pull inside its Miller loop,
+       biased by a floating class-AB control from two flat IREF copies (IRP, IRS), its PMOS side
+       of regular VT so that the control current keeps its source's headroom when hot
+       (``doc/failures.md``). It idles at 2.2-6.0 uA in the output pair against the class-A
+       stage's 10 uA, and gives 0.6-2.0 mA out and 0.39-0.91 mA in at the gate's levels
+       (blk_err_amp at three corners); the whole circuit's supply current is IQRUN.
+     - iq at typical, error_loop_pm at every corner; blk_err_amp (``make blocks``); iq_dim with the
+       dimming work
+   * - F6
+     - Later onset codes leave the derating rows: a knee at 107 C puts the onset above 100 C.
+     - serious
+     - None yet: the selectable onset is not built. The plan's four codes span 80-100 C.
+     - the onset work that follows (the derating rows at each code)
+   * - F7
+     - 100 slow samples of the trim bench: in one, OTP rose 6.3 us after TCLR fell, after the
+       logic's read; the logic kept the bit, the bench saw a trip, and the row went unmeasured.
+     - serious (CI)
+     - The bench reads each decision at the logic's capturing edge, the fifth rising TCLK edge
+       after TCLR falls, found from the saved TCLK. A decision later than that is a trip within a
+       small part of an LSB: the bit is kept, so the search rounds the other way, by one LSB at
+       most (``doc/datasheet.md``, Trim).
+     - trim_trip_mismatch, trim_code_mismatch; the bench's tests with late, early and missing
+       edges (``tests/test_trim.py``); F7RERUN
+
+Minor findings:
+
+- The split's check. netgen LVS of the flat sink of 4510885 against mirror, supervisor and sink as
+  split (a418458) matches uniquely, 358 devices, with no property errors (``make split-lvs``). The
+  nominal figures of sink, tempco, derate, otp, loop, iq, startup, range, restart, iref_off,
+  iref_late, ground, derate_loop and clamp at typical (``signoff sim --samples 0``) were the same
+  to their printed digits before and after the split, so the stated tolerance is none. The
+  mismatch draws follow the flattened device order, which the split changed; the mismatch rows
+  are those of the sign-off run named in the README.
+- The DIM rise budget (0.75 us against 1 us) is the dimming work's.
+- CI time: the README gives the wall and CPU time of one clean-clone run, the rows and the faults.
+- Drawing the sink (the heads of the sense and Rset units, the bus inside the Kelvin loop) is the
+  drawn macro's.
+- ``doc/crossings.md`` now names the commit its run used.
+- otp_cmp's comment names 11111, the lowest threshold, as the load's hazard.
+- The held-out LED-pin step is the F4 case above; the supply ripple is the datasheet's ripple
+  bench.

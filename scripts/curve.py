@@ -10,8 +10,9 @@ from measure import MeasureError, column, read_table  # noqa: E402
 def main(folder):
     tables = {}
     for range_hi, label in ((1, "10 mA"), (0, "2 mA")):
-        path = os.path.join(folder, f"typical_range_hi_{range_hi}", "derate.dat")
-        tables[label] = read_table(path)
+        path = os.path.join(folder, f"typical_range_hi_{range_hi}", "{}.dat")
+        room, rising = read_table(path.format("derate_room")), read_table(path.format("derate"))
+        tables[label] = {name: room[name] + rising[name] for name in ("temp-sweep", "iled", "otp")}
     print("temp_c  " + "  ".join(f"{label:>14}" for label in tables) + "  otp")
     first = next(iter(tables.values()))
     temps = column(first, "temp-sweep")

@@ -39,15 +39,16 @@ def save(fig, name, label, what):
 
 
 def led_current(spec, label):
-    """LED current against temperature: tempco (-40 to 80 C) below 27 C, derate (27 to 150 C) above,
+    """LED current against temperature: tempco (-40 to 80 C) below 75 C, derate (75 to 150 C) above,
     at three corners in both ranges, with the model's own sweep dashed."""
     fig, axes = figure(2)
     for axis, range_hi, name in ((axes[0], 1, "10 mA range"), (axes[1], 0, "2 mA range")):
         for corner in CORNERS:
             low = record(spec, "tempco", f"{corner}_range_hi_{range_hi}", "tempco.dat")
             high = record(spec, "derate", f"{corner}_range_hi_{range_hi}", "derate.dat")
-            temps = [t for t in column(low, "temp-sweep") if t < 27.0] + column(high, "temp-sweep")
-            current = ([i for t, i in zip(column(low, "temp-sweep"), column(low, "iled")) if t < 27.0]
+            joint = column(high, "temp-sweep")[0]
+            temps = [t for t in column(low, "temp-sweep") if t < joint] + column(high, "temp-sweep")
+            current = ([i for t, i in zip(column(low, "temp-sweep"), column(low, "iled")) if t < joint]
                        + column(high, "iled"))
             axis.plot(temps, [1e3 * i for i in current], color=COLOURS[corner], label=corner)
             model = record(spec, "model", corner, f"model_{'hi' if range_hi else 'lo'}.dat")

@@ -1,10 +1,11 @@
 #!/bin/sh
-# netgen LVS of the flat sink before the split (4510885) against mirror, supervisor and sink
+# netgen LVS of the flat sink before the split (4510885) against mirror, supervisor and sink as split
+# (a418458), before the class-AB bias copies, EN and the cascode were added
 set -e
 out=build/split_lvs
 mkdir -p $out
 git show 4510885:cells/sink.spice | sed 's/^\.subckt sink /.subckt sink_flat /; s/^\.ends sink$/.ends sink_flat/' > $out/flat.spice
-cat cells/mirror.spice cells/supervisor.spice cells/sink.spice > $out/split.spice
+for cell in mirror supervisor sink; do git show a418458:cells/$cell.spice; done > $out/split.spice
 cat >> $out/split.spice <<'NET'
 .subckt sink_split VDD VSS PGND LED IREF RANGE OTP ISUB ITR IS SET FB GATE OK RST TMH TL LDA RUNB
 xmirror VDD VSS IREF ISUB SET ITR IS DET PX mirror

@@ -102,8 +102,17 @@ def derating(slope=0.015, trip=130.0, glitch=None):
     return {"temp-sweep": temps, "iled": current, "otp": flag}
 
 
+def cut(table, low, high):
+    keep = [k for k, t in enumerate(table["temp-sweep"]) if low <= t <= high]
+    return {name: [values[k] for k in keep] for name, values in table.items()}
+
+
+def corner(table, high=150):
+    return cut(table, 27, 27), cut(table, 75, high)
+
+
 def test_derate_known_curve():
-    figures = measure.derate(derating(), 1.8)
+    figures = measure.derate(*corner(derating()), 1.8)
     assert figures["onset_c"] == pytest.approx(91.5)
     assert figures["i120_pct"] == pytest.approx(55.0)
     assert figures["rises"] == 0
@@ -111,23 +120,18 @@ def test_derate_known_curve():
 
 
 def test_derate_counts_a_rise():
-    assert measure.derate(derating(glitch=110.0), 1.8)["rises"] == 1
+    assert measure.derate(*corner(derating(glitch=110.0)), 1.8)["rises"] == 1
 
 
 def test_derate_output_left_on_after_trip():
     table = derating()
     table["iled"] = [i if level < 0.9 else 3.7e-3 for i, level in zip(table["iled"], table["otp"])]
-    assert measure.derate(table, 1.8)["ioff_ua"] == pytest.approx(3700.0)
+    assert measure.derate(*corner(table), 1.8)["ioff_ua"] == pytest.approx(3700.0)
 
 
 def test_derate_rising_current_has_no_onset():
     with pytest.raises(MeasureError):
-        measure.derate(derating(slope=-0.015, trip=200.0), 1.8)
-
-
-def cut(table, low, high):
-    keep = [k for k, t in enumerate(table["temp-sweep"]) if low <= t <= high]
-    return {name: [values[k] for k in keep] for name, values in table.items()}
+        measure.derate(*corner(derating(slope=-0.015, trip=200.0)), 1.8)
 
 
 def test_derate_sample_onset():
@@ -170,7 +174,24 @@ def test_command_derate_sample_without_room_record_fails(tmp_path):
 
 def test_derate_corner_sweep_cut_at_110_fails():
     with pytest.raises(MeasureError):
-        measure.derate(cut(derating(), 27, 110), 1.8)
+        measure.derate(*corner(derating(), 110), 1.8)
+
+
+def test_derate_corner_needs_its_room_point_and_a_start_before_the_onset():
+    table = derating()
+    with pytest.raises(MeasureError):
+        measure.derate(cut(table, 27, 30), cut(table, 75, 150), 1.8)
+    with pytest.raises(MeasureError):
+        measure.derate(cut(table, 27, 27), cut(table, 95, 150), 1.8)
+
+
+def test_command_derate_corner(tmp_path):
+    room, sweep_ = corner(derating())
+    for name, table in (("derate_room.dat", room), ("derate.dat", sweep_)):
+        write(tmp_path / name, ["temp-sweep", "iled", "otp"],
+              list(zip(table["temp-sweep"], table["iled"], table["otp"])))
+    result = run_measure("derate", tmp_path, SIGNOFF_VDD="1.8")
+    assert result.returncode == 0 and "onset_c = 91.5" in result.stdout
 
 
 def flag_sweep(temps, edges_at, start):
@@ -221,32 +242,38 @@ def test_otp_sweeps_short_of_the_range_fail():
 
 
 def test_otp_sample_trip():
-    assert measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [131.5], 0), 1.8) == {"trip_c": 131.5}
+    assert measure.otp_sample(flag_sweep(sweep(115, 145, 0.5), [131.5], 0), 1.8) == {"trip_c": 131.5}
 
 
 def test_otp_sample_takes_the_first_edge():
-    figures = measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [129.0, 129.5, 133.0], 0), 1.8)
+    figures = measure.otp_sample(flag_sweep(sweep(115, 145, 0.5), [129.0, 129.5, 133.0], 0), 1.8)
     assert figures == {"trip_c": 129.0}
 
 
 def test_otp_sample_without_trip_has_no_figure():
-    assert measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [], 0), 1.8) == {}
+    assert measure.otp_sample(flag_sweep(sweep(115, 145, 0.5), [], 0), 1.8) == {}
 
 
 def test_otp_sample_starting_tripped_fails():
     with pytest.raises(MeasureError):
-        measure.otp_sample(flag_sweep(sweep(85, 150, 0.5), [100.0], 1), 1.8)
+        measure.otp_sample(flag_sweep(sweep(115, 145, 0.5), [120.0], 1), 1.8)
 
 
 def test_otp_sample_falling_or_short_sweep_fails():
     with pytest.raises(MeasureError):
-        measure.otp_sample(flag_sweep(sweep(150, 85, -0.5), [130.0], 0), 1.8)
+        measure.otp_sample(flag_sweep(sweep(145, 115, -0.5), [130.0], 0), 1.8)
     with pytest.raises(MeasureError):
-        measure.otp_sample(flag_sweep(sweep(100, 150, 0.5), [130.0], 0), 1.8)
+        measure.otp_sample(flag_sweep(sweep(120, 145, 0.5), [130.0], 0), 1.8)
+    with pytest.raises(MeasureError):
+        measure.otp_sample(flag_sweep(sweep(115, 140, 0.5), [130.0], 0), 1.8)
+
+
+def test_otp_sample_trip_at_the_upper_limit():
+    assert measure.otp_sample(flag_sweep(sweep(115, 145, 0.5), [145.0], 0), 1.8) == {"trip_c": 145.0}
 
 
 def test_command_picks_the_sample_record(tmp_path):
-    rows = [[t, 1.8 if t >= 132.0 else 0.0] for t in sweep(85, 150, 0.5)]
+    rows = [[t, 1.8 if t >= 132.0 else 0.0] for t in sweep(115, 145, 0.5)]
     write(tmp_path / "otp_up.dat", ["temp-sweep", "otp"], rows)
     result = run_measure("otp", tmp_path, SIGNOFF_SEED="7")
     assert result.returncode == 0 and result.stdout == "trip_c = 132\n"

@@ -393,13 +393,13 @@ def test_records_deck_adds_the_supplies_and_the_reach():
 
 def test_sample_deck_sweeps_its_trip_alone():
     text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=True)
-    assert "dc temp 95 136 0.5" in text
+    assert "dc temp 115 136 0.5" in text
     assert "level" not in text and "trim_down" not in text
 
 
 def test_sample_figures_from_records(tmp_path):
     write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
-          [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(95, 136, 0.5)])
+          [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(115, 136, 0.5)])
     figures = trim.analyse(str(tmp_path), 21, 80e-6, "", 1.62, sample=True)
     assert figures == {"code": 21, "done_us": pytest.approx(80.0), "trip_c": pytest.approx(131.0)}
 

@@ -25,13 +25,17 @@ anywhere from 1.0 V to 3.6 V.
       │  derate: VON buffer, OTA + follower put VP on Rdeg:                     │
       │          Iex = max(0, (VP - VON) / Rdeg) ──> ISUB                       │
       │                                               │                         │
- IREF ──> sink: NMOS input diode, set chain (Iex subtracted at its PMOS diode)  │
-      │         Iset into Rset -> SET; ITR (IREF/40) to the trim DAC          │
-      │         err_amp (two-stage Miller): SET against FB -> GATE             │
- LED <──        nfet_g5v0d10v5 output, range switches into 15 ohm / 75 ohm     │
-      │         sense arrays, Kelvin FB mux and Rset return (PGND),             │
-      │         shutdown on OTP, OK low or TMH, OK and RST to the comparator    │
-      │         TL one-shot: LDA holds off the comparator's set after a load    │
+ IREF ──> mirror: NMOS input units (IREF/4 set chain, IREF/40 ITR to the DAC,   │
+      │         PX diode, DET copies, IRP and IRS: IREF/20 each to err_amp)     │
+      │         Iset (Iex subtracted at its PMOS diode) into Rset -> SET        │
+      │  supervisor: IREF present (DET), core running (RUN, RST), OK delay,     │
+      │         output enable (OK for some time, no OTP, no TMH: EN), range     │
+      │         selects SEL10 / SEL2, TL one-shot LDA, gate pull-down when off  │
+      │  err_amp: PMOS pair, class-AB push-pull second stage in its Miller      │
+      │         loop (IRP, IRS), SET against FB -> GATE; EN low parks it off    │
+ LED <──  sink: nfet_g5v0d10v5 output under a cascode on VDD, range switches    │
+      │         into 15 ohm / 75 ohm sense arrays, Kelvin FB mux, Rset and      │
+      │         its return (PGND)                                               │
  VSS ─┴─────────────────────────────────────────────────────────────────────────┘
 
  TRIM[4:0], TLOAD ──> nentsd_trim: register (10000 at reset)  ──> TD[4:0], TM, TCLR, TL
@@ -60,7 +64,7 @@ found on entry, and the output waits for it (TMH).
 
 The trim logic (`rtl/nentsd_trim.sv`) holds the code. Its register resets to 10000 and takes
 TRIM[4:0] only at the falling edge of TLOAD, and each load holds off the comparator's set for about
-3 us (a one-shot in the sink), so a code that reaches the DAC bit by bit never latches a trip. In
+3 us (a one-shot in the supervisor), so a code that reaches the DAC bit by bit never latches a trip. In
 trim mode its engine searches from the MSB on the comparator's decision, on TCLK at 1 MHz, once OK
 has been high for 32 cycles, and raises TDONE with the code on TCODE only if OK stayed high. The
 tester holds the die at 130 C and 1.8 V, raises TMODE, clocks TCLK and stores TCODE. The logic
@@ -98,7 +102,7 @@ output stage and reads the last two.
 | TD4-TD0 | input | code on the DAC: the trim register's, or the engine's in trim mode; each step up lowers the trip by one LSB |
 | TM | input | 1: trim mode, output off, OTP shows the trim latch |
 | TCLR | input | in trim mode, 1 clears the trim latch before a decision; no effect outside trim mode |
-| TL | input | TLOAD from the logic: starts the sink's hold-off one-shot |
+| TL | input | TLOAD from the logic: starts the supervisor's hold-off one-shot |
 | OK | output | IREF present and the core settled, 9-12 us after both; the engine's qualifier |
 | RUN | output | VDD up and the core running; the logic's active-low reset |
 
@@ -106,11 +110,11 @@ The comparator cell carries the trim as follows.
 
 | otp_cmp port | direction | function |
 |---|---|---|
-| ITR | input | DAC feed, IREF/40 (0.25 uA) from the sink into a diode of 8 units |
+| ITR | input | DAC feed, IREF/40 (0.25 uA) from the mirror into a diode of 8 units |
 | TD4-TD0 | input | code bits; bit k steers 2^k units between the ladder top (IX) and VDD |
 | TM, TCLR | input | trim mode and trim latch clear, as at the top |
-| TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the sink's enable off |
-| LDA | input | from the sink's one-shot: low during a trim load and 3.0-3.4 us after, holding off the state latch's set |
+| TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the supervisor's enable off |
+| LDA | input | from the supervisor's one-shot: low during a trim load and 3.0-3.4 us after, holding off the state latch's set |
 
 ## Results
 
@@ -241,7 +245,7 @@ CI; `doc/datasheet.md` names the runs).
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, sink, and the top nentsd |
+| cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, mirror, supervisor, sink, and the top nentsd |
 | model/ | the real-number SystemVerilog model (`nentsd.sv`), its self-checking testbench and the sweep driver of the model bench |
 | benches/ | the ngspice decks, their shared surroundings (`*.inc`: the trim logic's output stage in `trimstage.inc`, driven by the logic in `trimlogic.inc` or from params in `trimpins.inc`) and `measure.py`, which turns their tables into figures |
 | benches/model/, benches/model.py | the model bench: block sweeps that fit the model at each corner, the whole-circuit reference, the comparison |
@@ -251,10 +255,10 @@ CI; `doc/datasheet.md` names the runs).
 | benches/logic/, benches/icarus.sh | the logic's Icarus benches, the reset test and the self-check around the model; `icarus.sh` compiles and runs them and the model's own self-check |
 | benches/flow.py | the flow bench: runs `flow/run.sh`, then reads the router's DRC report and each corner's slack |
 | benches/datasheet/ | the datasheet's own benches (LED pin voltage and steps, supply ripple, power-up order), run by `make datasheet-runs` |
-| benches/blocks/ | short benches of each block alone, used while designing and at the crossings |
+| benches/blocks/ | short benches of each block alone with its next stage as its load (`make blocks`), used while designing and at the crossings |
 | benches/core/ | the benches of the drawn cells alone, for `signoff/nentsd_core.toml` |
 | layout/ | one klayout.db script a drawn cell (ptat.py, clamp_amp.py, otp_cmp.py) with the shared shapes in shapes.py; each writes build/gds/CELL.gds and prints every matched group's distance to the nearest n-well edge and its via counts |
-| scripts/ | the typical sweep printout, the layout pictures (`layout_png.py`, run with $PYTHON_EXE), and the datasheet's plots and characteristics table |
+| scripts/ | the typical sweep printout, the layout pictures (`layout_png.py`, run with $PYTHON_EXE), the datasheet's plots and characteristics table, and `split_lvs.sh` (`make split-lvs`: netgen LVS of the sink before its split against mirror, supervisor and sink as split) |
 | signoff/ | sign-off configurations, the locked limits and the pending list |
 | tests/ | tests of the measurement code; planted faults in tests/faults/ |
 | doc/ | the datasheet and its plots (generated by scripts/datasheet_plots.py), design review, failures, floorplan and wiring estimates, crossings, the drawn core and its pictures (generated by scripts/layout_png.py) |

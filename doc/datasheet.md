@@ -14,7 +14,7 @@ Every figure on this sheet names the run that made it:
 
 - **sign-off run**: one whole `signoff run signoff/nentsd.toml` at the typical, slow and fast
   corners (table below), with the drawn core simulated from its extraction (capacitance only) and
-  derate, err_amp and sink from their schematics with the wiring estimates of `doc/floorplan.md`
+  derate, err_amp, mirror, supervisor and sink from their schematics with the wiring estimates of `doc/floorplan.md`
   ("extracted core"). Run: `.ci/run` on a clean clone of b49dbab, 2026-12-24, SIGNOFF OPEN with
   only the rows of `signoff/pending` unmet.
 - **make datasheet-runs**: the benches of `benches/datasheet/` (LED pin voltage, LED pin steps,
@@ -232,6 +232,70 @@ core): the current moves by 0.21-0.24 % over the operating range, rising from ab
 *Power-up with IREF present before VDD, and with IREF 20 us after VDD: typical corner, 10 mA; bench
 powerup of `make datasheet-runs`, extracted core, circuit of a3d53b9. OTP stays low in both.*
 
+## Time-step study
+
+A bistable latch can land in its other state inside one long time step (`doc/failures.md`), so every
+bench whose rows read a latched state was run at its old maximum step, at half of it and at half
+again, at typical and at the corner where its rows have the least margin. The set step is the
+largest at which the latched figure is the same and a current figure moves by under 2 % when the
+step is halved. trip_hold and trim_exit were also run at the temperatures around their rows, where
+only 20 ns held everywhere. Runs: the decks of 653905b with only the maximum step changed (and the
+latch's nodes saved), `signoff sim` with the extracted core, 10 mA range. CPU is user and system
+time of one `signoff sim` with one run at typical, including about 5 s of extraction and model
+loading; the machine was shared, so the times vary by about 30 %.
+
+| bench, rows' temperatures | step (ns) | typical | least margin | CPU (s) a run |
+|---|---|---|---|---|
+| trip_hold, 103 C | 200 (old) | 7271 uA, OTP low | fast: 0.0072 uA, high | 13.6 |
+| | 100 | 0.0073 uA, high | fast: 0.0072 uA, high | 16.0 |
+| | 50 | 0.0073 uA, high | fast: 0.0072 uA, high | 15.6 |
+| | 20 (set) | 0.0073 uA, high | fast: 0.0072 uA, high | 29.2 |
+| trip_hold, 120 C | 200 to 20 | 0.031 uA, high | slow: 0.030 uA, high | 12.5 to 26.9 |
+| trim_exit, 120 C | 200 (old) | 0.0391 uA, high | fast: 0.0389 uA, high | 17.8 |
+| | 100 | 0.0392 uA, high | fast: 0.0389 uA, high | 14.4 |
+| | 50 | 0.0392 uA, high | fast: 0.0389 uA, high | 14.1 |
+| | 20 (set) | 0.0392 uA, high | fast: 0.0389 uA, high | 21.1 |
+| | 10 | 0.0392 uA, high | | 42.4 |
+| trim_load, 125 C (01111) and 128.5 C (11111) | 100 (old, set) | 3.08 %; 0.064 uA, high | fast: 3.26 %; 0.064 uA, high | 22.5 + 24.6 |
+| | 50 | 3.08 %; 0.064 uA, high | fast: 3.25 %; 0.064 uA, high | 20.4 + 19.5 |
+| | 25 | 3.07 %; 0.064 uA, high | fast: 3.23 %; 0.064 uA, high | 22.6 + 23.8 |
+| iref_ramp, 124 C and 135 C | 200 (old, set) | 0.0030 %, low; 0.104 uA, high | slow 124 C: 0.0018 %, low; fast 135 C: 0.107 uA, high | 18.2 + 22.3 |
+| | 100 | the same | the same | 17.4 + 17.7 |
+| | 50 | the same | the same | 24.5 + 25.8 |
+| supply_step, 126 C and 128 C | 200 (old, set) | 0.0049 % and 0.0054 %, low | slow: 0.0031 % and 0.0034 %, low | 21.3 + 20.4 |
+| | 100 | the same | the same | 19.2 + 23.3 |
+| | 50 | the same | the same | 22.8 + 21.5 |
+| powerup_slow, 140 C | 200 (old, set) | 0.492 uA, high | fast: 1.007 uA, high | 19.9 |
+| | 100 | 0.492 uA, high | fast: 1.008 uA, high | 21.2 |
+| | 50 | 0.492 uA, high | fast: 1.008 uA, high | 32.4 |
+| powerup_hot, 140 C | 200 (old) | 0.254 uA, high | fast: 0.403 uA, high | 14.8 |
+| | 100 (set) | 0.256 uA, high | fast: 0.419 uA, high | 15.7 |
+| | 50 | 0.256 uA, high | fast: 0.423 uA, high | 17.2 |
+| | 25 | 0.256 uA, high | fast: 0.424 uA, high | 22.7 |
+
+The figures are the rows' own: hold_ua and OTP for trip_hold and trim_exit, dev_pct at 125 C and
+off_ua and OTP at 128.5 C for trim_load, err_pct and OTP, then end_ua and OTP for iref_ramp,
+err_pct and OTP for supply_step, and peak_ua and OTP for the power-up benches. The slow and fast
+corners gave the same picture as the column shown at every step of the table: trip_hold at 103 C
+failed only at typical with 200 ns.
+
+Around the rows, the latch flipped at these points and held at every other one tried:
+
+| bench | step (ns) | flipped at | held at 20 ns and 10 ns over |
+|---|---|---|---|
+| trip_hold | 200 | typical 102, 102.5, 103, 103.5 and 104 C | typical 101.5-106 C |
+| trip_hold | 100 | typical 102.5 and 105 C | slow 100-104 C (20 ns) |
+| trip_hold | 50 | typical 105 C; fast 103.5 and 104.5 C | fast 103.5-107 C (20 ns) |
+| trim_exit | 200 | typical 115 C (trip cleared) | typical 115, 120 and 128 C |
+| trim_exit | 50 | typical 115 and 128 C (Q fell and came back) | slow and fast 110, 115, 125 and 128 C (20 ns) |
+
+iref_ramp (123, 125, 134 and 136 C), supply_step (125, 127 and 129 C) and trim_load (124-126 C) gave
+the same states at their set step and at a quarter of it at typical.
+
+With the set steps these seven benches take 155-250 CPU-s a corner in `signoff sim` of 028e05e (two
+runs of every bench at each corner, one invocation a bench and corner), against 141-157 CPU-s with
+the old steps (653905b); trip_hold and trim_exit make the difference, about 35 CPU-s a corner.
+
 ## Typical curves
 
 ![LED current against temperature](plot_iled_temp.png)
@@ -283,7 +347,7 @@ ladder's tap VON = VBE3 + (Il + Ih - Ix) Ron is the derating knee. Hysteresis co
 Ih: while untripped it enters the ladder top, once tripped it enters at VON, so the threshold drops
 by Ih Rth and the die must cool by about 30 C before the comparator releases.
 
-**Trim DAC (otp_cmp).** Ix is a 5-bit current DAC. The sink passes IREF/40 (ITR) into a diode of
+**Trim DAC (otp_cmp).** Ix is a 5-bit current DAC. The mirror passes IREF/40 (ITR) into a diode of
 8 units, and the code's binary-weighted units (1, 2, 4, 8 and 16 of the same 2/20 device) take
 31.25 nA each out of the ladder top; the other units are steered to VDD, never cut. Mid-scale
 (10000) takes 0.5 uA, the untrimmed part, and a larger code lowers the threshold. The units are one
@@ -300,6 +364,11 @@ code on the DAC until OK, synchronised by two flops, has been high for 32 cycles
 it clears one bit a step, from the MSB. Each step is eight cycles: TCLR high for the first, and the
 decision read through a second two-flop synchroniser at the end, 5 us after TCLR fell. A bit stays
 clear if OTP is high (the part trips at that code), which keeps the highest threshold below VP.
+A decision that comes after that read (in one of 100 slow mismatch samples OTP rose 6.3 us after
+TCLR fell, on a trial within a small part of an LSB of VP) counts as no trip: the bit is kept, so
+the search rounds the other way and the trimmed trip lies one LSB (0.37-0.50 C) from VP at most,
+against half an LSB when the decision is in time. The trim bench reads each decision at the same
+TCLK edge as the logic.
 OK falling anywhere in the search sends the engine back to waiting, so TDONE means a search with
 OK high throughout; OK stays low for at least its 9-12 us rise delay, so a TCLK sample cannot miss
 it. Leaving trim mode puts the register's code back on the DAC, and the engine is held in reset
@@ -308,8 +377,8 @@ running) is the logic's asynchronous reset. The logic runs on the control supply
 the kit's sky130_fd_sc_hd cells by the stock OpenROAD flow (`flow/`); its area and timing are in
 the Trim section.
 
-**Load hold-off (sink).** TL, the logic's copy of TLOAD, precharges a 0.9 pF MOS capacitor in the
-sink; after TL falls, half of the core's IS discharges it, and until it passes an inverter's
+**Load hold-off (supervisor).** TL, the logic's copy of TLOAD, precharges a 0.9 pF MOS capacitor in
+the supervisor; after TL falls, half of the core's IS discharges it, and until it passes an inverter's
 threshold the comparator's set stack is held off (LDA low). The clear is never held, so a load can
 never keep a hot part on. Because the register loads at the falling edge, the hold-off is already on
 when the bits move: a load from 10000 to 01111 whose bits arrive 1 us apart passes through 11111,
@@ -326,13 +395,18 @@ diode current. Below the knee the follower is cut off and subtracts nothing, so 
 room temperature carries no derating error, and above it the current falls in a straight line with
 temperature.
 
-**Sink (sink, err_amp).** The set chain gives Iset = IREF/4 - Iex; four times it flows into Rset,
-and the error amplifier forces the top of the selected sense array (15 ohm for 10 mA, 75 ohm for
-2 mA) to the same voltage through the nfet_g5v0d10v5 output device. The LED current is 4 Iset Rset /
+**Sink (mirror, supervisor, err_amp, sink).** The mirror's set chain gives Iset = IREF/4 - Iex; four
+times it flows into Rset, and the error amplifier forces the top of the selected sense array (15 ohm
+for 10 mA, 75 ohm for 2 mA) to the same voltage through the nfet_g5v0d10v5 output device. A cascode
+of the same size, its gate on VDD, holds the output device's drain near VDD less its VGS, so a step
+on the LED pin reaches neither the output gate nor the current (see LED-pin step below). The error
+amplifier's second stage is a class-AB push-pull inside its Miller loop, idling at about 5 uA and
+giving 0.4 mA or more into the gate either way. The LED current is 4 Iset Rset /
 Rsense: Rset and the arrays are units of one resistor, so their temperature coefficient cancels.
 Both sense arrays are read on four terminals, FB at the top bus and the Rset return at the bottom
-bus, so the strap to the VSS pad lies outside the loop. OTP, or OK low, pulls the gate low and
-opens both range switches; the output is enabled 0.6-0.8 us after OK, so the comparator's first
+bus, so the strap to the VSS pad lies outside the loop. The supervisor turns the output off on
+OTP, OK low or trim mode: it pulls the gate low, parks the amplifier's PMOS side and opens both
+range switches; the output is enabled 0.6-0.8 us after OK, so the comparator's first
 decision reaches OTP before the output may conduct.
 
 **The model.** `model/nentsd.sv` (module `nentsd_model`, real-valued ports, no clock) is these
@@ -367,7 +441,7 @@ RE3 from the comparator's ladder at codes 00000 and 11111.
   in the powerup bench) until OK, 9-12 us after IREF is present and the core runs; the LED current
   then ramps up with no overshoot, settling within 17.9-19.6 us of VDD when IREF is there first and
   within 15.0-19.8 us of IREF when IREF comes last (powerup bench, three corners, extracted core).
-  A part powered up above the trip never lights: 0.40 uA at most over a 10 us supply ramp and 1.01 uA over a 200 us one
+  A part powered up above the trip never lights: 0.42 uA at most over a 10 us supply ramp and 1.01 uA over a 200 us one
   at 140 C, with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run). A supply step 1 C under the
   lowest corner's trip does not latch a false trip (supply_step bench, sign-off run).
 - **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, raise TMODE and clock TCLK

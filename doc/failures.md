@@ -341,18 +341,29 @@ holds. On the schematic the design held at 103 C at every corner and the fault c
 corner (OTP low, LED at 6.7-7.7 mA), so the fault targets a new row at 103 C, gap_hold_low_trip.
 
 ## An IREF gap clears a trip held just above the release
-On the extracted core (clean-clone run of 5d7fa77) the new 103 C rows failed at typical and fast,
-whose releases are 101 C and 102.5 C: OTP fell 3.8 us into the 10 us gap and the LED came on at
-6.7-7.3 mA. At slow (release 99.5 C) the trip held. So the freeze engages too late at the start of
-a gap. The likely cause, not yet confirmed by a probe, is that OK falls only when DET sees IREF
-under 5 uA, by which time half of Ix is gone and the release level has risen about 2 C. The
-consequence is a restart up to about 2 C above the release, with the LED derated, not a missed
-trip. The rows stand in signoff/pending. The fix to try is a DET threshold near full IREF, or a
-freeze that engages before Ix falls. Until then the fault ok_stuck_high, which targets
-gap_hold_low_trip, is open in signoff/pending too: signoff counts no catch on a row that fails
-without the fault.
-In the clean-clone run of b49dbab, with the trim logic, the fast corner holds at 103 C (0.007 uA,
-OTP high) and only typical still fails (7.27 mA).
+On the extracted core the 103 C rows (gap_hold_low_off, _trip) failed at typical: OTP fell during
+the 10 us IREF gap and the LED came back on at 7.27 mA (clean-clone runs of 5d7fa77 and b49dbab;
+fast failed too before the trim logic). We had supposed that OK fell too late, once half of Ix was
+gone. A probe of the typical run with the latch's nodes saved showed otherwise: OK fell at
+41.39 us, 1.4 us into the gap, and the state latch flipped at 43.78 us, with OK at 0 V and both its
+stacks off, inside one 81 ns step on the decision's falling edge (Q from 1.80 V to 0.04 V in that
+step). The cause is the bench's 200 ns maximum time step, not the circuit: within one implicit step
+much longer than the latch's regeneration time both states satisfy the step's equations, and the
+solver can land in the other one. Which step lands on the edge depends on the run's history, so a
+step that holds at 103 C can flip 0.5 C away. At typical, 100 ns flipped at 102.5 C and 105 C and
+50 ns at 105 C; at fast, 50 ns flipped at 103.5 C and 104.5 C. With 20 ns and 10 ns the latch held
+at every temperature tried (typical 101.5-106 C, slow 100-104 C, fast 103.5-107 C). A smaller
+charge tolerance (chgtol 1e-16) at 200 ns held at 103 C but still flipped at 102.5 C. trim_exit
+showed the same at the end of the hold after trim mode: at 200 ns the trip was cleared at 115 C
+(typical, 5.46 mA), and at 50 ns Q fell and came back within one step at 115 C and 128 C.
+
+Fix: every bench whose rows read a latched state now runs at a maximum step at which its figures
+stay the same when the step is halved, at the rows' temperatures and, for trip_hold and trim_exit,
+at the temperatures around them. trip_hold and trim_exit run at 20 ns, powerup_hot at 100 ns; the
+study is in doc/datasheet.md (Time-step study). With it the four gap_hold rows are met at the three
+corners (0.0072-0.0073 uA at 103 C and 0.030-0.031 uA at 120 C, OTP high; `signoff sim` of
+028e05e), and the planted fault ok_stuck_high clears the trip at 103 C at every corner (OTP low,
+LED at 6.7-7.7 mA), so gap_hold_low_trip catches it again.
 
 ## The trim logic's flops stayed unknown in the whole circuit
 In the first transient with the logic in d_cosim the trim register stayed unknown, and the
@@ -405,3 +416,38 @@ solved through gmin and source stepping. Fix: those transients start with uic, e
 with VDD, which is the unpowered state the operating point stood for. powerup_hot at typical then
 takes 17 s and reads 0.25 uA (0.27 uA before), and the planted fault enable_before_ok still reads
 2.8 mA.
+
+## The class-AB stage alone did not hold the current through an LED-pin step
+With err_amp's class-AB output stage and no other change, the output device's current peaked at
+1.36 times the set current (2 mA) and 1.33 times (10 mA) on the rising LED-pin step (`signoff sim`
+of pin_step at typical, extracted core, 1 ns step). Two paths add up there. The output device
+(nfet_g5v0d10v5, L 0.5) has a large DIBL: at a held gate of 1.145 V with 18 ohm under its source,
+its current rises from 10.8 mA to 13.0 mA as its drain goes from 1.0 V to 3.6 V (a DC run of the
+device alone, typical), so even a perfectly held gate leaves about 1.3 times; the loop, with a
+1 MHz crossover, cannot lower the gate by the 63 mV needed within a 100 ns edge. And its 1.2 pF
+drain-gate capacitance puts 31 uA into the gate during the edge, which the stage answers only
+after its NMOS side's gate X has risen by about nVT ln(31 uA / its idle current): the gate rose
+70 mV. A capacitor from the LED pin to X (30, 60 and 100 fF, typical, 10 mA) lowered the rising
+peak to 1.28, 1.24 and 1.21 times but raised the falling one to 1.21, 1.37 and 1.60 times, since
+it acts after the drain-gate kick and its size follows neither path. Fix: a cascode of the same
+size with its gate on VDD holds the output device's drain near VDD less its VGS, so the pin step
+reaches neither path; the peak is 1.02-1.05 times at typical and slow and 1.04-1.12 times at fast,
+27 C (`signoff sim` of pin_step, extracted core), and sink_corners and sink_flat at slow
+(1.62 V, -40 C, LED 1.0 V) hold: there the output device's drain sits at 0.48 V and its gate at
+1.31 V (10 mA, -40 C, `signoff sim` of sink with the two voltages saved).
+
+## The class-AB control current starved when hot
+With every device of the class-AB stage lvt, `make crossings` read 10.62 mA and 2.13 mA at the
+crossing ff, 1.62 V, 150 C (the class-A stage read 9.95 mA there): err_amp had a 12.7 mV offset.
+The control current source xpca sits across the output PMOS's VSG, which at idle was only 0.13 V
+at ff and 150 C, so xpca left saturation and gave 0.29 uA into A against the 0.5 uA that its twin
+put into the load diode; the difference reached the pair. Regular-VT output PMOS devices (and
+their replica) put A one regular VSG under VDD, but then X, one lvt VGS of the W/L 10 NMOS side
+over VSS, sat at 0.35 V, where the load mirror (L 16, strong inversion) was barely saturated, and
+the crossing read 9.66 mA. Making both sides regular-VT left the floating pair 22 mV at slow,
+-40 C (its stacks do not fit in 1.62 V), with 1.1 uA in the output pair. Fix: regular-VT PMOS side,
+lvt NMOS side of W/L 2 (w 2, l 1), which lifts X, and xpen at L 0.5 for less leakage into A: the
+crossing reads 9.83 mA and 1.97 mA, the error loop keeps 63 deg at ss, -40 C, low resistors, and
+the NMOS side still gives 0.39 mA at fast. W/L 0.5 (w 1, l 2) read 9.90 mA but only 0.1 mA in and
+50 deg. The cost is a larger systematic offset at typical than the class-A stage's: sink_typical
+reads about 0.8 % and 0.95 % against 0.27 % and 0.43 % (`signoff sim` of sink at typical).

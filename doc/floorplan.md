@@ -8,12 +8,13 @@ has no device for). The drawn cells carry their own extracted capacitance instea
 
 ```
   +---------------------------+-----------+-----------+----------------------+
-  | ptat  (pnp 5x5, R1/Rp,    | otp_cmp   | derate    | err_amp   sink logic |
-  |        PMOS copies)       | (ladder)  |           |           and mirrors|
+  | ptat  (pnp 5x5, R1/Rp,    | otp_cmp   | derate    | err_amp   supervisor |
+  |        PMOS copies)       | (ladder)  |           |           and mirror |
   |      clamp_amp            |           |           |                      |
   +---------------------------+-----------+-----------+----------------------+
-  | output device nfet_g5v0d10v5, 80 fingers          | 10 mA array | 2 mA   |
-  | (about 130 um x 60 um)                            | (100 units) | array  |
+  | output device and its cascode, nfet_g5v0d10v5,    | 10 mA array | 2 mA   |
+  | 80 fingers each, drain bus between them           | (100 units) | array  |
+  | (about 130 um x 120 um)                           |             |        |
   +---------------------------------------------------+-------------+--------+
      LED pad                                             VSS pad
 ```
@@ -23,6 +24,7 @@ has no device for). The drawn cells carry their own extracted capacitance instea
 | VP, IX, ISUB, IPE, IPS | 300 um of metal 2 between blocks | 60 fF | top cell |
 | VON, IPD, GATE | 200 um | 40 fF | top cell |
 | SET, FB, OK | 150 um | 30 fF | top cell |
+| IRP, IRS, EN (mirror and supervisor to err_amp) | 150 um | 30 fF | top cell |
 | OTP | 200 um, into the sink's gates | 40 fF | top cell |
 | LED pad to drain bus | metal 4, 50 um wide, 40 um | 0.04 ohm | sink |
 | gate bus along 80 fingers | metal 2 | 0.2 pF | sink |
