@@ -418,7 +418,7 @@ read the plan for dimming, the sink split, the selectable onset and the drawing 
 F5 and F7 are built and covered below; F2, F3 and F6 are findings of the plan for dimming and for
 the selectable onset, and are covered by that work when it is built (the DIM rows and iq_dim, and
 the onset rows at each code), not yet. Figures in the fixes are from the sign-off run named in the
-README (clean-clone run of RUNC, extracted core) unless they name another run.
+README (clean-clone run of 6824988, extracted core) unless they name another run.
 
 .. list-table::
    :header-rows: 1
@@ -464,8 +464,8 @@ README (clean-clone run of RUNC, extracted core) unless they name another run.
        left 1.33-1.36 times at typical: the output device's DIBL (at a held gate its current rises
        from 10.8 mA to 13.0 mA as its drain goes from 1.0 V to 3.6 V) and its 1.2 pF drain-gate
        capacitance, which the stage holds only to about 70 mV. A cascode with its gate on VDD
-       now holds the output device's drain, and the peak is 1.02-1.12 times
-       (``doc/failures.md``).
+       now holds the output device's drain, and the peak is 1.02-1.05 times at typical and slow
+       and 1.04-1.12 times at fast, 27 C (``doc/failures.md``).
      - pin_step_peak (typical, slow), pin_step_peak_fast (fast, 27 C), both ranges
    * - F5
      - A separate gate stage and a 15 uA replica put the quiescent current over 90 uA with DIM
@@ -476,7 +476,7 @@ README (clean-clone run of RUNC, extracted core) unless they name another run.
        of regular VT so that the control current keeps its source's headroom when hot
        (``doc/failures.md``). It idles at 2.2-6.0 uA in the output pair against the class-A
        stage's 10 uA, and gives 0.6-2.0 mA out and 0.39-0.91 mA in at the gate's levels
-       (blk_err_amp at three corners); the whole circuit's supply current is IQRUN.
+       (blk_err_amp at three corners); the whole circuit's supply current is 62.6 uA against the class-A stage's 65.2 uA at typical.
      - iq at typical, error_loop_pm at every corner; blk_err_amp (``make blocks``); iq_dim with the
        dimming work
    * - F6
@@ -493,7 +493,9 @@ README (clean-clone run of RUNC, extracted core) unless they name another run.
        small part of an LSB: the bit is kept, so the search rounds the other way, by one LSB at
        most (``doc/datasheet.md``, Trim).
      - trim_trip_mismatch, trim_code_mismatch; the bench's tests with late, early and missing
-       edges (``tests/test_trim.py``); F7RERUN
+       edges (``tests/test_trim.py``); a rerun of the 100 fixed-seed slow samples
+       (``signoff sim signoff/nentsd.toml trim --corner slow --samples 100`` on 6824988): every
+       sample measured, trimmed to 129.5-131 C (mean 130.1 C, sigma 0.30 C), codes 8-24
 
 Minor findings:
 
@@ -510,5 +512,7 @@ Minor findings:
   drawn macro's.
 - ``doc/crossings.md`` now names the commit its run used.
 - otp_cmp's comment names 11111, the lowest threshold, as the load's hazard.
-- The held-out LED-pin step is the F4 case above; the supply ripple is the datasheet's ripple
-  bench.
+- The held-out LED-pin step is the F4 case above. The held-out supply ripple got worse with this
+  work: 5.6 % p-p of the LED current for 0.1 V p-p at 1 MHz at typical against 1.5 % (datasheet
+  ripple bench), from the class-AB stage's PMOS gate and the cascode's gate on VDD. It is open in
+  ``signoff/pending`` (supply_ripple) with the mitigations tried (``doc/failures.md``).

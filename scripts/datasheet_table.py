@@ -46,8 +46,8 @@ ROWS = [
     ("Trip after trim", "slow corner, 1.62 V, 30 mismatch samples, 0.5 C steps", "trim", "slow_sample_*", "trip_c", "C", SIGNOFF),
     ("Hysteresis after trim", "trip less release", "trim", ("typical", "slow", "fast"), "hyst_c", "C", SIGNOFF),
     ("Trim search, TDONE", "from the start of a 10 us VDD ramp, TCLK at 1 MHz", "trim", ("typical", "slow", "fast"), "done_us", "us", SIGNOFF),
-    ("Trim load, LED current move", "10000 to 01111 at 125 C, 10 mA, falling bits 1 us late", "trim_load", "*", "dev_pct", "%", SIGNOFF),
-    ("Trim load, set hold-off", "after TLOAD falls, 125 C", "trim_load", "*", "holdoff_us", "us", SIGNOFF),
+    ("Trim load, LED current move", "10000 to 01111 at 125 C, 10 mA, falling bits 1 us late", "trim_load", "*_load_15_*", "dev_pct", "%", SIGNOFF),
+    ("Trim load, set hold-off", "after TLOAD falls, 125 C", "trim_load", "*_load_15_*", "holdoff_us", "us", SIGNOFF),
 ]
 DATASHEET_ROWS = [
     ("LED current change", "LED pin 1.0 to 3.6 V against 2.0 V, both ranges", "ledv", "*", "dev_pct", "%", DATASHEET),

@@ -119,9 +119,9 @@ The comparator cell carries the trim as follows.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-b49dbab) with the drawn core
-(ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp and
-sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
+6824988) with the drawn core
+(ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp, mirror,
+supervisor and sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
 worst column is the worst of the typical, slow and fast corners. The limits are the
 specification's, in `signoff/nentsd.limits.toml`; rows marked (project) are the project's own,
@@ -129,82 +129,91 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 
 | row | limit | typical | worst of three corners | bench |
 |---|---|---|---|---|
-| sink_typical / sink_corners | error <= 2 % / 5 % | 0.27 % (2 mA), 0.43 % (10 mA) | 0.57 % (slow, 10 mA) | sink |
-| sink_flat | <= 3 % from -40 to 80 C | 0.09 % | 0.13 % (fast) | tempco |
+| sink_typical / sink_corners | error <= 2 % / 5 % | 0.79 % (2 mA), 0.95 % (10 mA) | 1.11 % (slow, 10 mA) | sink |
+| sink_flat | <= 3 % from -40 to 80 C | 0.18 % | 0.35 % (fast) | tempco |
 | derate_onset_min/max | 80-100 C | 87 C | 86 C (fast), 88 C (slow) | derate |
-| derate_120 | <= 70 % | 47.4 % | 55.7 % (slow) | derate |
+| derate_120 | <= 70 % | 46.7 % | 55.3 % (slow) | derate |
 | derate_monotonic | 0 rising steps | 0 | 0 | derate |
 | trip | 115-145 C | 131.5 C (release 101 C) | 129.5 C (slow), 133 C (fast) | otp |
 | trip_mismatch | 115-145 C, 30 samples | slow only | 126-134 C (slow, 1.62 V) | otp |
 | hysteresis | 20-40 C | 30.5 C | 30 C (slow), 30.5 C (fast) | otp |
 | edges_rising / edges_falling | exactly 1 | 1 / 1 | 1 / 1 | otp |
-| error_loop_pm | >= 50 deg | 71.2 deg (2 mA, -40 C) | 67.1 deg (fast, 2 mA, -40 C) | loop |
+| error_loop_pm | >= 50 deg | 71.6 deg (2 mA, 27 C) | 65.4 deg (fast, 2 mA, -40 C) | loop |
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
-| iq | <= 90 uA | 65.2 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.60 C (30 samples) | typical only | otp |
-| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.31 % | 0.5 C (slow), 1.29 % (fast) | model |
+| iq | <= 90 uA | 62.6 uA | typical only | iq |
+| trip_spread (stretch) | sigma <= 2 C | 1.64 C (30 samples) | typical only | otp |
+| model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.32 % | 0.5 C (slow), 1.35 % (fast) | model |
 | trim_trip (project, code found by the trim logic at 130 C and 1.8 V) | 128.5-131.5 C | 130 C (code 10011) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
 | trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130.5 C (untrimmed 126-134 C) | trim |
 | trim_code / _mismatch (project) | 2-29 | 19 | 15-23 (corners), 8-24 (slow samples) | trim |
-| trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 30 C / 86.75 C | 29.75 C (slow) / 85.25 C (fast), 88 C (slow) | trim |
+| trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 30 C / 86.5 C | 29.75 C (slow) / 85 C (fast), 88 C (slow) | trim |
 | trim_step_min / _max / trim_dnl (project, 31 steps at 130 C) | 0.3-0.9 C, DNL <= 0.5 LSB | 0.423-0.432 C, DNL 0.012 LSB | typical only | trim_steps |
-| trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.04 uA / high | 0.04 uA / high | trim_exit |
+| trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.17 uA / high | 0.17 uA / high | trim_exit |
 | trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 19 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
-| trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.08 % | 3.26 % (fast) | trim_load |
-| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C; clean-clone run of 5db8416) | <= 10 uA / OTP high | 0.064 uA / high | 0.064 uA (fast) / high | trim_load |
+| trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.27 % | 3.56 % (fast) | trim_load |
+| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C) | <= 10 uA / OTP high | 0.12 uA / high | 0.13 uA (fast) / high | trim_load |
 | logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
-| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 (clean-clone run of 5db8416) | the kit's libraries, which stop at 100 C and 1.95 V | flow |
-| model_i120 (project) | <= 70 % | 47.3 % | 55.9 % (slow) | model |
+| flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 | the kit's libraries, which stop at 100 C and 1.95 V | flow |
+| model_i120 (project) | <= 70 % | 46.6 % | 55.4 % (slow) | model |
 | model_trim_trip (project, codes 01000, 10000, 11000) | <= 2 C | 0.1 C | 0.3 C (slow) | model |
 | model_selfcheck (project) | 0 failed checks | 0 | no corners (Icarus) | model_tb |
-| shutdown_off (project) | <= 10 uA | 0.32 uA | 0.34 uA (fast) | derate |
+| shutdown_off (project) | <= 10 uA | 0.64 uA | 0.65 uA (fast) | derate |
 | startup_final (project) | <= 1 % | 0.0002 % | 0.0002 % | startup |
-| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.004 uA / 0 % / 0.51 % | 0.004 uA / 0.0001 % / 0.64 % (slow) | restart |
-| range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.43 us | 0.01 % (fast) / 0.62 us (slow) | range |
-| range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.27 % / 0.38 us | 0.41 % / 0.53 us (slow) | range |
-| iref_off (project) | <= 1 uA | 0.001 uA | 0.34 uA (fast, 150 C) | iref_off |
+| restart_off / overshoot / final (project, 85 C) | 10 uA / 10 % / 5 % | 0.008 uA / 0 % / 1.16 % | 0.008 uA / 0.0001 % / 1.63 % (fast) | restart |
+| range overshoot / settle, up (project, 27 C) | 10 % / 20 us | 0 % / 0.45 us | 0 % / 0.72 us (slow) | range |
+| range overshoot / settle, down (project, 27 C) | 10 % / 20 us | 0.79 % / 0.28 us | 1.72 % (fast) / 0.41 us (slow) | range |
+| pin_step_peak / _fast (project, LED pin 1.0 V to 3.6 V and back in 100 ns, output device current; fast at 27 C) | <= 1.2 x the set current | 1.05 x (2 mA), 1.02 x (10 mA) | 1.12 x (fast, 2 mA, 27 C) | pin_step |
+| iref_off (project) | <= 1 uA | 0.004 uA | 0.65 uA (fast, 150 C) | iref_off |
 | derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 74.2 / 79.3 deg | 73.1 / 76.1 deg (fast) | derate_loop |
 | iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.001 % | below 0.001 % | iref_late |
-| ground_return (project, 0.3 ohm strap) | <= 5 % | 0.43 % | 0.57 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 1.57 % worst sample | typical only | sink |
+| ground_return (project, 0.3 ohm strap) | <= 5 % | 0.95 % | 1.11 % (slow) | ground |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 3.02 % worst sample | typical only | sink |
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-90.5 C | typical only | derate |
 | iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
-| iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.10 uA / high | 0.11 uA (fast) / high | iref_ramp |
-| gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.03 uA / high | 0.03 uA / high | trip_hold |
-| gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 7.27 mA / low, unmet | slow and fast 0.007 uA / high | trip_hold |
-| powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.25 uA / high | 0.40 uA (fast) / high | powerup_hot |
-| powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.49 uA / high | 1.01 uA (fast) / high | powerup_slow |
-| supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | supply_step |
+| iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.20 uA / high | 0.21 uA (fast) / high | iref_ramp |
+| gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.06 uA / high | 0.06 uA / high | trip_hold |
+| gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 0.014 uA / high | 0.016 uA (slow) / high | trip_hold |
+| powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.78 uA / high | 0.82 uA (fast) / high | powerup_hot |
+| powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.48 uA / high | 0.57 uA (fast) / high | powerup_slow |
+| supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | 0.01 % / low | 0.01 % (fast) / low | supply_step |
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
 at each corner by the model bench from block sweeps of that corner, and held against the whole
 circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
-prints after every run: the ladder's contact heads, the gap_hold_low rows, where an IREF gap
-clears a trip held within about 2 C of the release at typical (`doc/failures.md`), and the
-planted fault ok_stuck_high, whose row is one of them. A mismatch sample reads only what its rows need: an otp sample sweeps up
-from 85 C to its trip, and a derate sample takes its current at 27 C and its onset from a 75-110 C
-sweep (`benches/otp.sp`, `benches/derate.sp`; `measure.py` checks that a sample has neither
-tripped nor begun to derate where its sweep starts). The corners still sweep the whole range.
+prints after every run: the ladder's contact heads, and the supply ripple at 1 MHz, which no row
+of the specification reads but which the class-AB stage and the cascode made worse (5.6 % p-p of
+the LED current for 0.1 V p-p at typical, against 1.5 %; `doc/failures.md`). The gap_hold_low rows, open before, rested
+on the bench's time step, not on the circuit (`doc/failures.md`, and the time-step study in
+`doc/datasheet.md`). A mismatch sample reads only what its rows need: an otp sample and a trimmed
+sample sweep up from 115 C to their trip, and a derate sample takes its current at 27 C and its
+onset from a 75-110 C sweep (`benches/otp.sp`, `benches/trim.py`, `benches/derate.sp`;
+`measure.py` checks that a sample has neither tripped nor begun to derate where its sweep starts).
+The corners of otp sweep the whole range both ways; those of derate take 27 C, then 75-150 C.
 
 The trim logic added a search of 120 us from power-up to every trim run, a second search to
-trim_gap and the flow (about 2 minutes) to CI. Every transient that starts unpowered now starts
-with uic: the operating point at VDD = 0 had cost the power-up benches 5-6 minutes a run at
-typical and fast and the trim search 3 minutes at fast (`doc/failures.md`). What no row reads
-stays outside CI: the trimmed trip at three supplies and the DAC's reach are `make
-trim-records`, a trimmed sample sweeps at 0.5 C steps, and the 200 us power-up ramp is a bench of
-its own (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the
-longest benches come first, and the flow and logic rows are read at the typical corner only. On a
-clean clone with 8 cores and an empty HOME, `.ci/run` took 27.7 minutes on 5db8416 (18.0 of them in
-the rows of `signoff/nentsd.toml` and 6.8 in its nine faults), 28.1 minutes on 9b84e33 (18.6 and
-7.0) and 32.8 minutes on b49dbab (21.7 and 8.0), each SIGNOFF OPEN with only the rows in
-`signoff/pending`, against the 30-minute aim. The three gave the same figures, except the flow's
-(5db8416's RTL derives the kept code once) and the two rows that 5db8416 added. The runs before them on the way to the trim logic took
-42.7 minutes (b50ef6f, power-up and fast-corner searches from an operating point) and 53.2 minutes
-(8dce058, which failed: the fast trim bench timed out at 30 minutes, and ground.sp lacked the
-top's new ports). Before the trim logic it took 26.7-27.2
-minutes (bf08a99, 0f05b42), and before the trim DAC 26-27.7 minutes.
+trim_gap and the flow (about 2 minutes) to CI. Every transient that starts unpowered starts with
+uic (`doc/failures.md`). What no row reads stays outside CI: the trimmed trip at three supplies and
+the DAC's reach are `make trim-records`, and the 200 us power-up ramp is a bench of its own
+(powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the longest
+benches come first, and the flow and logic rows are read at the typical corner only.
+
+CI time. On a clean clone of 6824988 with 8 cores and an empty HOME, `.ci/run` took 30.5 minutes
+(bash's `time`: real 30m28s, user 189m14s, sys 3m01s, so 11,535 CPU-s), SIGNOFF PASS on both
+configurations: 20.6 minutes in the rows of `signoff/nentsd.toml` and 7.0 in its nine faults, 2.9
+in `signoff/nentsd_core.toml`. On 2 cores that is about 96 minutes, inside the 120-minute limit,
+but above the 10,000 CPU-s aimed at to leave room for DIM and the drawn macro. The same `make test`
+before the cuts below took 13,057 CPU-s (33.0 minutes): the cuts were a derate corner that takes
+27 C alone and then sweeps from 75 C (its rows read the onset and what follows), a sink run of
+5 us after the operating point (over 20 us the current moved by under 0.001 %), otp and trimmed
+samples that sweep from 115 C, and the planted fault shutdown_ignores_otp caught on the 140 C
+power-up instead of the derate sweep. What is left is mostly fixed cost: each of the about 370
+ngspice runs spends about 8 CPU-s on its transient operating point (optran to 40 us; 7.8 of the
+10.7 CPU-s of a typical sink run), and the 180 mismatch samples of the rows (otp 60, sink 60,
+derate 30, trim 30) take about 4,900 s of run time. The runs before on the way
+took 27.7 minutes (5db8416), 28.1 (9b84e33) and 32.8 (b49dbab); a clean-clone run of 4510885 took
+31.4 minutes and 12,120 CPU-s.
 
 ## Sign-off
 

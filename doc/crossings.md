@@ -1,9 +1,11 @@
 # Crossings
 
 Each block's shortest bench was run once, outside CI, at four crossings of the specification's
-ranges that the three sign-off corners do not reach (`make crossings`, configuration
-`benches/blocks/crossings.toml`, schematic netlists with the wiring estimates of the sink, the
-clamp with its high_po resistors, and the comparator with its OK input). The ptat and otp_cmp
+ranges that the three sign-off corners do not reach (`make crossings` on the circuit of 6824988,
+configuration `benches/blocks/crossings.toml`, schematic netlists with the wiring estimates of the
+sink, the clamp with its high_po resistors, and the comparator with its OK input). The blocks of
+the split sink (mirror, supervisor) and err_amp's class-AB stage have benches of their own, each
+with its next stage as its load. The ptat and otp_cmp
 benches sweep -40 to 150 C at every crossing; the others run at the crossing's temperature.
 
 | crossing | process | VDD | temp | res, cap | LED |
@@ -16,21 +18,31 @@ benches sweep -40 to 150 C at every crossing; the others run at the crossing's t
 | block, figure | ss_cold_rlow | ff_hot_lowvdd_rhigh | ss_hot_led1v0 | ff_cold_led3v6 |
 |---|---|---|---|---|
 | ptat: Ip at -40 / 27 / 150 C (uA) | 3.73 / 4.50 / 5.63 | 2.91 / 3.51 / 4.37 | 3.26 / 3.94 / 4.93 | 3.35 / 4.05 / 5.04 |
-| ptat: clamp offset VA - VB (mV) | 0.29 | 0.32 | 0.28 | 0.29 |
+| ptat: clamp offset VA - VB (mV) | 0.30 | 0.32 | 0.28 | 0.29 |
 | ptat: start-up settling (us) | 6.7 | 8.6 | 7.2 | 6.8 |
-| clamp: phase margin (deg) | 58.6 | 74.7 | 67.7 | 66.4 |
-| otp_cmp: trip / release (C) | 126.5 / 97 | 132 / 101.5 | 129 / 99.5 | 129 / 98.5 |
-| otp_cmp: hysteresis (C), edges up / down | 29.5, 1 / 1 | 30.5, 1 / 1 | 29.5, 1 / 1 | 30.5, 1 / 1 |
-| otp_cmp: derating onset, VP = VON (C) | 88.6 | 90.7 | 89.7 | 89.8 |
-| derate: effective Rdeg (kohm) | 76.8 | 110.9 | 100.6 | 79.5 |
-| sink: 10 mA / 2 mA range (mA) | 9.954 / 1.993 | 9.954 / 1.995 | 9.932 / 1.991 | 10.009 / 2.005 |
-| sink: gate at 10 mA (V) | 1.23 | 1.07 | 1.15 | 1.06 |
-| sink: error-loop phase margin 10 / 2 mA (deg) | 71.3 / 70.6 | 77.7 / 77.3 | 77.1 / 76.7 | 70.0 / 69.5 |
-| sink: LED current shut down / IREF open (uA) | 0.000002 / 0.0002 | 0.32 / 0.32 | 0.28 / 0.28 | 0.00002 / 0.0017 |
-| sink: control current of sink and err_amp (uA) | 29.5 | 34.1 | 30.1 | 30.0 |
+| clamp: phase margin (deg) | 57.9 | 74.2 | 66.5 | 66.3 |
+| otp_cmp: trip / release (C) | 129.5 / 99.5 | 129.5 / 99 | 129 / 99 | 131 / 100.5 |
+| otp_cmp: hysteresis (C), edges up / down | 30, 1 / 1 | 30.5, 1 / 1 | 30, 1 / 1 | 30.5, 1 / 1 |
+| otp_cmp: derating onset, VP = VON (C) | 86.1 | 86.1 | 86.1 | 86.5 |
+| derate: effective Rdeg (kohm) | 76.8 | 110.9 | 100.6 | 79.4 |
+| mirror: SET (V) / its ratio with 1.25 uA subtracted | 0.127 / 0.500 | 0.201 / 0.502 | 0.176 / 0.501 | 0.145 / 0.501 |
+| mirror: IREF at which DET switches (uA) / IRP (uA) | 5.05 / 0.500 | 5.04 / 0.501 | 5.04 / 0.500 | 4.99 / 0.500 |
+| supervisor: OK delay / enable delay (us) | 8.04 / 0.64 | 12.10 / 0.97 | 12.26 / 0.70 | 10.82 / 0.71 |
+| supervisor: off delay (ns) / load hold-off (us) | 6.7 / 3.2 | 7.5 / 5.6 | 7.1 / 3.0 | 5.5 / 4.0 |
+| err_amp: out at 1.35 V / in at 0.5 V (mA) | 0.60 / 0.91 | 0.72 / 0.35 | 0.63 / 0.31 | 2.40 / 1.14 |
+| err_amp: output pair's idle (uA) | 2.2 | 5.5 | 5.1 | 4.9 |
+| sink: 10 mA / 2 mA range (mA) | 9.884 / 1.979 | 9.835 / 1.972 | 9.828 / 1.970 | 9.943 / 1.991 |
+| sink: gate at 10 mA (V) | 1.25 | 1.08 | 1.17 | 1.12 |
+| sink: error-loop phase margin 10 / 2 mA (deg) | 63.3 / 62.3 | 77.5 / 76.9 | 76.5 / 75.7 | 68.9 / 67.7 |
+| sink: LED current shut down / IREF open (uA) | 0.002 / 0.002 | 0.65 / 0.65 | 0.60 / 0.60 | 0.002 / 0.002 |
+| sink: control current of the sink's blocks and err_amp (uA) | 21.6 | 32.7 | 25.7 | 26.3 |
 
 Every block works at every crossing and no figure leaves the specification's limits, so no
-crossing became a row of its own. The widest moves are the trip at the high-resistor crossing
-(132 C, from the ladder's absolute resistors with the VBE pedestal) and Rdeg (77-111 kohm over
-the res corners), which the derate rows at the slow and fast corners already bound. The gate
-at 10 mA stays 0.39 V below VDD at the slowest crossing (ss, 1.62 V, -40 C).
+crossing became a row of its own. The comparator's trips (129-131 C) are those of the flipped
+ladder with the trim DAC at 10000; the note before them (126.5, 132, 129 and 129 C) predated both.
+The widest moves are Rdeg (77-111 kohm over the res corners), which the derate rows at the slow
+and fast corners already bound, the sink's error at the hot crossings (-1.7 % at 10 mA: err_amp's
+systematic offset, `doc/failures.md`) and the OK delay (8-12 us). The gate at 10 mA stays 0.37 V
+below VDD at the slowest crossing (ss, 1.62 V, -40 C), where the class-AB stage still gives
+0.6 mA out. The first class-AB stage, all lvt, read 10.62 mA at ff_hot_lowvdd_rhigh; that run is
+the failure note's.

@@ -434,7 +434,11 @@ size with its gate on VDD holds the output device's drain near VDD less its VGS,
 reaches neither path; the peak is 1.02-1.05 times at typical and slow and 1.04-1.12 times at fast,
 27 C (`signoff sim` of pin_step, extracted core), and sink_corners and sink_flat at slow
 (1.62 V, -40 C, LED 1.0 V) hold: there the output device's drain sits at 0.48 V and its gate at
-1.31 V (10 mA, -40 C, `signoff sim` of sink with the two voltages saved).
+1.31 V (10 mA, -40 C, `signoff sim` of sink with the two voltages saved). The cascode's
+source and the output device's drain add their junctions to the LED pin's leakage when off: at
+fast, 150 C, iref_off and shutdown_off read 0.65 uA (limit 1 uA and 10 uA) against 0.34 uA before
+(clean-clone runs of 6824988 and b49dbab). Drawn as one stack of fingers, the two devices would
+share that diffusion and halve it; the netlist carries both areas.
 
 ## The class-AB control current starved when hot
 With every device of the class-AB stage lvt, `make crossings` read 10.62 mA and 2.13 mA at the
@@ -449,5 +453,22 @@ the crossing read 9.66 mA. Making both sides regular-VT left the floating pair 2
 lvt NMOS side of W/L 2 (w 2, l 1), which lifts X, and xpen at L 0.5 for less leakage into A: the
 crossing reads 9.83 mA and 1.97 mA, the error loop keeps 63 deg at ss, -40 C, low resistors, and
 the NMOS side still gives 0.39 mA at fast. W/L 0.5 (w 1, l 2) read 9.90 mA but only 0.1 mA in and
-50 deg. The cost is a larger systematic offset at typical than the class-A stage's: sink_typical
-reads about 0.8 % and 0.95 % against 0.27 % and 0.43 % (`signoff sim` of sink at typical).
+50 deg. The cost is a larger systematic offset than the class-A stage's: in the clean-clone run of 6824988
+sink_typical reads 0.79 % and 0.95 % (against 0.27 % and 0.43 % in that of b49dbab), the worst of
+the 60 sink_mismatch samples 3.02 % (1.57 %) and restart_final 1.63 % at fast (0.64 %), all inside
+their limits. X still sits a few hundred millivolts under the load diode, whose L 16 devices carry
+1.5 uA and see that difference in VDS; a load that keeps its VDS equal is the next mend.
+
+## Supply ripple reaches the LED current through the class-AB stage
+The datasheet's ripple bench (0.1 V p-p on VDD, 10 mA) on the circuit of 6824988 reads 5.6 % p-p of
+the LED current at 1 MHz at typical, against 1.5 % with the class-A stage (a3d53b9; 11.4 % and
+2.6 % at slow; `make datasheet-runs` on both circuits). Two paths: the cascode's gate on VDD moves the output device's drain with the
+ripple, and the class-AB stage's PMOS gate A is held by its floating control from X, so at high
+frequency it stays put against VSS while VDD moves, and the PMOS side's current follows VSG; the
+class-A stage's PMOS current source had its gate on a diode to VDD. Tried (`signoff sim` of the
+ripple bench, typical, 10 mA): VDD through 214 kohm into 20 pF on the cascode's gate, 4.4 %
+(pin_step_peak rose to 1.09 and 1.13 times at typical and fast); with 1 pF from A to VDD as well,
+2.6 % at typical and 4.6 % at slow, but error_loop_pm fell from 65.4 to 55.8 deg at fast. Neither
+is in the circuit: the control needs A referenced to VDD at high frequency without slowing the PMOS
+side, which is the next mend of err_amp, due with the DIM work that changes it. The row stands in
+signoff/pending as supply_ripple; no row of the specification reads the ripple.
