@@ -9,7 +9,9 @@ optran 0 0 0 2u 40u 0
 op
 echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
-dc temp -40 80 0.5
+* 1 C steps: the largest departure read on them is that of 0.5 C steps to within 0.0001 % at the
+* slow and fast corners, both ranges (clean-clone run of 6824988 against `signoff sim`)
+dc temp -40 80 1
 let iled = -i(vled)
 set wr_singlescale
 set wr_vecnames

@@ -438,8 +438,8 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
        read a latched state, at the rows' temperatures and, for trip_hold and trim_exit, around
        them: trip_hold and trim_exit run at 20 ns, powerup_hot at 100 ns, trim_load at 100 ns,
        iref_ramp, supply_step and powerup_slow at 200 ns, where halving the step leaves their
-       figures where they are. The latch is not changed: at 20 ns and 10 ns it held at every
-       temperature tried at three corners.
+       figures where they are. The latch is not changed: at 20 ns (and at 10 ns where tried) it
+       held at every temperature tried at three corners.
      - gap_hold_low_off, gap_hold_low_trip and the planted fault ok_stuck_high, met and caught at
        every corner; the study in ``doc/datasheet.md`` (Time-step study)
    * - F2

@@ -203,8 +203,8 @@ CI time. On a clean clone of 6824988 with 8 cores and an empty HOME, `.ci/run` t
 (bash's `time`: real 30m28s, user 189m14s, sys 3m01s, so 11,535 CPU-s), SIGNOFF PASS on both
 configurations: 20.6 minutes in the rows of `signoff/nentsd.toml` and 7.0 in its nine faults, 2.9
 in `signoff/nentsd_core.toml`. On 2 cores that is about 96 minutes, inside the 120-minute limit,
-but above the 10,000 CPU-s aimed at to leave room for DIM and the drawn macro. The same `make test`
-before the cuts below took 13,057 CPU-s (33.0 minutes): the cuts were a derate corner that takes
+but above the 10,000 CPU-s aimed at to leave room for DIM and the drawn macro. `make test` in the
+working tree of the same circuit before the cuts below took 13,057 CPU-s (33.0 minutes): the cuts were a derate corner that takes
 27 C alone and then sweeps from 75 C (its rows read the onset and what follows), a sink run of
 5 us after the operating point (over 20 us the current moved by under 0.001 %), otp and trimmed
 samples that sweep from 115 C, and the planted fault shutdown_ignores_otp caught on the 140 C
@@ -212,8 +212,8 @@ power-up instead of the derate sweep. What is left is mostly fixed cost: each of
 ngspice runs spends about 8 CPU-s on its transient operating point (optran to 40 us; 7.8 of the
 10.7 CPU-s of a typical sink run), and the 180 mismatch samples of the rows (otp 60, sink 60,
 derate 30, trim 30) take about 4,900 s of run time. The runs before on the way
-took 27.7 minutes (5db8416), 28.1 (9b84e33) and 32.8 (b49dbab); a clean-clone run of 4510885 took
-31.4 minutes and 12,120 CPU-s.
+took 27.7 minutes (5db8416), 28.1 (9b84e33) and 32.8 (b49dbab); a clean-clone run of 4510885, for
+the design review, took 31.4 minutes and 12,120 CPU-s.
 
 ## Sign-off
 
