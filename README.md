@@ -202,8 +202,12 @@ benches come first, and the flow and logic rows are read at the typical corner o
 CI time. On a clean clone of 6824988 with 8 cores and an empty HOME, `.ci/run` took 30.5 minutes
 (bash's `time`: real 30m28s, user 189m14s, sys 3m01s, so 11,535 CPU-s), SIGNOFF PASS on both
 configurations: 20.6 minutes in the rows of `signoff/nentsd.toml` and 7.0 in its nine faults, 2.9
-in `signoff/nentsd_core.toml`. On 2 cores that is about 96 minutes, inside the 120-minute limit,
-but above the 10,000 CPU-s aimed at to leave room for DIM and the drawn macro. `make test` in the
+in `signoff/nentsd_core.toml`. Two more clean-clone runs, each SIGNOFF PASS on both
+configurations: 3b498d5 (docs and the pending list only) took 31.8 minutes and 11,862 CPU-s (user
+194m32s, sys 3m10s), and ec495cf (tempco on 1 C steps) 28.6 minutes and 10,639 CPU-s (user
+174m16s, sys 3m03s); the same work varies by some 10 % from run to run on this machine. On 2 cores
+the last is about 89 minutes, inside the 120-minute limit, but above the 10,000 CPU-s aimed at to
+leave room for DIM and the drawn macro. `make test` in the
 working tree of the same circuit before the cuts below took 13,057 CPU-s (33.0 minutes): the cuts were a derate corner that takes
 27 C alone and then sweeps from 75 C (its rows read the onset and what follows), a sink run of
 5 us after the operating point (over 20 us the current moved by under 0.001 %), otp and trimmed
