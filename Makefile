@@ -56,7 +56,7 @@ flow:
 
 # each block alone with its own short bench, its next stage as its load
 blocks:
-	for block in ptat otp_cmp derate err_amp mirror supervisor sink; do \
+	for block in ptat otp_cmp derate err_amp mirror supervisor uvlo sink; do \
 	  signoff sim benches/blocks/blocks.toml blk_$$block --corner $(or $(CORNER),typical) || exit 1; \
 	done
 
@@ -66,7 +66,7 @@ CROSSINGS := ss_cold_rlow ff_hot_lowvdd_rhigh ss_hot_led1v0 ff_cold_led3v6
 crossings:
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \
-	  for block in ptat clamp otp_cmp derate err_amp mirror supervisor sink; do \
+	  for block in ptat clamp otp_cmp derate err_amp mirror supervisor uvlo sink; do \
 	    echo "== blk_$$block at $$corner"; \
 	    signoff sim benches/blocks/crossings.toml blk_$$block --corner $$corner \
 	      > build/crossings/$$block.$$corner.log 2>&1 || status=1; \

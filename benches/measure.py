@@ -369,6 +369,30 @@ def supply_step(ramp, step, vdd):
             "tripped": max(tripped_at_end(ramp, vdd), tripped_at_end(step, vdd))}
 
 
+def powerup_ramp(reference, ramp, vdd, skip=1e-6):
+    """A slow VDD ramp against a 10 us one: the LED current at the end as an error against the
+    reference (printed only where the reference conducts), the largest LED current after the first
+    microsecond, the time OTP spends high (against half the supply of the moment), the supply at
+    which OK first rises, and 1 if the slow ramp ends tripped."""
+    times, current = column(ramp, "time"), column(ramp, "iled")
+    supply, flag, ok = column(ramp, "vdd"), column(ramp, "otp"), column(ramp, "ok")
+    if supply[-1] < 0.9 * vdd:
+        raise MeasureError("the ramp did not reach the supply")
+    high = 0.0
+    for k in range(1, len(times)):
+        if times[k] > skip and flag[k - 1] > 0.5 * supply[k - 1] and supply[k - 1] > 0.5:
+            high += times[k] - times[k - 1]
+    rise = [v for t, v, o in zip(times, supply, ok) if t > skip and v > 0.5 and o > 0.5 * v]
+    if not rise:
+        raise MeasureError("OK never rose")
+    figures = {"peak_ua": 1e6 * max(i for t, i in zip(times, current) if t > skip),
+               "otp_high_us": 1e6 * high, "ok_v": rise[0], "tripped": tripped_at_end(ramp, vdd)}
+    base = settled(reference)
+    if base > 1e-6:
+        figures["err_pct"] = 100.0 * abs(settled(ramp) - base) / base
+    return figures
+
+
 PIN_STEPS = (5e-6, 15e-6)    # pin_step.sp: LED supply up at 5 us, down at 15 us
 
 
@@ -408,7 +432,7 @@ def main(argv):
     # a mismatch sample (the decks sweep less there: see otp.sp and derate.sp)
     sample = os.environ.get("SIGNOFF_SEED", "") != ""
     if vdd != vdd and bench in ("derate", "otp", "startup", "restart", "iref_ramp", "trip_hold",
-                                "powerup_hot", "powerup_slow", "supply_step", "trim_exit"):
+                                "powerup_hot", "powerup_slow", "powerup_ramp", "supply_step", "trim_exit"):
         raise MeasureError("SIGNOFF_VDD not set")
     if bench == "sink":
         figures = sink(read_table(path("sink.dat")), int(float(os.environ["SIGNOFF_RANGE_HI"])))
@@ -447,6 +471,8 @@ def main(argv):
         figures = powerup_hot([read_table(path("powerup_fast.dat"))], vdd)
     elif bench == "powerup_slow":
         figures = powerup_hot([read_table(path("powerup_slow.dat"))], vdd)
+    elif bench == "powerup_ramp":
+        figures = powerup_ramp(read_table(path("powerup_ref.dat")), read_table(path("powerup_ramp.dat")), vdd)
     elif bench == "supply_step":
         figures = supply_step(read_table(path("supply_ramp.dat")), read_table(path("supply_step.dat")), vdd)
     elif bench == "pin_step":

@@ -10,10 +10,13 @@ xcmp VDD VSS VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LD
 * DERATING
 xder VDD VSS VP VON IPD ISUB derate
 
+* SUPPLY
+xuvlo VDD VSS IPS VA UVG uvlo
+
 * SINK
 xerr VDD VSS SET FB GATE IPE IRP IRS EN err_amp
 xmirror VDD VSS IREF ISUB SET ITR IPS DET PX IRP IRS mirror
-xsup VDD VSS IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN supervisor
+xsup VDD VSS IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN UVG supervisor
 xsink VDD VSS PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 
 * WIRING ESTIMATES
@@ -34,6 +37,7 @@ cbias3 IPS VSS 60f
 cbias4 IRP VSS 30f     $ mirror to the error amplifier
 cbias5 IRS VSS 30f
 cen EN VSS 30f        $ supervisor to the error amplifier
+cuvg UVG VSS 30f
 cok OK VSS 30f
 crst RST VSS 30f
 ctmh TMH VSS 30f

@@ -1,4 +1,4 @@
-.subckt supervisor VDD VSS IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUNB LDA SEL10 SEL2 RNG RNGB EN
+.subckt supervisor VDD VSS IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUNB LDA SEL10 SEL2 RNG RNGB EN UVG
 
 * CORE RUNNING
 * Until IS flows, a weak pull-up holds NRUN high and NRUN holds DET low. Without it DET
@@ -39,8 +39,10 @@ xlip3 LDA LD2 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58
 
 * CONTROL LOGIC
 * Minimum-size gates; SEL10 and SEL2 also drive the range switches' gates
-xpi1 OKB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ OKB: IREF absent or core off
-xni1 OKB DET VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xpi1 OKB DET VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ OKB: IREF absent, core off or VDD under the lockout
+xpi1u OKB UVG VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xni1 OKB DET NOK VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xni1u NOK UVG VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpg1a G1M OEB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ EN: OK for some time and no OTP; series PMOS doubled
 xpg1b EN OTP G1M VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xng1a EN OEB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -496,6 +496,20 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
        edges (``tests/test_trim.py``); a rerun of the 100 fixed-seed slow samples
        (``signoff sim signoff/nentsd.toml trim --corner slow --samples 100`` on 6824988): every
        sample measured, trimmed to 129.5-131 C (mean 130.1 C, sigma 0.30 C), codes 8-24
+   * - F8
+     - A VDD ramp of 200 us or slower powered the part up shut down anywhere between the release
+       and the trip: OK, a fixed 9-12 us after DET and RUN, came at VDD 1.0-1.24 V, where the
+       comparator read an unsettled VP (cool) or, starved, read hot and latched.
+     - serious
+     - An under-voltage lockout (``cells/uvlo.spice``) in OK's condition: VDD against VA + 1.35 VP
+       through Rs and IS copies sets the threshold (1.41 V at -40 C, 1.46 V at 27 C, 1.54 V at
+       150 C rising, 19-32 mV of hysteresis, 11-12 mV sigma; blk_uvlo), and a bandgap comparison
+       of its own at about 1.3 V covers the range where the core is only partly started. Costs
+       9.8 uA (iq 72.4 uA at typical); the low-supply enable still overshoots 12.9 % at ff, -40 C
+       (signoff/pending, powerup_lowvdd_overshoot).
+     - powerup_ramp_band_led, powerup_ramp_band_clear (1 ms ramp, 110 C), powerup_ramp_hot_peak,
+       powerup_ramp_hot_trip (140 C), powerup_ramp_cool_otp (27 C), powerup_ramp_ok_v; the
+       planted fault uvlo_bypassed
 
 Minor findings:
 

@@ -545,8 +545,61 @@ def test_supply_step_error_and_either_flag():
         measure.supply_step(high, ramp, 1.8)
 
 
+def slow_ramp(current, flag, ok_at=1.5, stop=1.06e-3, step=1e-6, ramp=1e-3, vdd=1.8):
+    """the powerup_ramp deck's slow record: VDD rising linearly to vdd over ramp, OK high from ok_at
+    volts on, and the LED current and flag as functions of time and supply"""
+    times = sweep(0, stop, step)
+    supply = [vdd * min(t / ramp, 1.0) for t in times]
+    return {"time": times, "vdd": supply, "iled": [current(t, v) for t, v in zip(times, supply)],
+            "otp": [flag(t, v) for t, v in zip(times, supply)],
+            "ok": [v if v >= ok_at else 0.0 for v in supply]}
+
+
+def test_powerup_ramp_known_record():
+    reference = transient(lambda t: 6e-3, lambda t: 0.0, stop=60e-6)
+    # OTP high (at the supply of the moment) from 0.6 ms to 0.65 ms, then the LED at 5.7 mA
+    ramp = slow_ramp(lambda t, v: 5.7e-3 if t > 0.7e-3 else 0.0,
+                     lambda t, v: v if 0.6e-3 <= t < 0.65e-3 else 0.0, ok_at=1.5)
+    figures = measure.powerup_ramp(reference, ramp, 1.8)
+    assert figures["err_pct"] == pytest.approx(5.0)
+    assert figures["otp_high_us"] == pytest.approx(50.0, abs=1.5)
+    assert figures["ok_v"] == pytest.approx(1.5, abs=0.002)
+    assert figures["peak_ua"] == pytest.approx(5700.0)
+    assert figures["tripped"] == 0
+
+
+def test_powerup_ramp_ok_edge_not_swapped():
+    reference = transient(lambda t: 6e-3, lambda t: 0.0, stop=60e-6)
+    early = slow_ramp(lambda t, v: 6e-3, lambda t, v: 0.0, ok_at=1.2)
+    late = slow_ramp(lambda t, v: 6e-3, lambda t, v: 0.0, ok_at=1.7)
+    assert measure.powerup_ramp(reference, early, 1.8)["ok_v"] == pytest.approx(1.2, abs=0.002)
+    assert measure.powerup_ramp(reference, late, 1.8)["ok_v"] == pytest.approx(1.7, abs=0.002)
+
+
+def test_powerup_ramp_tripped_end_and_dark_reference():
+    dark = transient(lambda t: 0.0, lambda t: 1.8, stop=60e-6)
+    ramp = slow_ramp(lambda t, v: 0.0, lambda t, v: v if t > 0.9e-3 else 0.0)
+    figures = measure.powerup_ramp(dark, ramp, 1.8)
+    assert figures["tripped"] == 1
+    assert "err_pct" not in figures
+    assert figures["otp_high_us"] == pytest.approx(160.0, abs=1.5)
+
+
+def test_powerup_ramp_without_ok_or_full_supply_fails():
+    reference = transient(lambda t: 6e-3, lambda t: 0.0, stop=60e-6)
+    with pytest.raises(MeasureError):
+        measure.powerup_ramp(reference, slow_ramp(lambda t, v: 6e-3, lambda t, v: 0.0, ok_at=5.0), 1.8)
+    with pytest.raises(MeasureError):
+        measure.powerup_ramp(reference, slow_ramp(lambda t, v: 6e-3, lambda t, v: 0.0, ramp=4e-3), 1.8)
+    no_ok = slow_ramp(lambda t, v: 6e-3, lambda t, v: 0.0)
+    del no_ok["ok"]
+    with pytest.raises(MeasureError):
+        measure.powerup_ramp(reference, no_ok, 1.8)
+
+
 def test_protection_missing_record_fails(tmp_path):
-    for bench in ("iref_ramp", "trip_hold", "powerup_hot", "powerup_slow", "supply_step", "trim_exit"):
+    for bench in ("iref_ramp", "trip_hold", "powerup_hot", "powerup_slow", "powerup_ramp", "supply_step",
+                  "trim_exit"):
         result = run_measure(bench, tmp_path)
         assert result.returncode != 0
         assert result.stdout == ""

@@ -20,7 +20,8 @@ rrange rngs range 1k
 vtmh tmh 0 0
 
 * DUT
-xdut vdd 0 is px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en supervisor
+xdut vdd 0 is px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en uvg supervisor
+vuvg uvg 0 {vdd}    $ VDD above the lockout throughout (blk_uvlo tests the lockout)
 
 * DRIVER AND LOADS
 * the mirror feeds IS, PX, DET and ISUB; the sink's switches, FB mux and gate bus and err_amp load the outputs

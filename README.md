@@ -28,6 +28,7 @@ anywhere from 1.0 V to 3.6 V.
  IREF ──> mirror: NMOS input units (IREF/4 set chain, IREF/40 ITR to the DAC,   │
       │         PX diode, DET copies, IRP and IRS: IREF/20 each to err_amp)     │
       │         Iset (Iex subtracted at its PMOS diode) into Rset -> SET        │
+      │  uvlo: VDD against VA + 1.35 VP, and a 1:24 pnp bandgap guard -> UVG    │
       │  supervisor: IREF present (DET), core running (RUN, RST), OK delay,     │
       │         output enable (OK for some time, no OTP, no TMH: EN), range     │
       │         selects SEL10 / SEL2, TL one-shot LDA, gate pull-down when off  │
@@ -52,9 +53,16 @@ slowly or arrives late can only delay a trip. Ix is a 5-bit current DAC of binar
 fed with IREF/40 (ITR), 31.25 nA a unit; mid-scale (10000) takes 0.5 uA, the untrimmed part, and a
 larger code lowers the trip by about 0.43 C a step (typical). The comparator's state is a latch that
 follows the comparator while OK is high and holds while OK is low. OK rises 9-12 us after IREF
-is present and the core runs, once VP has settled, so a trip is never set on an unsettled VP and
-never cleared by an IREF gap; the output is enabled only after OK, and a comparator starved of
-supply reads hot.
+is present, the core runs and VDD is above the under-voltage lockout (UVG), and falls at once when
+any of them goes, so a trip is never set on an unsettled VP or by a comparator short of supply,
+whatever the supply's ramp, and never cleared by an IREF gap; the output is enabled only after OK,
+and a comparator starved of supply reads hot. The lockout (`cells/uvlo.spice`) takes two
+comparisons: VDD against VA + 1.35 VP (the core's VBE and PTAT voltage, through 18 core resistor
+units and 12 IS units), which rises from 1.41 V at -40 C to 1.46 V at 27 C and 1.54 V at 150 C, as
+the comparator's own need does, and falls 19-32 mV lower (blk_uvlo at the slow, typical and fast
+corners; 11-12 mV sigma in 30 samples at slow and at fast); and a bandgap comparison of its own
+(1:24 pnp, no reference to settle) at about 1.3 V, which covers the supply range where the core is
+only partly started and the first would read early.
 
 In trim mode (TM high) the output is off, OTP shows a trim latch that TCLR clears, and the Ih
 steering follows that latch, so a trim decision is the comparator's normal regenerative trip at
@@ -84,7 +92,7 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | LED | input | 1.0-3.6 V | sink output (LED cathode), 20 pF load |
 | IREF | input | 10 uA | bench reference pushed into the pin |
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
-| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present and the core runs; in trim mode, the trim decision (1: trips at this code) |
+| OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present, the core runs and VDD is above the lockout; in trim mode, the trim decision (1: trips at this code) |
 | TRIM[4:0] | input | CMOS at VDD | trim code from the SoC's non-volatile store, taken into the trim register at the falling edge of TLOAD; the register resets to 10000, the untrimmed part |
 | TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 3.0-3.4 us after |
 | TMODE | input | CMOS at VDD | 1: trim mode; the output is off and the trim engine owns the DAC |
@@ -103,7 +111,7 @@ output stage and reads the last two.
 | TM | input | 1: trim mode, output off, OTP shows the trim latch |
 | TCLR | input | in trim mode, 1 clears the trim latch before a decision; no effect outside trim mode |
 | TL | input | TLOAD from the logic: starts the supervisor's hold-off one-shot |
-| OK | output | IREF present and the core settled, 9-12 us after both; the engine's qualifier |
+| OK | output | IREF present, the core settled and VDD above the lockout (1.41-1.54 V rising), 9-12 us after all three; the engine's qualifier |
 | RUN | output | VDD up and the core running; the logic's active-low reset |
 
 The comparator cell carries the trim as follows.
@@ -176,6 +184,10 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 0.014 uA / high | 0.016 uA (slow) / high | trip_hold |
 | powerup_hot_peak / _trip (project, 10 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.78 uA / high | 0.82 uA (fast) / high | powerup_hot |
 | powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.48 uA / high | 0.57 uA (fast) / high | powerup_slow |
+| powerup_ramp_band_led / _clear (project, 1 ms VDD ramp, 110 C, against a 10 us ramp) | <= 5 % / OTP low | 0.009 % / low | 0.013 % (fast) / low | powerup_ramp |
+| powerup_ramp_hot_peak / _trip (project, 1 ms VDD ramp, 140 C) | <= 10 uA / OTP high | 0.39 uA / high | 0.55 uA (fast) / high | powerup_ramp |
+| powerup_ramp_cool_otp (project, 1 ms VDD ramp, 27 C) | OTP high 0 us | 0 us | 0 us | powerup_ramp |
+| powerup_ramp_ok_v (project, VDD at OK's rise, 27, 110, 140 C) | 1.40-1.60 V | 1.47-1.56 V | 1.47-1.56 V (slow, fast) | powerup_ramp |
 | supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | 0.01 % / low | 0.01 % (fast) / low | supply_step |
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
@@ -258,7 +270,7 @@ CI; `doc/datasheet.md` names the runs).
 
 | path | contents |
 |---|---|
-| cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, mirror, supervisor, sink, and the top nentsd |
+| cells/ | one subcircuit a file: ptat, clamp_amp, otp_cmp, derate, err_amp, mirror, supervisor, uvlo, sink, and the top nentsd |
 | model/ | the real-number SystemVerilog model (`nentsd.sv`), its self-checking testbench and the sweep driver of the model bench |
 | benches/ | the ngspice decks, their shared surroundings (`*.inc`: the trim logic's output stage in `trimstage.inc`, driven by the logic in `trimlogic.inc` or from params in `trimpins.inc`) and `measure.py`, which turns their tables into figures |
 | benches/model/, benches/model.py | the model bench: block sweeps that fit the model at each corner, the whole-circuit reference, the comparison |

@@ -14,7 +14,7 @@ Every figure on this sheet names the run that made it:
 
 - **sign-off run**: one whole `signoff run signoff/nentsd.toml` at the typical, slow and fast
   corners (table below), with the drawn core simulated from its extraction (capacitance only) and
-  derate, err_amp, mirror, supervisor and sink from their schematics with the wiring estimates of `doc/floorplan.md`
+  derate, err_amp, mirror, supervisor, uvlo and sink from their schematics with the wiring estimates of `doc/floorplan.md`
   ("extracted core"). Run: `.ci/run` on a clean clone of 6824988, 2026-12-24, SIGNOFF PASS on both
   configurations.
 - **make datasheet-runs**: the benches of `benches/datasheet/` (LED pin voltage, LED pin steps,
@@ -403,8 +403,21 @@ the lowest threshold, without latching a trip at 125 C (trim_load bench).
 
 The comparator's state is a latch. While OK is high it follows the comparator, which with the Ih
 steering gives the regenerative trip; while OK is low it holds, so an IREF gap neither sets nor
-clears a trip. OK rises 9-12 us after IREF is present and the core runs, once VP has settled,
-and falls within 0.1 us of IREF leaving. At power-up the latch starts cleared.
+clears a trip. OK rises 9-12 us after IREF is present, the core runs and VDD is above the
+under-voltage lockout, and falls within 0.1 us of IREF leaving or of VDD falling under the
+lockout. At power-up the latch starts cleared.
+
+**Under-voltage lockout (uvlo).** The comparator decides correctly only once its pair has
+headroom and VP has settled: on slow ramps with OK held low, a die 1.5 C under its trip reads hot
+up to 1.47 V (typical, 130 C) and 5 C under up to 1.41 V, and VP settles by 1.16-1.35 V. The
+lockout releases OK's condition where VDD exceeds VA + 1.35 VP, a level made of the core's own VBE
+and PTAT voltage (VDD less 12 IS units through 18 core resistor units, against VA): 1.41 V at
+-40 C (slow), 1.46 V at 27 C (typical), 1.54 V at 150 C (fast), rising, and 19-32 mV lower falling
+(blk_uvlo); 30 mismatch samples give 11-12 mV sigma at slow and at fast. While the core is only
+partly started (near 1.0 V hot, up to about 1.16 V at 27 C) that level reads early, so a second
+comparison, a bandgap one with its own 1:24 pnp pair fed from VDD through resistor units, holds
+the lockout until about 1.32 V at every temperature (27-30 mV sigma). The lockout draws about
+10 uA of the supply current.
 
 **One-quadrant derating (derate).** Above the knee an OTA and an NMOS follower put VP - VON across
 Rdeg, and a 1:1 PMOS mirror subtracts the resulting Iex = (VP - VON) / Rdeg from the set chain's
@@ -454,13 +467,22 @@ RE3 from the comparator's ladder at codes 00000 and 11111.
 - **OTP.** Read it as a status or interrupt input: high while the sink is shut down by
   over-temperature, also through an IREF gap taken while tripped. The sink restarts on its own when
   the die has cooled through the hysteresis.
-- **Power-up.** VDD and IREF may come in either order. The sink stays off and OTP low (below 0.15 V
-  in the powerup bench) until OK, 9-12 us after IREF is present and the core runs; the LED current
-  then ramps up with no overshoot, settling within 19.0-20.1 us of VDD when IREF is there first and
-  within 15.3-19.9 us of IREF when IREF comes last (powerup bench, three corners, extracted core).
-  A part powered up above the trip never lights: 0.82 uA at most over a 10 us supply ramp and 0.57 uA over a 200 us one
-  at 140 C, with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run). A supply step 1 C under the
-  lowest corner's trip does not latch a false trip (supply_step bench, sign-off run).
+- **Power-up.** VDD and IREF may come in either order, and VDD may ramp at any rate. The sink
+  stays off and OTP low (below 0.15 V in the powerup bench) until OK, 9-12 us after IREF is
+  present, the core runs and VDD is above the lockout (1.41-1.54 V rising, 19-32 mV hysteresis);
+  under the lockout the output is off and the state of the comparator is held. After a 10 us ramp
+  the LED current then rises with no overshoot, settling within 19.0-20.1 us of VDD when IREF is
+  there first and within 15.3-19.9 us of IREF when IREF comes last (powerup bench, three corners,
+  extracted core). On a slow ramp the output is enabled as VDD passes the lockout, where the error
+  amplifier has less headroom: at ff, -40 C, LED pin 3.6 V, a 1 ms ramp to 1.62 V overshoots by
+  12.9 % (scratch run of the powerup_ramp deck; an open item). A part powered up above the trip
+  never lights: 0.82 uA at most over a 10 us supply ramp and 0.57 uA over a 200 us one at 140 C,
+  with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run of 6824988), and
+  0.55 uA over a 1 ms one; a part powered up between the release and the trip comes up
+  regulating its derated current after a 1 ms ramp as after a 10 us one (within 0.013 % at
+  110 C), and at 27 C OTP never rises during the ramp (powerup_ramp bench, three corners, extracted core, on the circuit of this sheet's lockout). A supply
+  step 1 C under the lowest corner's trip does not latch a false trip (supply_step bench, sign-off
+  run).
 - **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, raise TMODE and clock TCLK
   at 1 MHz. The trim engine waits for 32 cycles of OK, then searches from the MSB, eight cycles a
   bit, and raises TDONE with the code on TCODE[4:0] about 75 cycles after OK rose (99-100 us

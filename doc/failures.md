@@ -472,3 +472,40 @@ ripple bench, typical, 10 mA): VDD through 214 kohm into 20 pF on the cascode's 
 is in the circuit: the control needs A referenced to VDD at high frequency without slowing the PMOS
 side, which is the next mend of err_amp, due with the DIM work that changes it. The row stands in
 signoff/pending as supply_ripple; no row of the specification reads the ripple.
+
+## A slow VDD ramp powered the part up shut down between the release and the trip
+OK rose a fixed 9-12 us after DET and RUN, which come at about 0.9 V, so on a ramp of 200 us or
+slower it rose at VDD 1.0-1.24 V. Near 1.0 V VP was far from settled and the comparator read
+cool (at 140 C a 1 ms ramp lit the LED at 4.1-7.3 mA for tens of microseconds); from about 1.1 V
+its pair had no headroom and read hot, the latch set, Ih moved to VON, and between the release and
+the trip that state held once VDD was up (typical, 110 C, 1 ms ramp: 0.04 uA and OTP high, against
+6.1 mA after a 10 us ramp). The benches ramped VDD slowly only at 140 C, where a hot first
+decision is right. Fix: an under-voltage lockout in OK's condition (`cells/uvlo.spice`). What was
+tried on the way, each by `signoff sim` or a scratch copy of a bench's run folder on the working
+tree:
+- The comparator's own need, read from slow ramps with OK held low: it reads a die 1.5 C under
+  its trip as hot up to 1.47 V (typical, 130 C), 5 C under up to 1.41 V, and VP settles by
+  1.16-1.35 V. So the lockout must release between about 1.42 V hot and 1.62 V, the lowest supply.
+- A bandgap comparison alone (two pnp branches from VDD, VBE1 + (R1/R3) dVBE, 1:24): safe at any
+  supply, but its current ratio moves only about 10 % a volt, so the mismatch of its resistor units
+  (res_generic_po, 1.2 % a unit of 100 um2) gave 26 mV sigma (30 samples at fast, 150 C) and a
+  worst sample at 1.59 V; four times the area for half of that was out of proportion.
+- VDD against the core (VA + 1.35 VP, through Rs and IS copies) reads VDD one to one and gave
+  11-12 mV sigma, but it released at 1.0 V hot and 1.14-1.16 V at 27 C while the core was only
+  partly started (powerup_ramp deck with the guard removed). The lockout now takes both: this
+  level sets the threshold, and the bandgap comparison at about 1.3 V guards the part-started range.
+- Regular-VT L 4 PMOS loads need about 1.1 V of VSG at -40 C and starved the comparators, which
+  then read "good" through an undriven inverter: the loads and the first inverters' PMOS are lvt.
+- A hysteresis resistor of 2 units in a bandgap branch (5 %) gave 190 mV of hysteresis; in the
+  level, 0.6 of an Rs unit behind a W 1, L 0.5 switch gave 8 mV, and 19-32 mV with a W 4 switch.
+- An nfet_01v8 of W 0.42, L 20 (a pull-down on a comparator's output) made every bench fail at the
+  slow corner with NaN at the first time point (singular matrix reported at the core's pnps); it
+  was removed, as DET holds OK low whenever the core, and with it the comparators' tails, is off.
+- Costs: 9.8 uA of supply (iq 72.4 uA at typical against 62.6 uA), 0.2 pF on VA (clamp_loop_pm
+  53.8 deg and more at three corners), and a VDD under about 1.4-1.54 V now turns the LED off.
+- The LED still overshoots when the output is enabled at the lockout's threshold at ff, -40 C,
+  1.62 V, LED pin 3.6 V, on a 1 ms ramp: 12.9 % (11.16 mA against 9.89 mA, enabled at 1.415 V),
+  against 15.5 % at 1.26 V before and none after a 10 us ramp. With 1 pF more on ISUB (a slower
+  soft start) 11.1 %; with the threshold raised to 1.48 V, 5.1 %: the error amplifier winds up from
+  the gate parked at 0 V when its headroom is small, as F2 of the design review found for DIM.
+  It stands in signoff/pending as powerup_lowvdd_overshoot.
