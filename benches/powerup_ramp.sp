@@ -20,7 +20,7 @@ wrdata powerup_ref.dat iled otp vdd ok
 let vfull = v(vdd)[length(v(vdd)) - 1]
 
 * 1 MS RAMP: the under-voltage lockout, not a delay, decides when the comparator first acts
-* 200 ns max step: the figures are the same at 100 ns (time-step study in doc/failures.md)
+* 200 ns max step: the figures are the same at 100 ns (doc/datasheet.md, Time-step study)
 alter @vsup[pwl] = [ 0 0 1e-3 $&vfull 1 $&vfull ]
 tran 100n 1.06m 0 200n uic
 let iled = -i(vled)

@@ -6,7 +6,8 @@ xcmp VDD 0 VP IPH IX IPT ITR OK RST TM TCLR TD4 TD3 TD2 TD1 TD0 VON OTP TMH LDA 
 xder VDD 0 VP VON IPD ISUB derate
 xerr VDD 0 SET FB GATEA IPE IRP IRS EN err_amp
 xmirror VDD 0 IREF ISUB SET ITR IPS DET PX IRP IRS mirror
-xsup VDD 0 IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN supervisor
+xuvlo VDD 0 IPS VA UVG uvlo
+xsup VDD 0 IPS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN UVG supervisor
 xsink VDD 0 PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 .include benches/trimpins.inc
 vinj GATE GATEA dc 0 ac 0
@@ -28,6 +29,7 @@ cbias3 IPS 0 60f
 cbias4 IRP 0 30f
 cbias5 IRS 0 30f
 cen EN 0 30f
+cuvg UVG 0 30f
 cok OK 0 30f
 crst RST 0 30f
 ctmh TMH 0 30f

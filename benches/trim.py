@@ -14,6 +14,7 @@ BITS = 5
 CODES = 1 << BITS
 MID = CODES // 2         # 10000, the untrimmed part
 SEARCH_STOP = 120e-6     # s, power-up, OK, 32 cycles of OK and 5 bits of 8 cycles, with margin
+SEARCH_MAX_STEP = 20e-9  # s, the search's maximum time step
 GAP_STOP = 200e-6        # s, room for the search that starts again after an IREF gap
 GAP_LENGTH = 10e-6       # s, IREF absent
 GAP_INTO = 1e-6          # s, the gap begins this long into the search's second bit
@@ -119,8 +120,11 @@ def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
         points = (0, IREF, gap, IREF, gap + 10e-9, 0, gap + GAP_LENGTH, 0, gap + GAP_LENGTH + 10e-9, IREF, 1, IREF)
         lines.append("alter @iref[pwl] = [ " + " ".join(f"{p:.9g}" for p in points) + " ]")
     # uic: every node starts at 0 V with VDD, unpowered; the operating point at VDD = 0 took 2.5 minutes
-    # at the fast corner
-    return lines + [f"tran 0.5u {stop:g} uic",
+    # at the fast corner. 20 ns max step: a trial that follows a tripped one reads the comparator
+    # while it recovers from TCLR, and with ngspice's own step (up to about 260 ns) the code found at
+    # typical moved between 10001 and 10011 with the search's start; 20 ns and 10 ns give the same
+    # code (doc/datasheet.md, Time-step study)
+    return lines + [f"tran 0.5u {stop:g} 0 {SEARCH_MAX_STEP:g} uic",
             *[f"let {name} = v({name})" for name in WAVE[1:] + TCODE], f"wrdata {wave} {' '.join(WAVE[1:])}",
             *[f"let last_{name} = {name}[length({name}) - 1]" for name in TCODE + ("tdone",)],
             "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\""]

@@ -48,6 +48,8 @@ ROWS = [
     ("Trim search, TDONE", "from the start of a 10 us VDD ramp, TCLK at 1 MHz", "trim", ("typical", "slow", "fast"), "done_us", "us", SIGNOFF),
     ("Trim load, LED current move", "10000 to 01111 at 125 C, 10 mA, falling bits 1 us late", "trim_load", "*_load_15_*", "dev_pct", "%", SIGNOFF),
     ("Trim load, set hold-off", "after TLOAD falls, 125 C", "trim_load", "*_load_15_*", "holdoff_us", "us", SIGNOFF),
+    ("Under-voltage lockout, release", "VDD at OK's rise, 1 ms ramp, 27, 110 and 140 C", "powerup_ramp", "*_range_hi_1_temp_*", "ok_v", "V", SIGNOFF),
+    ("Slow power-up, LED current", "1 ms ramp against 10 us, 110 C", "powerup_ramp", "*_range_hi_1_temp_110", "err_pct", "%", SIGNOFF),
 ]
 DATASHEET_ROWS = [
     ("LED current change", "LED pin 1.0 to 3.6 V against 2.0 V, both ranges", "ledv", "*", "dev_pct", "%", DATASHEET),

@@ -18,7 +18,8 @@ xdut vdd 0 iref isub set itr is det px irp irs mirror
 xsink vdd 0 pgnd led set fb gate sel10 sel2 rng rngb sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 vled led 0 2.0
-xsup vdd 0 is px det rng_in otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en supervisor
+xsup vdd 0 is px det rng_in otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en uvg supervisor
+vuvg uvg 0 {vdd}    $ VDD above the lockout throughout
 vrng rng_in 0 {vdd}
 votp otp 0 {vdd}
 vtmh tmh 0 0

@@ -28,7 +28,8 @@ cled LED 0 20p
 
 * DUT
 xmirror VDD 0 IREF ISUB SET ITR IS DET PX IRP IRS mirror
-xsup VDD 0 IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN supervisor
+xsup VDD 0 IS PX DET RANGE OTP TMH TL ISUB GATE OK RST RUN LDA SEL10 SEL2 RNG RNGB EN UVG supervisor
+vuvg UVG 0 {vdd}    $ VDD above the lockout throughout
 xsink VDD 0 PGND LED SET FB GATE SEL10 SEL2 RNG RNGB sink
 rret PGND 0 sky130_fd_pr__res_generic_m4 w=20 l=40
 xamp VDD 0 SET FB AOUT IB IRP IRS EN err_amp

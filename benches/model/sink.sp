@@ -13,7 +13,8 @@ rlt ipt 0 300k
 rld ipd 0 300k
 xerr vdd 0 set fb gate ipe irp irs en err_amp
 xmirror vdd 0 iref isub set itr ips det px irp irs mirror
-xsup vdd 0 ips px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en supervisor
+xuvlo vdd 0 ips va uvg uvlo                $ the under-voltage lockout, as in nentsd
+xsup vdd 0 ips px det range otp tmh tl isub gate ok rst run lda sel10 sel2 rng rngb en uvg supervisor
 xsink vdd 0 pgnd led set fb gate sel10 sel2 rng rngb sink
 rret pgnd 0 sky130_fd_pr__res_generic_m4 w=20 l=40    $ strap to the VSS pad, as in nentsd
 iex vdd isub {iex_a}                   $ derating current

@@ -286,6 +286,22 @@ err_pct and OTP for supply_step, and peak_ua and OTP for the power-up benches. T
 corners gave the same picture as the column shown at every step of the table: trip_hold at 103 C
 failed only at typical with 200 ns.
 
+powerup_ramp, added with the under-voltage lockout, was run the same way at typical only (a scratch
+copy of each run folder of `signoff sim` on the circuit of 57e906e, only the slow ramp's maximum
+step changed): at 200 ns (set) and 100 ns, OK rose at 1.4715 and 1.4716 V (27 C), 1.5365 and
+1.5363 V (110 C) and 1.5571 and 1.5570 V (140 C); the LED current after the ramp (110 C), the
+peak at 140 C (0.391 uA) and OTP at the end were the same, and OTP's time high at 140 C moved from
+195.07 to 194.98 us.
+
+The trim search (trim and trim_gap benches) reads the comparator's decision at each trial, and a
+trial that follows a tripped one meets the comparator still recovering from TCLR's one cycle. With
+ngspice's own step (up to about 260 ns) the code found at typical on the circuit of 57e906e was
+10001 for the clean search and 10011 for the search that restarts after an IREF gap, and trim_gap
+failed; a scratch copy of both decks with only the maximum step set gave 10011 and 10011 at
+100 ns, 10001 and 10001 at 20 ns, and 10001 at 10 ns (clean search). The search now runs at 20 ns
+(59 CPU-s against 35 s a search at typical): trim_gap then finds 10001, 01111 and 10111 at
+typical, slow and fast, the same code clean and after the gap.
+
 Around the rows, the latch flipped at these points and held at every other one tried:
 
 | bench | step (ns) | flipped at | held at 20 ns and 10 ns over |
