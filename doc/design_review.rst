@@ -476,7 +476,7 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
        of regular VT so that the control current keeps its source's headroom when hot
        (``doc/failures.md``). It idles at 2.2-6.0 uA in the output pair against the class-A
        stage's 10 uA, and gives 0.6-2.0 mA out and 0.39-0.91 mA in at the gate's levels
-       (blk_err_amp at three corners); the whole circuit's supply current is 62.6 uA against the class-A stage's 65.2 uA at typical.
+       (blk_err_amp at three corners); the whole circuit's supply current was 62.6 uA against the class-A stage's 65.2 uA at typical, before the lockout of F8.
      - iq at typical, error_loop_pm at every corner; blk_err_amp (``make blocks``); iq_dim with the
        dimming work
    * - F6

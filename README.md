@@ -127,9 +127,9 @@ The comparator cell carries the trim as follows.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-6824988) with the drawn core
+cdcece5) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp, mirror,
-supervisor and sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
+supervisor, uvlo and sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
 worst column is the worst of the typical, slow and fast corners. The limits are the
 specification's, in `signoff/nentsd.limits.toml`; rows marked (project) are the project's own,
@@ -149,16 +149,16 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | error_loop_pm | >= 50 deg | 71.6 deg (2 mA, 27 C) | 65.4 deg (fast, 2 mA, -40 C) | loop |
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
-| iq | <= 90 uA | 62.6 uA | typical only | iq |
+| iq | <= 90 uA | 72.4 uA | typical only | iq |
 | trip_spread (stretch) | sigma <= 2 C | 1.64 C (30 samples) | typical only | otp |
 | model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.32 % | 0.5 C (slow), 1.35 % (fast) | model |
-| trim_trip (project, code found by the trim logic at 130 C and 1.8 V) | 128.5-131.5 C | 130 C (code 10011) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
+| trim_trip (project, code found by the trim logic at 130 C and 1.8 V) | 128.5-131.5 C | 130.75 C (code 10001) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
 | trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130.5 C (untrimmed 126-134 C) | trim |
-| trim_code / _mismatch (project) | 2-29 | 19 | 15-23 (corners), 8-24 (slow samples) | trim |
-| trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 30 C / 86.5 C | 29.75 C (slow) / 85 C (fast), 88 C (slow) | trim |
+| trim_code / _mismatch (project) | 2-29 | 17 | 15-23 (corners), 8-24 (slow samples) | trim |
+| trim_hysteresis / trim_onset (project, found code) | 20-40 C / 80-100 C | 29.75 C / 86.75 C | 29.75 C (slow) / 85 C (fast), 88 C (slow) | trim |
 | trim_step_min / _max / trim_dnl (project, 31 steps at 130 C) | 0.3-0.9 C, DNL <= 0.5 LSB | 0.423-0.432 C, DNL 0.012 LSB | typical only | trim_steps |
 | trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.17 uA / high | 0.17 uA / high | trim_exit |
-| trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 19 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
+| trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 17 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
 | trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.27 % | 3.56 % (fast) | trim_load |
 | trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C) | <= 10 uA / OTP high | 0.12 uA / high | 0.13 uA (fast) / high | trim_load |
 | logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
@@ -176,9 +176,9 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | derate_buffer_pm / follower_pm (project, 95 C and 120 C) | >= 45 deg | 74.2 / 79.3 deg | 73.1 / 76.1 deg (fast) | derate_loop |
 | iref_late / iref_gap (project, 120 C) | <= 5 % | below 0.001 % | below 0.001 % | iref_late |
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.95 % | 1.11 % (slow) | ground |
-| sink_mismatch (project, 30 samples, typical) | <= 5 % | 3.02 % worst sample | typical only | sink |
+| sink_mismatch (project, 30 samples, typical) | <= 5 % | 3.56 % worst sample | typical only | sink |
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-90.5 C | typical only | derate |
-| iref_ramp_settled / _clear (project, IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
+| iref_ramp_settled / _clear (project, power-up with IREF absent, then an IREF ramp over 100 us, 124 C; `signoff sim` of the bench as it stands on the circuit of cdcece5, whose whole run failed the bench as it was, `doc/failures.md`) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.20 uA / high | 0.21 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.06 uA / high | 0.06 uA / high | trip_hold |
 | gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 0.014 uA / high | 0.016 uA (slow) / high | trip_hold |
@@ -194,9 +194,11 @@ The electrical characteristics, typical curves, the model and how to use the IP 
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
 at each corner by the model bench from block sweeps of that corner, and held against the whole
 circuit simulated in the same bench. Anything still open is listed in `signoff/pending`, which CI
-prints after every run: the ladder's contact heads, and the supply ripple at 1 MHz, which no row
+prints after every run: the ladder's contact heads, the supply ripple at 1 MHz, which no row
 of the specification reads but which the class-AB stage and the cascode made worse (5.6 % p-p of
-the LED current for 0.1 V p-p at typical, against 1.5 %; `doc/failures.md`). The gap_hold_low rows, open before, rested
+the LED current for 0.1 V p-p at typical, against 1.5 %; `doc/failures.md`), and the LED's
+overshoot when a slow supply ramp enables the output at the lockout's threshold (12.9 % at ff,
+-40 C). The gap_hold_low rows, open before, rested
 on the bench's time step, not on the circuit (`doc/failures.md`, and the time-step study in
 `doc/datasheet.md`). A mismatch sample reads only what its rows need: an otp sample and a trimmed
 sample sweep up from 115 C to their trip, and a derate sample takes its current at 27 C and its
@@ -211,25 +213,16 @@ the DAC's reach are `make trim-records`, and the 200 us power-up ramp is a bench
 (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the longest
 benches come first, and the flow and logic rows are read at the typical corner only.
 
-CI time. On a clean clone of 6824988 with 8 cores and an empty HOME, `.ci/run` took 30.5 minutes
-(bash's `time`: real 30m28s, user 189m14s, sys 3m01s, so 11,535 CPU-s), SIGNOFF PASS on both
-configurations: 20.6 minutes in the rows of `signoff/nentsd.toml` and 7.0 in its nine faults, 2.9
-in `signoff/nentsd_core.toml`. Two more clean-clone runs, each SIGNOFF PASS on both
-configurations: 3b498d5 (docs and the pending list only) took 31.8 minutes and 11,862 CPU-s (user
-194m32s, sys 3m10s), and ec495cf (tempco on 1 C steps) 28.6 minutes and 10,639 CPU-s (user
-174m16s, sys 3m03s); the same work varies by some 10 % from run to run on this machine. On 2 cores
-the last is about 89 minutes, inside the 120-minute limit, but above the 10,000 CPU-s aimed at to
-leave room for DIM and the drawn macro. `make test` in the
-working tree of the same circuit before the cuts below took 13,057 CPU-s (33.0 minutes): the cuts were a derate corner that takes
-27 C alone and then sweeps from 75 C (its rows read the onset and what follows), a sink run of
-5 us after the operating point (over 20 us the current moved by under 0.001 %), otp and trimmed
-samples that sweep from 115 C, and the planted fault shutdown_ignores_otp caught on the 140 C
-power-up instead of the derate sweep. What is left is mostly fixed cost: each of the about 370
-ngspice runs spends about 8 CPU-s on its transient operating point (optran to 40 us; 7.8 of the
-10.7 CPU-s of a typical sink run), and the 180 mismatch samples of the rows (otp 60, sink 60,
-derate 30, trim 30) take about 4,900 s of run time. The runs before on the way
-took 27.7 minutes (5db8416), 28.1 (9b84e33) and 32.8 (b49dbab); a clean-clone run of 4510885, for
-the design review, took 31.4 minutes and 12,120 CPU-s.
+CI time. On a clean clone of cdcece5 (the lockout, before the iref_ramp fix) with 8 cores and an
+empty HOME, `.ci/run` took 28.6 minutes (bash's `time`: real 28m34s, user 182m11s, sys 2m56s, so
+11,106 CPU-s); `signoff/nentsd.toml` ended SIGNOFF FAIL on iref_ramp_settled and iref_ramp_clear
+alone (every other row and the ten faults passed) and `signoff/nentsd_core.toml` SIGNOFF PASS. On 2
+cores that is about 93 minutes, inside the 120-minute limit and under its 12,000 CPU-s. The lockout
+added the powerup_ramp bench (9 runs of about 45 CPU-s), a planted fault, and about 190 devices to
+every run; the trim search at a 20 ns step costs about 24 CPU-s more a search (39 searches). The
+run before it, of 8cc8304, took 29.5 minutes and 10,960 CPU-s. What is left is mostly fixed cost:
+each of the about 380 ngspice runs spends about 8 CPU-s on its transient operating point, and the
+180 mismatch samples of the rows (otp 60, sink 60, derate 30, trim 30) take about 5,000 s.
 
 ## Sign-off
 

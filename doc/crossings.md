@@ -5,7 +5,8 @@ ranges that the three sign-off corners do not reach (`make crossings` on the cir
 configuration `benches/blocks/crossings.toml`, schematic netlists with the wiring estimates of the
 sink, the clamp with its high_po resistors, and the comparator with its OK input). The blocks of
 the split sink (mirror, supervisor) and err_amp's class-AB stage have benches of their own, each
-with its next stage as its load. The ptat and otp_cmp
+with its next stage as its load. The uvlo row was added with the lockout (blk_uvlo, circuit of cdcece5,
+the PTAT core and clamp as its driver); the other rows were not rerun. The ptat and otp_cmp
 benches sweep -40 to 150 C at every crossing; the others run at the crossing's temperature.
 
 | crossing | process | VDD | temp | res, cap | LED |
@@ -28,6 +29,7 @@ benches sweep -40 to 150 C at every crossing; the others run at the crossing's t
 | mirror: SET (V) / its ratio with 1.25 uA subtracted | 0.127 / 0.500 | 0.201 / 0.502 | 0.176 / 0.501 | 0.145 / 0.501 |
 | mirror: IREF at which DET switches (uA) / IRP (uA) | 5.05 / 0.500 | 5.04 / 0.501 | 5.04 / 0.500 | 4.99 / 0.500 |
 | supervisor: OK delay / enable delay (us) | 8.04 / 0.64 | 12.10 / 0.97 | 12.26 / 0.70 | 10.82 / 0.71 |
+| uvlo: release / lockout / guard (V), cdcece5 | 1.404 / 1.385 / 1.327 | 1.546 / 1.511 / 1.319 | 1.548 / 1.515 / 1.346 | 1.403 / 1.385 / 1.310 |
 | supervisor: off delay (ns) / load hold-off (us) | 6.7 / 3.2 | 7.5 / 5.6 | 7.1 / 3.0 | 5.5 / 4.0 |
 | err_amp: out at 1.35 V / in at 0.5 V (mA) | 0.60 / 0.91 | 0.72 / 0.35 | 0.63 / 0.31 | 2.40 / 1.14 |
 | err_amp: output pair's idle (uA) | 2.2 | 5.5 | 5.1 | 4.9 |

@@ -509,3 +509,16 @@ tree:
   soft start) 11.1 %; with the threshold raised to 1.48 V, 5.1 %: the error amplifier winds up from
   the gate parked at 0 V when its headroom is small, as F2 of the design review found for DIM.
   It stands in signoff/pending as powerup_lowvdd_overshoot.
+
+## iref_ramp started with the latch set once the lockout was in
+The clean-clone run of cdcece5 failed iref_ramp_settled and iref_ramp_clear at fast, 124 C: the
+ramp run began from an operating point with IREF absent, so OK was low and the state latch held
+what that solution gave it, and at 124 C (inside the hysteresis band) it may be either state. The
+bench took the operating point for a power-up, which the latch's bias caps bring up cleared; with
+the lockout's devices in the circuit, ngspice's direct Newton solution converged there with the
+latch set (OTP 1.98 V from time zero). Skipping the direct solution (optran noopiter 1) cleared it
+at fast but failed the transient operating point at typical, 135 C, and iref_late at slow, 120 C,
+read 99.999 % with it (signoff sim on the working tree). Fix: the ramp run is a power-up from every
+node at 0 V (uic), VDD in 10 us with IREF absent, then IREF over 20-120 us: the four iref_ramp rows
+met at the three corners (signoff sim), and at typical and fast the 124 C figures were the same at a
+100 ns step.
