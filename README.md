@@ -178,7 +178,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.95 % | 1.11 % (slow) | ground |
 | sink_mismatch (project, 30 samples, typical) | <= 5 % | 3.56 % worst sample | typical only | sink |
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-90.5 C | typical only | derate |
-| iref_ramp_settled / _clear (project, power-up with IREF absent, then an IREF ramp over 100 us, 124 C; `signoff sim` of the bench as it stands on the circuit of cdcece5, whose whole run failed the bench as it was, `doc/failures.md`) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
+| iref_ramp_settled / _clear (project, power-up with IREF absent, then an IREF ramp over 100 us, 124 C; clean-clone run of 414648e, as the run of cdcece5 failed the bench as it was, `doc/failures.md`) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.20 uA / high | 0.21 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.06 uA / high | 0.06 uA / high | trip_hold |
 | gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 0.014 uA / high | 0.016 uA (slow) / high | trip_hold |
@@ -217,7 +217,8 @@ CI time. On a clean clone of cdcece5 (the lockout, before the iref_ramp fix) wit
 empty HOME, `.ci/run` took 28.6 minutes (bash's `time`: real 28m34s, user 182m11s, sys 2m56s, so
 11,106 CPU-s); `signoff/nentsd.toml` ended SIGNOFF FAIL on iref_ramp_settled and iref_ramp_clear
 alone (every other row and the ten faults passed) and `signoff/nentsd_core.toml` SIGNOFF PASS. On 2
-cores that is about 93 minutes, inside the 120-minute limit and under its 12,000 CPU-s. The lockout
+cores that is about 93 minutes, inside the 120-minute limit and under its 12,000 CPU-s. With the bench mended, a clean clone of 414648e took 28.4 minutes (real 28m25s, user 179m56s,
+sys 2m53s, so 10,969 CPU-s, about 91 minutes on 2 cores), SIGNOFF PASS on both configurations. The lockout
 added the powerup_ramp bench (9 runs of about 45 CPU-s), a planted fault, and about 190 devices to
 every run; the trim search at a 20 ns step costs about 24 CPU-s more a search (39 searches). The
 run before it, of 8cc8304, took 29.5 minutes and 10,960 CPU-s. What is left is mostly fixed cost:
