@@ -20,9 +20,10 @@ wrdata powerup_ref.dat iled otp vdd ok
 let vfull = v(vdd)[length(v(vdd)) - 1]
 
 * 1 MS RAMP: the under-voltage lockout, not a delay, decides when the comparator first acts
-* 200 ns max step: the figures are the same at 100 ns (doc/datasheet.md, Time-step study)
+* 100 ns max step: at 200 ns the state latch flipped inside the step in which UVG rose (slow, 1.62 V,
+* 120 C, not a row's condition); 100 ns and 50 ns held it (doc/datasheet.md, Time-step study)
 alter @vsup[pwl] = [ 0 0 1e-3 $&vfull 1 $&vfull ]
-tran 100n 1.06m 0 200n uic
+tran 100n 1.06m 0 100n uic
 let iled = -i(vled)
 let otp = v(otp)
 let vdd = v(vdd)

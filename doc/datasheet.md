@@ -291,12 +291,16 @@ err_pct and OTP for supply_step, and peak_ua and OTP for the power-up benches. T
 corners gave the same picture as the column shown at every step of the table: trip_hold at 103 C
 failed only at typical with 200 ns.
 
-powerup_ramp, added with the under-voltage lockout, was run the same way at typical only (a scratch
-copy of each run folder of `signoff sim` on the circuit of 57e906e, only the slow ramp's maximum
-step changed): at 200 ns (set) and 100 ns, OK rose at 1.4715 and 1.4716 V (27 C), 1.5365 and
-1.5363 V (110 C) and 1.5571 and 1.5570 V (140 C); the LED current after the ramp (110 C), the
-peak at 140 C (0.391 uA) and OTP at the end were the same, and OTP's time high at 140 C moved from
-195.07 to 194.98 us.
+powerup_ramp, added with the under-voltage lockout, was run the same way at typical (a scratch copy
+of each run folder of `signoff sim` on the circuit of 57e906e, only the slow ramp's maximum step
+changed): at 200 ns and 100 ns, OK rose at 1.4715 and 1.4716 V (27 C), 1.5365 and 1.5363 V
+(110 C) and 1.5571 and 1.5570 V (140 C); the LED current after the ramp (110 C), the peak at
+140 C (0.391 uA) and OTP at the end were the same, and OTP's time high at 140 C moved from 195.07
+to 194.98 us. Away from the rows, at slow, 1.62 V, 120 C, the latch flipped set inside the 200 ns
+step in which UVG rose, and held clear at 100, 50 and 20 ns; the bench runs at 100 ns (42 CPU-s
+against 25 s for that run), and 14 such 1 ms ramps at 102-120 C over the corners, ss at 1.98 V and
+ff at 1.62 V, both ranges, all came up regulating at 100 ns (scratch decks on the circuit of
+cdcece5).
 
 The trim search (trim and trim_gap benches) reads the comparator's decision at each trial, and a
 trial that follows a tripped one meets the comparator still recovering from TCLR's one cycle. With
