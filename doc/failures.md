@@ -522,3 +522,14 @@ read 99.999 % with it (signoff sim on the working tree). Fix: the ramp run is a 
 node at 0 V (uic), VDD in 10 us with IREF absent, then IREF over 20-120 us: the four iref_ramp rows
 met at the three corners (signoff sim), and at typical and fast the 124 C figures were the same at a
 100 ns step.
+
+## The state latch flipped set at the lockout's edge with OK low
+The clean-clone run of 701cdc2 (powerup_ramp at a 100 ns step) failed powerup_ramp_cool_otp at
+fast, 27 C: OTP rose at VDD 1.455 V, in the step in which UVG rose, with OK still low, and cleared
+7.9 us later when OK rose and the comparator read cool. At a 200 ns step the same flip had shown
+at slow, 1.62 V, 120 C (a scratch deck, no row there), where the comparator's hysteresis then
+held it, and not at 100, 50 or 20 ns; at fast, 27 C it had not shown at 200 ns. Neither the set
+nor the clear path of the latch conducts with OK low, so something couples UVG's edge (or the
+supervisor's OKB edge that follows it) into the weakly kept latch, or the step hides a fast event;
+not yet found. Between the release and the trip such a flip would power the part up shut down,
+so the row stands in signoff/pending with its figure until it is found and mended.
