@@ -186,7 +186,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.48 uA / high | 0.57 uA (fast) / high | powerup_slow |
 | powerup_ramp_band_led / _clear (project, 1 ms VDD ramp, 110 C, against a 10 us ramp) | <= 5 % / OTP low | 0.009 % / low | 0.013 % (fast) / low | powerup_ramp |
 | powerup_ramp_hot_peak / _trip (project, 1 ms VDD ramp, 140 C) | <= 10 uA / OTP high | 0.39 uA / high | 0.55 uA (fast) / high | powerup_ramp |
-| powerup_ramp_cool_otp (project, 1 ms VDD ramp, 27 C) | OTP high 0 us | 0 us | 0 us | powerup_ramp |
+| powerup_ramp_cool_otp (project, 1 ms VDD ramp, 27 C) | OTP high 0 us | 0 us | 7.87 us (fast, run of 701cdc2 at the 100 ns step; open, `signoff/pending`) | powerup_ramp |
 | powerup_ramp_ok_v (project, VDD at OK's rise, 27, 110, 140 C) | 1.40-1.60 V | 1.47-1.56 V | 1.47-1.56 V (slow, fast) | powerup_ramp |
 | supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | 0.01 % / low | 0.01 % (fast) / low | supply_step |
 
@@ -198,7 +198,7 @@ prints after every run: the ladder's contact heads, the supply ripple at 1 MHz, 
 of the specification reads but which the class-AB stage and the cascode made worse (5.6 % p-p of
 the LED current for 0.1 V p-p at typical, against 1.5 %; `doc/failures.md`), and the LED's
 overshoot when a slow supply ramp enables the output at the lockout's threshold (12.9 % at ff,
--40 C). The gap_hold_low rows, open before, rested
+-40 C), and the state latch flipping set at the lockout's rising edge with OK low (fast, 27 C). The gap_hold_low rows, open before, rested
 on the bench's time step, not on the circuit (`doc/failures.md`, and the time-step study in
 `doc/datasheet.md`). A mismatch sample reads only what its rows need: an otp sample and a trimmed
 sample sweep up from 115 C to their trip, and a derate sample takes its current at 27 C and its

@@ -505,7 +505,8 @@ RE3 from the comparator's ladder at codes 00000 and 11111.
   with OTP high at the end (powerup_hot and powerup_slow benches, sign-off run of cdcece5), and
   0.55 uA over a 1 ms one; a part powered up between the release and the trip comes up
   regulating its derated current after a 1 ms ramp as after a 10 us one (within 0.013 % at
-  110 C), and at 27 C OTP never rises during the ramp (powerup_ramp bench, three corners, extracted core, on the circuit of this sheet's lockout). A supply
+  110 C), and at 27 C OTP does not rise during the ramp at typical and slow, while at fast it rose for 7.9 us
+  at the lockout's release, an open item in `signoff/pending` (powerup_ramp bench, three corners, extracted core, on the circuit of this sheet's lockout). A supply
   step 1 C under the lowest corner's trip does not latch a false trip (supply_step bench, sign-off
   run).
 - **Trim.** Hold the die at 130 C and VDD at 1.8 V with IREF present, raise TMODE and clock TCLK
