@@ -532,4 +532,6 @@ held it, and not at 100, 50 or 20 ns; at fast, 27 C it had not shown at 200 ns. 
 nor the clear path of the latch conducts with OK low, so something couples UVG's edge (or the
 supervisor's OKB edge that follows it) into the weakly kept latch, or the step hides a fast event;
 not yet found. Between the release and the trip such a flip would power the part up shut down,
-so the row stands in signoff/pending with its figure until it is found and mended.
+so the row stands in signoff/pending with its figure until it is found and mended. The flip depends
+on the step pattern: a scratch deck of the powerup_slow surroundings at fast, 27 C (one transient,
+not the bench's reference run first) shows none at 100 ns or 50 ns.
