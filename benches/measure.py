@@ -374,7 +374,7 @@ def powerup_ramp(reference, ramp, vdd, skip=1e-6):
     reference (printed only where the reference conducts), the largest LED current after the first
     microsecond, the time OTP spends high (against half the supply of the moment), the supply at
     which OK first rises, and 1 if the slow ramp ends tripped."""
-    times, current = column(ramp, "time"), column(ramp, "iled")
+    times = column(ramp, "time")
     supply, flag, ok = column(ramp, "vdd"), column(ramp, "otp"), column(ramp, "ok")
     if supply[-1] < 0.9 * vdd:
         raise MeasureError("the ramp did not reach the supply")
@@ -385,8 +385,8 @@ def powerup_ramp(reference, ramp, vdd, skip=1e-6):
     rise = [v for t, v, o in zip(times, supply, ok) if t > skip and v > 0.5 and o > 0.5 * v]
     if not rise:
         raise MeasureError("OK never rose")
-    figures = {"peak_ua": 1e6 * max(i for t, i in zip(times, current) if t > skip),
-               "otp_high_us": 1e6 * high, "ok_v": rise[0], "tripped": tripped_at_end(ramp, vdd)}
+    figures = powerup_hot([ramp], vdd, skip)
+    figures.update({"otp_high_us": 1e6 * high, "ok_v": rise[0]})
     base = settled(reference)
     if base > 1e-6:
         figures["err_pct"] = 100.0 * abs(settled(ramp) - base) / base
