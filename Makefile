@@ -62,7 +62,7 @@ blocks:
 
 # each block's shortest bench once at the crossings of the specification's ranges (outside CI);
 # figures go to build/crossings/, recorded in doc/crossings.md
-CROSSINGS := ss_cold_rlow ff_hot_lowvdd_rhigh ss_hot_led1v0 ff_cold_led3v6
+CROSSINGS := ss_cold_rlow ff_hot_lowvdd_rhigh ss_hot_led1v0 ff_cold_led3v6 ff_hot_hivdd_rhigh
 crossings:
 	@mkdir -p build/crossings
 	@status=0; for corner in $(CROSSINGS); do \

@@ -21,11 +21,11 @@ xnis RST RUNB VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 * TL (a trim load) holds LDC at VDD; once it falls, half of IS (the core's own current, there
 * whenever the core runs, IREF or not) discharges 0.9 pF, and LDA stays low, holding off the
 * comparator's set but not its clear, until LDC falls through the first inverter's threshold:
-* 3.0-3.4 us after the load. The register takes its code at TL's falling edge, so the hold-off is
+* 2.8-4.0 us after the load. The register takes its code at TL's falling edge, so the hold-off is
 * on when the DAC's bits move. At power-up LDC starts discharged, so LDA holds nothing off.
 xltn TLB TL VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58    $ TLB
 xltp TLB TL VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xlcp LDC TLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ precharge: 0.9 pF in a few ns, against the 0.25 uA discharge
+xlcp LDC TLB VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ precharge; L 0.5 leaks 0.2 nA at ff, 150 C, 1.98 V (L 0.15: 1.3 uA, over the discharge)
 xlb1 AL1 IS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ two IS units in series, one of twice the length
 xlb2 AL2 IS AL1 VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xlt LDC IS AL2 VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58    $ top: lvt, VGS below the bottom's

@@ -511,6 +511,12 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
      - powerup_ramp_band_led, powerup_ramp_band_clear (1 ms ramp, 110 C), powerup_ramp_hot_peak,
        powerup_ramp_hot_trip (140 C), powerup_ramp_cool_otp (27 C), powerup_ramp_ok_v; the
        planted fault uvlo_bypassed
+   * - F9
+     - Powered up at 145-150 C (ff, high resistors, 1.98 V) the part lit: the hold-off's precharge
+       switch (L 0.15) leaked more than LDC's discharge.
+     - serious
+     - Switch at L 0.5: 0.2 nA.
+     - signoff/nentsd_crossing.toml rows; fault holdoff_precharge_leaky
 
 Minor findings:
 

@@ -94,7 +94,7 @@ bottom bus, so the strap to the VSS pad lies outside the loop.
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
 | OTP | output | CMOS at VDD | 1 while shut down by over-temperature, also through an IREF gap taken while tripped; 0 from power-up until the comparator's first decision, 9-12 us after IREF is present, the core runs and VDD is above the lockout; in trim mode, the trim decision (1: trips at this code) |
 | TRIM[4:0] | input | CMOS at VDD | trim code from the SoC's non-volatile store, taken into the trim register at the falling edge of TLOAD; the register resets to 10000, the untrimmed part |
-| TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 3.0-3.4 us after |
+| TLOAD | input | CMOS at VDD | load strobe; it also holds off the comparator's set (never its clear) while high and for 2.8-4.0 us after |
 | TMODE | input | CMOS at VDD | 1: trim mode; the output is off and the trim engine owns the DAC |
 | TCLK | input | CMOS at VDD | trim engine clock, 1 MHz in trim mode; held low otherwise |
 | TCODE[4:0] | output | CMOS at VDD | code found by the trim engine, held after trim mode until the next search or a reset |
@@ -122,7 +122,7 @@ The comparator cell carries the trim as follows.
 | TD4-TD0 | input | code bits; bit k steers 2^k units between the ladder top (IX) and VDD |
 | TM, TCLR | input | trim mode and trim latch clear, as at the top |
 | TMH | output | trim mode held: high in trim mode and 0.5-1.7 us after; holds the supervisor's enable off |
-| LDA | input | from the supervisor's one-shot: low during a trim load and 3.0-3.4 us after, holding off the state latch's set |
+| LDA | input | from the supervisor's one-shot: low during a trim load and 2.8-4.0 us after, holding off the state latch's set |
 
 ## Results
 
@@ -229,10 +229,12 @@ each of the about 380 ngspice runs spends about 8 CPU-s on its transient operati
 
 The project needs `signoff`, the sign-off command installed on this machine (`signoff help`). It
 runs every bench at the typical, slow and fast corners and holds each figure to its limit. There
-are two configurations: `signoff/nentsd.toml` (kind models) holds the whole circuit's rows, with the
-drawn cells simulated from their extraction, and `signoff/nentsd_core.toml` (kind analog) holds the
+are three configurations: `signoff/nentsd.toml` (kind models) holds the whole circuit's rows, with
+the drawn cells simulated from their extraction; `signoff/nentsd_core.toml` (kind analog) holds the
 drawn ptat, clamp_amp and otp_cmp to zero DRC errors in both decks, an LVS match and one row on
-each cell alone. Only a
+each cell alone; and `signoff/nentsd_crossing.toml` (kind models) holds rows at a crossing of the
+ranges that those corners miss (fast transistors, high resistors and capacitors, 1.98 V, hot): the
+whole circuit powered up at 145 and 150 C, and the supervisor's load hold-off. Only a
 last line of SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is listed
 in `signoff/pending`. `signoff/nentsd.limits.toml` is the specification's locked copy and is not
 edited here.

@@ -535,3 +535,22 @@ not yet found. Between the release and the trip such a flip would power the part
 so the row stands in signoff/pending with its figure until it is found and mended. The flip depends
 on the step pattern: a scratch deck of the powerup_slow surroundings at fast, 27 C (one transient,
 not the bench's reference run first) shows none at 100 ns or 50 ns.
+
+## The trim-load hold-off never ended when powered up hot at fast, high resistors, 1.98 V
+Powered up at 145 C or hotter with fast transistors, high resistors and capacitors and 1.98 V
+(10 us ramp, IREF present), the part came up lit: 1.98 mA at 145 C and 1.41 mA at 150 C with OTP
+low (`signoff/nentsd_crossing.toml`, powerup_hot, on the circuit of 21c8f1d). The comparator read
+hot, but LDA stayed low and held off the state latch's set. LDC, which rests at 0 V outside a load,
+sat at 0.89 V at 150 C: the precharge switch xlcp (PMOS W 4, L 0.15, off) leaked 256 nA into it,
+as much as the half IS unit that discharges it could sink (255 nA there). At minimum length that
+PMOS leaks 1.3 uA at ff, 150 C and 1.98 V with its drain at 0 V, 0.43 uA at fs and 0.18 uA at tt
+(DC runs of the device alone); at L 0.5 it leaks 0.2 nA at every one of them, junction leakage
+mostly. A part heated from below still tripped, because there the hold-off had ended before the
+leakage grew. The supervisor's block bench showed the same at the new crossing: LDA never rose
+after the TL pulse. At the 1.62 V hot crossing the leakage had already stretched the hold-off to
+5.6 us, and at the sign-off corners at 125 C it had lengthened the fast corner's to 3.38 us.
+Fix: xlcp at L 0.5 (W 4 still precharges 0.9 pF in tens of ns at ss, -40 C). LDC now rests at
+0.1 mV at 150 C at that crossing, the rows powerup_hot_peak/_trip at 145 and 150 C and
+supervisor_holdoff hold in that configuration, and the hold-off is 2.8-2.9 us at 125 C at the
+sign-off corners (trim_load, signoff sim) and 2.9-4.0 us at the five crossings (blk_supervisor).
+The planted fault holdoff_precharge_leaky puts L 0.15 back.
