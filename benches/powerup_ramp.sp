@@ -20,9 +20,9 @@ wrdata powerup_ref.dat iled otp vdd ok
 let vfull = v(vdd)[length(v(vdd)) - 1]
 
 * 1 MS RAMP: the under-voltage lockout, not a delay, decides when the comparator first acts
-* 100 ns max step: at 200 ns the state latch flipped inside the step in which UVG rose (slow, 1.62 V,
-* 120 C, not a row's condition) and 100 ns and 50 ns held it there, but at 100 ns it flipped at fast,
-* 27 C (open in signoff/pending; doc/datasheet.md, Time-step study)
+* 100 ns max step: every row's figure is the same at 50 ns. A step in which UVG rises can land the
+* state latch set: at 200 ns at slow, 1.62 V, 120 C, and at 100 ns at fast, 27 C on an earlier
+* circuit, neither at 50 ns (doc/datasheet.md, Time-step study)
 alter @vsup[pwl] = [ 0 0 1e-3 $&vfull 1 $&vfull ]
 tran 100n 1.06m 0 100n uic
 let iled = -i(vled)

@@ -42,7 +42,7 @@ Every figure on this sheet names the run that made it:
 | RANGE | input | CMOS at VDD | 1 selects 10 mA, 0 selects 2 mA; may change while running |
 | OTP | output | CMOS at VDD | 1 while shut down by over-temperature; in trim mode, the trim decision |
 | TRIM[4:0] | input | CMOS at VDD | trim code, taken into the trim register at TLOAD's falling edge; 10000 until the first load |
-| TLOAD | input | CMOS at VDD | load strobe; holds off the comparator's set while high and 3.0-3.4 us after |
+| TLOAD | input | CMOS at VDD | load strobe; holds off the comparator's set while high and 2.8-4.0 us after |
 | TMODE | input | CMOS at VDD | 1: trim mode, output off, the trim engine searches |
 | TCLK | input | CMOS at VDD | trim engine clock, 1 MHz in trim mode, held low otherwise |
 | TCODE[4:0] | output | CMOS at VDD | code found by the trim engine |
@@ -422,7 +422,9 @@ the Trim section.
 
 **Load hold-off (supervisor).** TL, the logic's copy of TLOAD, precharges a 0.9 pF MOS capacitor in
 the supervisor; after TL falls, half of the core's IS discharges it, and until it passes an inverter's
-threshold the comparator's set stack is held off (LDA low). The clear is never held, so a load can
+threshold the comparator's set stack is held off (LDA low). The precharge switch is 0.5 um long, so
+its off leakage (0.2 nA at fast transistors, 150 C and 1.98 V) stays three orders below the
+discharge, and the hold-off ends at every corner. The clear is never held, so a load can
 never keep a hot part on. Because the register loads at the falling edge, the hold-off is already on
 when the bits move: a load from 10000 to 01111 whose bits arrive 1 us apart passes through 11111,
 the lowest threshold, without latching a trip at 125 C (trim_load bench).
@@ -518,7 +520,7 @@ RE3 from the comparator's ladder at codes 00000 and 11111.
 - **Loading the code.** At every boot, put the stored code on TRIM[4:0] and pulse TLOAD: the
   register takes TRIM at its falling edge. TRIM is read at no other time, so a warm reset of the SoC
   or a code written in steps never reaches the DAC. Each load holds off the comparator's set (not its
-  clear) while TLOAD is high and for 3.0-3.4 us after, so the bits arriving at different instants cannot
+  clear) while TLOAD is high and for 2.8-4.0 us after, so the bits arriving at different instants cannot
   latch a false trip in a running part. Until the first load the register holds 10000, the
   untrimmed part.
 - **Model.** Instantiate `nentsd_model` with the real-valued ports `temp_c`, `vdd`, `iref`,
