@@ -15,14 +15,17 @@ echo "otp_start = $&v(otp)"
 echo "vp_start = $&v(xdut.vp)"
 * The rows read the onset (80-100 C) and what follows it: the room current comes from one point at
 * 27 C and the rest from a rising sweep that starts at 75 C, where measure.py checks that the
-* current is still above the onset level. A MISMATCH SAMPLE reads only the onset, to 110 C; a
-* corner sweeps on to 150 C (120 C current, monotonic fall, output off once tripped).
+* current is still above the onset level. A MISMATCH SAMPLE reads only the onset, up to 110 C,
+* and stops 2.5 % under the room current, just past it; a corner sweeps on to 150 C (120 C
+* current, monotonic fall, output off once tripped).
 dc temp 27 27 1
 let iled = -i(vled)
 let otp = v(otp)
 wrdata derate_room.dat iled otp
 let sample = v(mm_flag)
 if sample > 0.5
+  let onsetstop = -0.975 * iled
+  stop when vled#branch > $&onsetstop
   dc temp 75 110 0.5
 else
   dc temp 75 150 0.5

@@ -112,15 +112,21 @@ def onset_index(current, room):
     return onset
 
 
-def room_onset(room_table, table, high):
+def room_onset(room_table, table, high, stops=False):
     """Room current and onset index from the current at 27 C alone and a rising sweep from 75 C to
-    `high`, which must start above the onset level (98 % of the room current)."""
+    `high`, which must start above the onset level (98 % of the room current). With stops, the
+    sweep may end before `high` once it is past its onset."""
     room_temps, room_current = column(room_table, "temp-sweep"), column(room_table, "iled")
     temps, current = column(table, "temp-sweep"), column(table, "iled")
     if len(room_temps) != 1 or abs(room_temps[0] - 27.0) > 1e-6:
         raise MeasureError("derate needs its room current at 27 C alone")
-    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > 75.0 or temps[-1] < high:
+    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > 75.0:
         raise MeasureError(f"derate needs a rising sweep from 75 C to {high:g} C")
+    short = temps[-1] < high
+    if short and not stops:
+        raise MeasureError(f"derate needs a rising sweep from 75 C to {high:g} C")
+    if short and min(current) >= 0.98 * room_current[0]:
+        raise MeasureError(f"the sweep stopped at {temps[-1]:g} C, before its onset")
     onset = onset_index(current, room_current[0])
     if onset == 0:
         raise MeasureError(f"derating already begun at {temps[0]:g} C")
@@ -145,8 +151,9 @@ def derate(room_table, table, vdd):
 
 
 def derate_sample(room_table, table):
-    """Onset of a mismatch sample: the current at 27 C, then a rising sweep over 75-110 C."""
-    _, onset = room_onset(room_table, table, 110.0)
+    """Onset of a mismatch sample: the current at 27 C, then a rising sweep from 75 C that ends at
+    110 C or once past the onset."""
+    _, onset = room_onset(room_table, table, 110.0, stops=True)
     return {"onset_c": column(table, "temp-sweep")[onset]}
 
 
@@ -178,13 +185,18 @@ def otp(rising, falling, vdd):
 
 def first_trip(rising, vdd, window):
     """First temperature of a rising sweep where the flag is high; the sweep must start released
-    and span the window. No trip inside the sweep gives None."""
+    and span the window, or end on its first tripped point (a deck's stop). No trip inside the
+    sweep gives None."""
     temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
-    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > window[0] or temps[-1] < window[1]:
+    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > window[0]:
         raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C")
     if flag[0] > 0.5 * vdd:
         raise MeasureError(f"already tripped at {temps[0]:g} C")
-    return next((t for t, level in zip(temps, flag) if level > 0.5 * vdd), None)
+    trip = next((k for k, level in enumerate(flag) if level > 0.5 * vdd), None)
+    if temps[-1] < window[1] and trip != len(temps) - 1:
+        raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C, "
+                           "or one that ends on its trip")
+    return None if trip is None else temps[trip]
 
 
 def otp_sample(rising, vdd):

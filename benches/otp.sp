@@ -18,7 +18,10 @@ if sample > 0.5
 * MISMATCH SAMPLE: the trip alone, from 115 C to 145 C, the trip row's limits. 115 C lies inside
 * the hysteresis band, and a .nodeset does not act under optran: the first point is a power-up,
 * which the state latch's bias caps bring up cleared. measure.py checks that the flag is low there.
-* The corners sweep the whole range both ways.
+* No row reads past the trip, so the sweep stops on its first tripped point. The corners sweep
+* the whole range both ways.
+  let half = 0.5 * v(vdd)
+  stop when v(otp) > $&half
   dc temp 115 145 0.5
   let otp = v(otp)
   wrdata otp_up.dat otp

@@ -130,9 +130,11 @@ def search_lines(stop=SEARCH_STOP, gap=None, wave="trim_search.dat"):
             "echo \"tcode " + " ".join(f"$&last_{name}" for name in TCODE) + " tdone $&last_tdone\""]
 
 
-def sweep_lines(name, vdd, sweep, probes="otp iled"):
+def sweep_lines(name, vdd, sweep, probes="otp iled", to_trip=False):
+    """A rising or falling sweep at one supply; to_trip stops it on its first tripped point."""
     start, stop, step = sweep
-    return [f"alterparam vdd = {vdd:g}", *RESET, f"dc temp {start:g} {stop:g} {step:g}",
+    halt = [f"stop when v(otp) > {0.5 * vdd:g}"] if to_trip else []
+    return [f"alterparam vdd = {vdd:g}", *RESET, *halt, f"dc temp {start:g} {stop:g} {step:g}",
             "let otp = v(otp)", "let iled = -i(vled)", f"wrdata {name}.dat {probes}"]
 
 
@@ -178,7 +180,7 @@ def sweep_deck(header, netlist, code, corner_vdd, sample, records=False):
     lines = ["nentsd trim: the found code's sweeps", *preamble(header, netlist), ".control", OPTRAN,
              "set wr_singlescale", "set wr_vecnames", *alter_code(code)]
     if sample:
-        lines += sweep_lines("trim_up", corner_vdd, SAMPLE_UP)
+        lines += sweep_lines("trim_up", corner_vdd, SAMPLE_UP, to_trip=True)    # no row reads past the trip
     else:
         lines += [*sweep_lines("trim_room", corner_vdd, (27.0, 27.0, 1.0)),
                   f"dc temp {CORNER_UP[0]:g} {CORNER_UP[1]:g} {CORNER_UP[2]:g}",

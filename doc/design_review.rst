@@ -506,8 +506,7 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
        150 C rising, 19-32 mV of hysteresis, 11-12 mV sigma; blk_uvlo), and a bandgap comparison
        of its own at about 1.3 V covers the range where the core is only partly started. Costs
        9.8 uA (iq 72.4 uA at typical); the low-supply enable still overshoots 12.9 % at ff, -40 C
-       (signoff/pending, powerup_lowvdd_overshoot), and the state latch can flip set at the
-       lockout's rising edge with OK low (fast, 27 C at 100 ns; open in signoff/pending).
+       (signoff/pending, powerup_lowvdd_overshoot).
      - powerup_ramp_band_led, powerup_ramp_band_clear (1 ms ramp, 110 C), powerup_ramp_hot_peak,
        powerup_ramp_hot_trip (140 C), powerup_ramp_cool_otp (27 C), powerup_ramp_ok_v; the
        planted fault uvlo_bypassed

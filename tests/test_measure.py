@@ -156,6 +156,30 @@ def test_derate_sample_begun_before_its_sweep_fails():
         measure.derate_sample(cut(table, 27, 27), low)
 
 
+def test_derate_sample_stopped_past_its_onset():
+    # the deck's stop ends a sample's sweep once the current is 2.5 % under the room current
+    table = derating()
+    room = cut(table, 27, 27)
+    stopped = cut(table, 75, 110)
+    last = next(k for k, i in enumerate(stopped["iled"]) if i < 0.975 * room["iled"][0])
+    stopped = {name: values[:last + 1] for name, values in stopped.items()}
+    assert stopped["temp-sweep"][-1] < 110.0
+    assert measure.derate_sample(room, stopped) == {"onset_c": pytest.approx(91.5)}
+
+
+def test_derate_sample_stopped_before_its_onset_fails():
+    table = derating()
+    short = cut(table, 75, 90)
+    with pytest.raises(MeasureError):
+        measure.derate_sample(cut(table, 27, 27), short)
+
+
+def test_derate_corner_sweep_may_not_stop_early():
+    table = derating()
+    with pytest.raises(MeasureError):
+        measure.derate(cut(table, 27, 27), cut(table, 75, 120), 1.8)
+
+
 def test_derate_sample_needs_its_room_point():
     table = derating()
     with pytest.raises(MeasureError):
@@ -266,6 +290,16 @@ def test_otp_sample_falling_or_short_sweep_fails():
         measure.otp_sample(flag_sweep(sweep(120, 145, 0.5), [130.0], 0), 1.8)
     with pytest.raises(MeasureError):
         measure.otp_sample(flag_sweep(sweep(115, 140, 0.5), [130.0], 0), 1.8)
+
+
+def test_otp_sample_stopped_on_its_trip():
+    stopped = flag_sweep(sweep(115, 131.5, 0.5), [131.5], 0)
+    assert measure.otp_sample(stopped, 1.8) == {"trip_c": 131.5}
+
+
+def test_otp_sample_stopped_before_its_trip_fails():
+    with pytest.raises(MeasureError):
+        measure.otp_sample(flag_sweep(sweep(115, 131.0, 0.5), [131.5], 0), 1.8)
 
 
 def test_otp_sample_trip_at_the_upper_limit():

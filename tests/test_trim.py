@@ -395,6 +395,24 @@ def test_sample_deck_sweeps_its_trip_alone():
     text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=True)
     assert "dc temp 115 136 0.5" in text
     assert "level" not in text and "trim_down" not in text
+    lines = text.splitlines()
+    assert lines[lines.index("dc temp 115 136 0.5") - 1] == "stop when v(otp) > 0.81"
+
+
+def test_corner_deck_sweeps_on_past_the_trip():
+    text = trim.sweep_deck("h.spice", "n.spice", 21, 1.62, sample=False, records=True)
+    assert "stop when" not in text
+
+
+def test_sample_figures_from_a_sweep_stopped_on_its_trip(tmp_path):
+    write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
+          [(t, 1.62 if t >= 130.6 else 0.0, 1e-2) for t in sweep(115, 131, 0.5)])
+    figures = trim.analyse(str(tmp_path), 21, 80e-6, "", 1.62, sample=True)
+    assert figures["trip_c"] == pytest.approx(131.0)
+    write(tmp_path / "trim_up.dat", ["temp-sweep", "otp", "iled"],
+          [(t, 0.0, 1e-2) for t in sweep(115, 130.5, 0.5)])
+    with pytest.raises(MeasureError):
+        trim.analyse(str(tmp_path), 21, 80e-6, "", 1.62, sample=True)
 
 
 def test_sample_figures_from_records(tmp_path):

@@ -7,7 +7,7 @@ otp_cmp cell: trip, release and hysteresis of the comparator on its own ladder, 
 vsup vdd_s 0 {vdd}
 rsup vdd_s vdd 0.1
 
-vpin vp_s 0 0.3
+vpin vp_s 0 0.45
 rvp vp_s vp 1k
 
 iiph 0 iph 3u
@@ -28,10 +28,11 @@ xdut vdd 0 vp iph ix it itr ok 0 TM TCLR TD4 TD3 TD2 TD1 TD0 von otp tmh vdd otp
 optran 0 0 0 100n 10u 0
 save v(vdd) v(vp) v(otp)
 
-* RISING: 0.3 V to 1.1 V in 1 mV steps, from the released state
-dc vpin 0.3 1.1 1m
+* RISING: 0.45 V to 0.95 V in 1 mV steps, from the released state (clean-clone run of 4196bf2:
+* release 0.62-0.66 V, trip 0.69-0.75 V at the three corners)
+dc vpin 0.45 0.95 1m
 let n = length(v(vp))
-let whole = (n eq 801) and (v(vp)[0] lt 0.301)
+let whole = (n eq 501) and (v(vp)[0] lt 0.451)
 let half = 0.5 * v(vdd)[0]
 let state = v(otp) gt half
 let tripv = 999
@@ -59,10 +60,10 @@ else
   echo no trip in the rising sweep
 end
 
-* FALLING: 1.1 V to 0.3 V, continuing from the tripped state
-dc vpin 1.1 0.3 -1m
+* FALLING: 0.95 V to 0.45 V, continuing from the tripped state
+dc vpin 0.95 0.45 -1m
 let n = length(v(vp))
-let whole = (n eq 801) and (v(vp)[0] gt 1.099)
+let whole = (n eq 501) and (v(vp)[0] gt 0.949)
 let half = 0.5 * v(vdd)[0]
 let state = v(otp) gt half
 let releasev = 999

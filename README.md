@@ -198,12 +198,14 @@ prints after every run: the ladder's contact heads, the supply ripple at 1 MHz, 
 of the specification reads but which the class-AB stage and the cascode made worse (5.6 % p-p of
 the LED current for 0.1 V p-p at typical, against 1.5 %; `doc/failures.md`), and the LED's
 overshoot when a slow supply ramp enables the output at the lockout's threshold (12.9 % at ff,
--40 C), and the state latch flipping set at the lockout's rising edge with OK low (fast, 27 C). The gap_hold_low rows, open before, rested
+-40 C). The gap_hold_low rows, open before, rested
 on the bench's time step, not on the circuit (`doc/failures.md`, and the time-step study in
 `doc/datasheet.md`). A mismatch sample reads only what its rows need: an otp sample and a trimmed
-sample sweep up from 115 C to their trip, and a derate sample takes its current at 27 C and its
-onset from a 75-110 C sweep (`benches/otp.sp`, `benches/trim.py`, `benches/derate.sp`;
-`measure.py` checks that a sample has neither tripped nor begun to derate where its sweep starts).
+sample sweep up from 115 C and stop on their trip, and a derate sample takes its current at 27 C
+and its onset from a sweep up from 75 C that stops 2.5 % under that current, just past the onset
+(`benches/otp.sp`, `benches/trim.py`, `benches/derate.sp`; `measure.py` checks that a sample has
+neither tripped nor begun to derate where its sweep starts, and that a sweep ending short of its
+range ends on its trip or past its onset).
 The corners of otp sweep the whole range both ways; those of derate take 27 C, then 75-150 C.
 
 The trim logic added a search of 120 us from power-up to every trim run, a second search to

@@ -300,8 +300,10 @@ to 194.98 us. Away from the rows, at slow, 1.62 V, 120 C, the latch flipped set 
 step in which UVG rose, and held clear at 100, 50 and 20 ns; the bench runs at 100 ns (42 CPU-s
 against 25 s for that run), and 14 such 1 ms ramps at 102-120 C over the corners, ss at 1.98 V and
 ff at 1.62 V, both ranges, all came up regulating at 100 ns (scratch decks on the circuit of
-cdcece5). In the bench itself at 100 ns (clean-clone run of 701cdc2) the latch flipped at fast,
-27 C, for 7.9 us: the step is not yet resolved there, an open item in `signoff/pending`.
+cdcece5). On the circuit of 21c8f1d the bench at 100 ns flipped the latch at fast, 27 C, in the
+step in which UVG rose (7.9 us of OTP high), and not at 50 ns. On the final circuit (4ce2444) all
+nine runs of the bench give the same figures at 100 ns (its clean-clone run) and at 50 ns (scratch
+copies of those run folders): OK's rise within 0.1 mV, and the rest to their printed digits.
 
 The trim search (trim and trim_gap benches) reads the comparator's decision at each trial, and a
 trial that follows a tripped one meets the comparator still recovering from TCLR's one cycle. With

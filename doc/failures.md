@@ -554,3 +554,11 @@ Fix: xlcp at L 0.5 (W 4 still precharges 0.9 pF in tens of ns at ss, -40 C). LDC
 supervisor_holdoff hold in that configuration, and the hold-off is 2.8-2.9 us at 125 C at the
 sign-off corners (trim_load, signoff sim) and 2.9-4.0 us at the five crossings (blk_supervisor).
 The planted fault holdoff_precharge_leaky puts L 0.15 back.
+The clean-clone run of 4ce2444 (the hold-off's precharge switch at L 0.5) read 0 us at all three
+corners. A scratch copy of that run's fast, 27 C folder with only xlcp put back at L 0.15 gave
+7.87 us again at 100 ns and 0 us at 50 ns: in the step in which UVG jumped from 3 mV to 1.45 V, Q
+went from 0 to 1.2 V with OK, DEC and the set stack's nodes low, and at half the step it held. So
+the flip was the step landing the weakly kept latch in its other state, as the tool notes describe,
+not a path in the circuit; which step pattern meets UVG's edge changes with any change to the
+netlist. On 4ce2444 all nine powerup_ramp runs give the same figures at 100 and 50 ns, so the row
+is met and left signoff/pending.
