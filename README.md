@@ -127,7 +127,7 @@ The comparator cell carries the trim as follows.
 ## Results
 
 Every figure below comes from one whole `signoff run signoff/nentsd.toml` (clean-clone `.ci/run` of
-cdcece5) with the drawn core
+5f6a57e) with the drawn core
 (ptat, clamp_amp, otp_cmp) simulated from its extraction (capacitance) and derate, err_amp, mirror,
 supervisor, uvlo and sink from their schematics with the wiring estimates of `doc/floorplan.md`. The typical column is
 the typical corner (tt, 1.8 V, 27 C unless the row sets another temperature, LED at 2.0 V); the
@@ -150,7 +150,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | clamp_loop_pm | >= 45 deg | 61.6 deg (27 C) | 53.8 deg (fast, 27 C) | clamp |
 | ptat_startup | <= 20 us | 9.7 us (-40 C, 1.62 V) | 11.1 us (slow) | startup |
 | iq | <= 90 uA | 72.4 uA | typical only | iq |
-| trip_spread (stretch) | sigma <= 2 C | 1.64 C (30 samples) | typical only | otp |
+| trip_spread (stretch) | sigma <= 2 C | 1.60 C (30 samples) | typical only | otp |
 | model_trip, model_sink | <= 2 C, <= 2 % | 0 C, 0.32 % | 0.5 C (slow), 1.35 % (fast) | model |
 | trim_trip (project, code found by the trim logic at 130 C and 1.8 V) | 128.5-131.5 C | 130.75 C (code 10001) | 129.75 C (slow, 01111), 130.25 C (fast, 10111) | trim |
 | trim_trip_mismatch (project, 30 samples, slow, 1.62 V) | 128.5-131.5 C | slow only | 129.5-130.5 C (untrimmed 126-134 C) | trim |
@@ -159,8 +159,8 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | trim_step_min / _max / trim_dnl (project, 31 steps at 130 C) | 0.3-0.9 C, DNL <= 0.5 LSB | 0.423-0.432 C, DNL 0.012 LSB | typical only | trim_steps |
 | trim_exit_off / _trip (project, tripped at 120 C, trim mode entered and left) | <= 10 uA / OTP high | 0.17 uA / high | 0.17 uA / high | trim_exit |
 | trim_gap_code (project, IREF absent 10 us from 1 us into the search's second bit) | 0 codes from the clean search's, or TDONE low | 0 (code 17 again, TDONE high) | 0 (slow 15, fast 23, TDONE high) | trim_gap |
-| trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.27 % | 3.56 % (fast) | trim_load |
-| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C) | <= 10 uA / OTP high | 0.12 uA / high | 0.13 uA (fast) / high | trim_load |
+| trim_load_led (project, load 10000 to 01111 at 125 C, falling bits 1 us late) | <= 5 % | 3.26 % | 3.55 % (fast) | trim_load |
+| trim_load_off / _trip (project, load 10000 to 11111 at 128.5 C) | <= 10 uA / OTP high | 0.12 uA / high | 0.12 uA (fast) / high | trim_load |
 | logic_reset / logic_selfcheck (project, Icarus) | 0 failed checks | 0 / 0 | typical only | logic_reset, logic_selfcheck |
 | flow_drc_violations / flow_setup_slack_ss / flow_hold_slack_ff (project, stock OpenROAD flow, 5 % derate) | 0 / >= 0 / >= 0 | 0 / 296.98 ns at ss_100C_1v60 / 0.156 ns at ff_n40C_1v95 | the kit's libraries, which stop at 100 C and 1.95 V | flow |
 | model_i120 (project) | <= 70 % | 46.6 % | 55.4 % (slow) | model |
@@ -178,7 +178,7 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | ground_return (project, 0.3 ohm strap) | <= 5 % | 0.95 % | 1.11 % (slow) | ground |
 | sink_mismatch (project, 30 samples, typical) | <= 5 % | 3.56 % worst sample | typical only | sink |
 | onset_mismatch_min/max (project, 30 samples, 10 mA) | 80-100 C | 84-90.5 C | typical only | derate |
-| iref_ramp_settled / _clear (project, power-up with IREF absent, then an IREF ramp over 100 us, 124 C; clean-clone run of 414648e, as the run of cdcece5 failed the bench as it was, `doc/failures.md`) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
+| iref_ramp_settled / _clear (project, power-up with IREF absent, then an IREF ramp over 100 us, 124 C) | <= 5 % / OTP low | below 0.01 % / low | below 0.01 % / low | iref_ramp |
 | iref_ramp_off / _trip (project, the same ramp, 135 C) | <= 10 uA / OTP high | 0.20 uA / high | 0.21 uA (fast) / high | iref_ramp |
 | gap_hold_off / _trip (project, tripped, 10 us IREF gap, 120 C) | <= 10 uA / OTP high | 0.06 uA / high | 0.06 uA / high | trip_hold |
 | gap_hold_low_off / _trip (project, the same gap at 103 C) | <= 10 uA / OTP high | 0.014 uA / high | 0.016 uA (slow) / high | trip_hold |
@@ -186,9 +186,14 @@ in `signoff/nentsd.toml`. The drawn cells' own rows, DRC and LVS are in `doc/lay
 | powerup_slow_peak / _trip (project, 200 us VDD ramp, 140 C) | <= 10 uA / OTP high | 0.48 uA / high | 0.57 uA (fast) / high | powerup_slow |
 | powerup_ramp_band_led / _clear (project, 1 ms VDD ramp, 110 C, against a 10 us ramp) | <= 5 % / OTP low | 0.009 % / low | 0.013 % (fast) / low | powerup_ramp |
 | powerup_ramp_hot_peak / _trip (project, 1 ms VDD ramp, 140 C) | <= 10 uA / OTP high | 0.39 uA / high | 0.55 uA (fast) / high | powerup_ramp |
-| powerup_ramp_cool_otp (project, 1 ms VDD ramp, 27 C) | OTP high 0 us | 0 us | 7.87 us (fast, run of 701cdc2 at the 100 ns step; open, `signoff/pending`) | powerup_ramp |
+| powerup_ramp_cool_otp (project, 1 ms VDD ramp, 27 C) | OTP high 0 us | 0 us | 0 us | powerup_ramp |
 | powerup_ramp_ok_v (project, VDD at OK's rise, 27, 110, 140 C) | 1.40-1.60 V | 1.47-1.56 V | 1.47-1.56 V (slow, fast) | powerup_ramp |
 | supply_step_settled / _clear (project, VDD step, 126 C and 128 C) | <= 5 % / OTP low | 0.01 % / low | 0.01 % (fast) / low | supply_step |
+
+At the crossing of `signoff/nentsd_crossing.toml` (fast transistors, high resistors and capacitors,
+1.98 V; same run) a part powered up at 145 C and at 150 C stays dark, 1.00 and 1.25 uA at most, with
+OTP high at the end (powerup_hot_peak / _trip, limits 10 uA and high), and the supervisor alone ends
+its load hold-off 3.80 us after TL (supervisor_holdoff, 2-5 us).
 
 The electrical characteristics, typical curves, the model and how to use the IP are in
 `doc/datasheet.md`, with its figures drawn from the same run. The model (`model/nentsd.sv`) is fitted
@@ -215,17 +220,21 @@ the DAC's reach are `make trim-records`, and the 200 us power-up ramp is a bench
 (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the longest
 benches come first, and the flow and logic rows are read at the typical corner only.
 
-CI time. On a clean clone of cdcece5 (the lockout, before the iref_ramp fix) with 8 cores and an
-empty HOME, `.ci/run` took 28.6 minutes (bash's `time`: real 28m34s, user 182m11s, sys 2m56s, so
-11,106 CPU-s); `signoff/nentsd.toml` ended SIGNOFF FAIL on iref_ramp_settled and iref_ramp_clear
-alone (every other row and the ten faults passed) and `signoff/nentsd_core.toml` SIGNOFF PASS. On 2
-cores that is about 93 minutes, inside the 120-minute limit and under its 12,000 CPU-s. With the bench mended, a clean clone of 414648e took 28.4 minutes (real 28m25s, user 179m56s,
-sys 2m53s, so 10,969 CPU-s, about 91 minutes on 2 cores), SIGNOFF PASS on both configurations. The lockout
-added the powerup_ramp bench (9 runs of about 45 CPU-s), a planted fault, and about 190 devices to
-every run; the trim search at a 20 ns step costs about 24 CPU-s more a search (39 searches). The
-run before it, of 8cc8304, took 29.5 minutes and 10,960 CPU-s. What is left is mostly fixed cost:
-each of the about 380 ngspice runs spends about 8 CPU-s on its transient operating point, and the
-180 mismatch samples of the rows (otp 60, sink 60, derate 30, trim 30) take about 5,000 s.
+CI time. On a clean clone of 5f6a57e with 8 cores and an empty HOME, `.ci/run` took 32.8 minutes
+(bash's `time`: real 32m46s, user 210m18s, sys 3m21s, so 12,819 CPU-s), with SIGNOFF PASS on all
+three configurations (81 of 81 rows and 10 of 10 faults in `signoff/nentsd.toml`). That is over
+the 12,000 CPU-s budget: on 2 cores about 107 minutes, inside the 120-minute limit but without the
+budget's margin. It is listed in `signoff/pending` (ci_cpu). The clean clones of 4ce2444 and
+4196bf2, with the same benches but the samples' sweeps run to their ends, took 13,781 and 12,987
+CPU-s; stopping the samples' sweeps on their trip or past their onset saves about 8 s an otp sample
+and 9 s a derate sample in single runs, but on this machine the same otp sample deck alone took
+20-28 CPU-s from one run to the next during the day, so one CI run's total moves by several
+hundred CPU-s either way. Against the run of 414648e (10,969 CPU-s) the slow power-up ramp at a
+100 ns step (9 runs of about 95 CPU-s, and its fault's 3) and `signoff/nentsd_crossing.toml`
+(about 60 CPU-s) were added. What is left is mostly fixed cost: each of the about 380 ngspice runs
+spends 5-8 CPU-s on its transient operating point, the trim search at a 20 ns step about 45 CPU-s
+(39 searches), and the 180 mismatch samples of the rows (otp 60, sink 60, derate 30, trim 30)
+about 5,000 CPU-s.
 
 ## Sign-off
 
