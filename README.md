@@ -224,7 +224,9 @@ CI time. On a clean clone of 5f6a57e with 8 cores and an empty HOME, `.ci/run` t
 (bash's `time`: real 32m46s, user 210m18s, sys 3m21s, so 12,819 CPU-s), with SIGNOFF PASS on all
 three configurations (81 of 81 rows and 10 of 10 faults in `signoff/nentsd.toml`). That is over
 the 12,000 CPU-s budget: on 2 cores about 107 minutes, inside the 120-minute limit but without the
-budget's margin. It is listed in `signoff/pending` (ci_cpu). The clean clones of 4ce2444 and
+budget's margin; a clean clone of a842b20 (documents only on top of it) took 32.6 minutes and
+12,665 CPU-s (user 207m45s, sys 3m20s), SIGNOFF PASS on all three. It is listed in
+`signoff/pending` (ci_cpu). The clean clones of 4ce2444 and
 4196bf2, with the same benches but the samples' sweeps run to their ends, took 13,781 and 12,987
 CPU-s; stopping the samples' sweeps on their trip or past their onset saves about 8 s an otp sample
 and 9 s a derate sample in single runs, but on this machine the same otp sample deck alone took
