@@ -120,14 +120,10 @@ def room_onset(room_table, table, high, stops=False):
     temps, current = column(table, "temp-sweep"), column(table, "iled")
     if len(room_temps) != 1 or abs(room_temps[0] - 27.0) > 1e-6:
         raise MeasureError("derate needs its room current at 27 C alone")
-    if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > 75.0:
+    if (len(temps) < 2 or temps[1] <= temps[0] or temps[0] > 75.0
+            or (temps[-1] < high and not stops)):
         raise MeasureError(f"derate needs a rising sweep from 75 C to {high:g} C")
-    short = temps[-1] < high
-    if short and not stops:
-        raise MeasureError(f"derate needs a rising sweep from 75 C to {high:g} C")
-    if short and min(current) >= 0.98 * room_current[0]:
-        raise MeasureError(f"the sweep stopped at {temps[-1]:g} C, before its onset")
-    onset = onset_index(current, room_current[0])
+    onset = onset_index(current, room_current[0])    # a stopped sweep with no onset fails here
     if onset == 0:
         raise MeasureError(f"derating already begun at {temps[0]:g} C")
     return room_current[0], onset

@@ -531,10 +531,19 @@ at slow, 1.62 V, 120 C (a scratch deck, no row there), where the comparator's hy
 held it, and not at 100, 50 or 20 ns; at fast, 27 C it had not shown at 200 ns. Neither the set
 nor the clear path of the latch conducts with OK low, so something couples UVG's edge (or the
 supervisor's OKB edge that follows it) into the weakly kept latch, or the step hides a fast event;
-not yet found. Between the release and the trip such a flip would power the part up shut down,
-so the row stands in signoff/pending with its figure until it is found and mended. The flip depends
+not found then. Between the release and the trip such a flip would power the part up shut down,
+so the row stood in signoff/pending with its figure. The flip depends
 on the step pattern: a scratch deck of the powerup_slow surroundings at fast, 27 C (one transient,
 not the bench's reference run first) shows none at 100 ns or 50 ns.
+
+The clean-clone run of 4ce2444 (the hold-off's precharge switch at L 0.5) read 0 us at all three
+corners. A scratch copy of that run's fast, 27 C folder with only xlcp put back at L 0.15 gave
+7.87 us again at 100 ns and 0 us at 50 ns: in the step in which UVG jumped from 3 mV to 1.45 V, Q
+went from 0 to 1.2 V with OK, DEC and the set stack's nodes low, and at half the step it held. So
+the flip was the step landing the weakly kept latch in its other state, as the tool notes describe,
+not a path in the circuit; which step pattern meets UVG's edge changes with any change to the
+netlist. On 4ce2444 all nine powerup_ramp runs give the same figures at 100 and 50 ns, so the row
+is met and left signoff/pending.
 
 ## The trim-load hold-off never ended when powered up hot at fast, high resistors, 1.98 V
 Powered up at 145 C or hotter with fast transistors, high resistors and capacitors and 1.98 V
@@ -554,11 +563,3 @@ Fix: xlcp at L 0.5 (W 4 still precharges 0.9 pF in tens of ns at ss, -40 C). LDC
 supervisor_holdoff hold in that configuration, and the hold-off is 2.8-2.9 us at 125 C at the
 sign-off corners (trim_load, signoff sim) and 2.9-4.0 us at the five crossings (blk_supervisor).
 The planted fault holdoff_precharge_leaky puts L 0.15 back.
-The clean-clone run of 4ce2444 (the hold-off's precharge switch at L 0.5) read 0 us at all three
-corners. A scratch copy of that run's fast, 27 C folder with only xlcp put back at L 0.15 gave
-7.87 us again at 100 ns and 0 us at 50 ns: in the step in which UVG jumped from 3 mV to 1.45 V, Q
-went from 0 to 1.2 V with OK, DEC and the set stack's nodes low, and at half the step it held. So
-the flip was the step landing the weakly kept latch in its other state, as the tool notes describe,
-not a path in the circuit; which step pattern meets UVG's edge changes with any change to the
-netlist. On 4ce2444 all nine powerup_ramp runs give the same figures at 100 and 50 ns, so the row
-is met and left signoff/pending.
