@@ -65,7 +65,8 @@ xdu4_14 DA4 ITR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58
 xdu4_15 DA4 ITR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdu4_16 DA4 ITR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Half an LSB in trim mode: two units in series are one unit of twice the length, so the
-* search's threshold sits half an LSB under the code's own and the search rounds to the nearest code.
+* search's threshold sits half an LSB under the code's own and a search whose decisions are all
+* right ends within half an LSB of VP (a trial after a tripped one may not be: doc/datasheet.md).
 xdh1 DH ITR HM VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half unit, upper
 xdh2 HM ITR VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58    $ half unit, lower
 * Steering: L 0.5 keeps an off switch's leakage to 0.14 nA at 150 C (fast), 0.5 % of an LSB

@@ -343,8 +343,8 @@ otherwise.
      - In trim mode OTP shows a trim latch, and the Ih steering follows it. TCLR clears it at each
        step (Ih back at the ladder top), then the comparator decides as in operation and a trip
        snaps through the steering. Two units in series put half an LSB more Ix on the ladder top
-       while TM is high, so the search, which keeps the highest threshold still below VP, rounds to
-       the nearest code.
+       while TM is high, so the search, which keeps the highest threshold still below VP, ends
+       within half an LSB of VP when its decisions are all right (F10).
      - trim_trip, trim_trip_mismatch (the search at every corner and slow sample)
    * - T2
      - A search without IREF or with an unsettled core keeps wrong bits and still ends.
@@ -490,12 +490,12 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
      - serious (CI)
      - The bench reads each decision at the logic's capturing edge, the fifth rising TCLK edge
        after TCLR falls, found from the saved TCLK. A decision later than that is a trip within a
-       small part of an LSB: the bit is kept, so the search rounds the other way, by one LSB at
-       most (``doc/datasheet.md``, Trim).
+       small part of an LSB: the bit is kept (``doc/datasheet.md``, How it works).
      - trim_trip_mismatch, trim_code_mismatch; the bench's tests with late, early and missing
        edges (``tests/test_trim.py``); a rerun of the 100 fixed-seed slow samples
-       (``signoff sim signoff/nentsd.toml trim --corner slow --samples 100`` on 6824988): every
-       sample measured, trimmed to 129.5-131 C (mean 130.1 C, sigma 0.30 C), codes 8-24
+       (``signoff sim signoff/nentsd.toml trim --corner slow --samples 100`` on 6824988, searches
+       at ngspice's own step): every sample measured, trimmed to 129.5-131 C (mean 130.1 C, sigma
+       0.30 C), codes 8-24
    * - F8
      - A VDD ramp of 200 us or slower powered the part up shut down anywhere between the release
        and the trip: OK, a fixed 9-12 us after DET and RUN, came at VDD 1.0-1.24 V, where the
@@ -516,6 +516,12 @@ README (clean-clone run of 6824988, extracted core) unless they name another run
      - serious
      - Switch at L 0.5: 0.2 nA.
      - signoff/nentsd_crossing.toml rows; fault holdoff_precharge_leaky
+   * - F10
+     - A trial after a tripped one can read tripped (TCLR's cycle is shorter than the comparator's
+       recovery): at typical, 20 ns step, the search ends on 10001, 1.7 LSB high.
+     - minor
+     - None; no nearest-code claim.
+     - trim_trip (128.5-131.5 C)
 
 Minor findings:
 

@@ -66,7 +66,10 @@ only partly started and the first would read early.
 
 In trim mode (TM high) the output is off, OTP shows a trim latch that TCLR clears, and the Ih
 steering follows that latch, so a trim decision is the comparator's normal regenerative trip at
-the code on TD[4:0], with half an LSB more Ix so that a search rounds to the nearest code. The
+the code on TD[4:0], with half an LSB more Ix, so a search whose decisions are all right ends
+within half an LSB of VP. A trial that follows a tripped one can be taken as tripped, because
+TCLR's single cycle is shorter than the comparator's recovery, so a search can end above the
+nearest code (`doc/datasheet.md`, How it works). The
 state latch is frozen meanwhile and for 0.5-1.7 us after, so leaving trim mode gives back the state
 found on entry, and the output waits for it (TMH).
 

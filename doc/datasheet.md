@@ -141,7 +141,8 @@ on the otp bench's 0.5 C grid.
 The trip is trimmed once, hot, by a 5-bit DAC on the comparator's ladder and the trim logic's
 search (how both work and the procedure are below). Each code step up lowers the trip by one LSB;
 10000 is the untrimmed part. Runs: the trim, trim_steps, trim_gap and trim_load benches of the
-sign-off run of 5f6a57e (extracted core, 10 mA range; the search at a 20 ns step), and
+sign-off run of 5f6a57e (extracted core, 10 mA range; the search at a 20 ns step, at which the code
+found at typical is the same as at 10 ns: Time-step study), and
 `make trim-records` on the circuit of cdcece5 for the trip at three supplies and the reach, which
 no row reads. Every code is found by the logic, in
 d_cosim, at 130 C and 1.8 V from power-up, and then swept at the corner's own supply on a 0.25 C
@@ -166,9 +167,11 @@ grid (samples 0.5 C).
 At typical the 31 code steps read 0.423-0.432 C, so the DAC is monotonic with a DNL of 0.012 LSB
 (trim_steps, no mismatch). Over the 30 fixed-seed samples of the slow corner at 1.62 V the untrimmed
 trip spreads over 126-134 C; the logic finds codes 01000-11000, and the trimmed trip is
-129.5-130.5 C; over 100 such samples (`signoff sim` of the trim bench with `--samples 100` on
-6824988, before the lockout and at ngspice's own step) it was 129.5-131 C, mean 130.1 C and sigma
-0.30 C, with codes 01000-11000; not rerun. The closing rate of VP and the ladder is 3.10-3.14 mV/K at 130 C, so a millivolt of
+129.5-130.5 C (the same run, searches at 20 ns); over 100 such samples (`signoff sim` of the trim
+bench with `--samples 100` on 6824988, before the lockout) it was 129.5-131 C, mean 130.1 C and
+sigma 0.30 C, with codes 01000-11000, from searches at ngspice's own step (up to about 260 ns),
+which does not resolve a trial after a tripped one, so those codes and trips may differ from a
+resolved search's; not rerun. The closing rate of VP and the ladder is 3.10-3.14 mV/K at 130 C, so a millivolt of
 ladder move is 0.32 C. The search after an IREF gap restarts once OK is back and ends with the clean
 code (trim_gap). In the load bench the DAC's falling bits arrive 1 us late, so the code sits at
 11111, the lowest threshold (about 125 C at typical), for 1 us; the hold-off keeps the state latch's
@@ -397,10 +400,10 @@ by Ih Rth and the die must cool by about 30 C before the comparator releases.
 (10000) takes 0.5 uA, the untrimmed part, and a larger code lowers the threshold. The units are one
 common-centroid array with the diode. In trim mode (TM) the output is off and OTP shows a trim
 latch, which TCLR clears; the Ih steering follows that latch, so a decision is the normal
-regenerative trip at the code on TD, with half an LSB more Ix (two units in series) so that a search
-from the MSB rounds to the nearest code. The state latch is frozen in trim mode and for 0.5-1.7 us
-after it, so leaving trim mode gives back the state found on entry, and the output stays off until
-0.6-0.8 us after that hold.
+regenerative trip at the code on TD, with half an LSB more Ix (two units in series), so a search
+from the MSB whose decisions are all right ends within half an LSB of VP. The state latch is frozen
+in trim mode and for 0.5-1.7 us after it, so leaving trim mode gives back the state found on entry,
+and the output stays off until 0.6-0.8 us after that hold.
 
 **Trim logic (nentsd_trim).** A register of five flops takes TRIM at TLOAD's falling edge and
 resets to 10000. In trim mode an engine on TCLK owns the DAC: it holds TCLR high and the register's
@@ -408,11 +411,17 @@ code on the DAC until OK, synchronised by two flops, has been high for 32 cycles
 it clears one bit a step, from the MSB. Each step is eight cycles: TCLR high for the first, and the
 decision read through a second two-flop synchroniser at the end, 5 us after TCLR fell. A bit stays
 clear if OTP is high (the part trips at that code), which keeps the highest threshold below VP.
-A decision that comes after that read (in one of 100 slow mismatch samples run on 4510885, OTP rose
-6.3 us after TCLR fell, on a trial within a small part of an LSB of VP) counts as no trip: the bit is kept, so
-the search rounds the other way and the trimmed trip lies one LSB (0.37-0.50 C) from VP at most,
-against half an LSB when the decision is in time. The trim bench reads each decision at the same
-TCLK edge as the logic.
+Two kinds of decision are not right. A trial that follows a tripped one can be taken as tripped,
+because TCLR's single cycle (1 us) is shorter than the comparator's recovery; its bit stays clear,
+so a search can end above the nearest code, on a lower code with a higher trip. The search at
+typical does so with a resolved time step: trial 10011 trips, trial 10001, with the die about
+0.5 C under that code's trim-mode threshold, reads tripped, and the search ends on 10001, whose
+trip at 1.8 V is 130.75 C, 1.7 LSB above 130 C (trim bench at a 20 ns step, sign-off run of
+5f6a57e). And a decision that comes after
+the logic's read (in one of 100 slow mismatch samples run on 4510885, OTP rose 6.3 us after TCLR
+fell, on a trial within a small part of an LSB of VP) counts as no trip, and its bit is kept. The
+specification sets no accuracy for the trimmed trip; the project's trim_trip row is 128.5-131.5 C.
+The trim bench reads each decision at the same TCLK edge as the logic.
 OK falling anywhere in the search sends the engine back to waiting, so TDONE means a search with
 OK high throughout; OK stays low for at least its 9-12 us rise delay, so a TCLK sample cannot miss
 it. Leaving trim mode puts the register's code back on the DAC, and the engine is held in reset
