@@ -179,17 +179,17 @@ def otp(rising, falling, vdd):
     return figures
 
 
-def first_trip(rising, vdd, window):
+def first_trip(rising, vdd, window, stops=False):
     """First temperature of a rising sweep where the flag is high; the sweep must start released
-    and span the window, or end on its first tripped point (a deck's stop). No trip inside the
-    sweep gives None."""
+    and span the window. With stops, it may instead end on its first tripped point (a deck's
+    stop). No trip inside the sweep gives None."""
     temps, flag = column(rising, "temp-sweep"), column(rising, "otp")
     if len(temps) < 2 or temps[1] <= temps[0] or temps[0] > window[0]:
         raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C")
     if flag[0] > 0.5 * vdd:
         raise MeasureError(f"already tripped at {temps[0]:g} C")
     trip = next((k for k, level in enumerate(flag) if level > 0.5 * vdd), None)
-    if temps[-1] < window[1] and trip != len(temps) - 1:
+    if temps[-1] < window[1] and not (stops and trip == len(temps) - 1):
         raise MeasureError(f"a trip needs a rising sweep over {window[0]:g}-{window[1]:g} C, "
                            "or one that ends on its trip")
     return None if trip is None else temps[trip]
@@ -197,7 +197,7 @@ def first_trip(rising, vdd, window):
 
 def otp_sample(rising, vdd):
     """Trip of a mismatch sample: its sweep rises from 115 C to 145 C and must start untripped."""
-    trip = first_trip(rising, vdd, (115.0, 145.0))
+    trip = first_trip(rising, vdd, (115.0, 145.0), stops=True)
     return {} if trip is None else {"trip_c": trip}
 
 

@@ -312,7 +312,7 @@ def analyse(folder, code, done_at, text, corner_vdd, sample, records=False):
     levels = read_levels(text)
     figures = {"code": code, "done_us": 1e6 * done_at}
     if sample:
-        found = first_trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2])
+        found = first_trip(read_table(path("trim_up.dat")), corner_vdd, SAMPLE_UP[:2], stops=True)
         if found is not None:
             figures["trip_c"] = found
         return figures

@@ -299,6 +299,16 @@ def test_trip_short_sweep_fails():
         trim.first_trip(rising(127, 136, 0.25, 130.0), 1.8, (125, 136))
 
 
+def test_trip_sweep_ending_on_its_trip():
+    # only a deck that stops on its trip may end short; a corner sweep must span its window
+    table = rising(125, 130.25, 0.25, 130.1)
+    assert trim.first_trip(table, 1.8, (125, 136), stops=True) == pytest.approx(130.25)
+    with pytest.raises(MeasureError):
+        trim.first_trip(table, 1.8, (125, 136))
+    with pytest.raises(MeasureError):
+        trim.first_trip(rising(125, 130.0, 0.25, 130.1), 1.8, (125, 136), stops=True)
+
+
 def test_trip_falling_sweep_fails():
     table = rising(125, 136, 0.25, 130.0)
     table = {name: values[::-1] for name, values in table.items()}
