@@ -223,13 +223,14 @@ the DAC's reach are `make trim-records`, and the 200 us power-up ramp is a bench
 (powerup_slow). signoff starts a bench's runs in the order of its rows, so the rows of the longest
 benches come first, and the flow and logic rows are read at the typical corner only.
 
-CI time. On a clean clone of 5f6a57e with 8 cores and an empty HOME, `.ci/run` took 32.8 minutes
-(bash's `time`: real 32m46s, user 210m18s, sys 3m21s, so 12,819 CPU-s), with SIGNOFF PASS on all
-three configurations (81 of 81 rows and 10 of 10 faults in `signoff/nentsd.toml`). That is over
-the 12,000 CPU-s budget: on 2 cores about 107 minutes, inside the 120-minute limit but without the
-budget's margin; a clean clone of a842b20 (documents only on top of it) took 32.6 minutes and
-12,665 CPU-s (user 207m45s, sys 3m20s), SIGNOFF PASS on all three. It is listed in
-`signoff/pending` (ci_cpu). The clean clones of 4ce2444 and
+CI time. On a clean clone of 8acce53 with 8 cores and an empty HOME, `.ci/run` took 28.7 minutes
+(bash's `time`: real 28m39s, user 182m58s, sys 3m09s, so 11,167 CPU-s), with SIGNOFF PASS on all
+three configurations (81 of 81 rows and 10 of 10 faults in `signoff/nentsd.toml`). The three clean
+clones before it, with the same benches (5f6a57e, a842b20 and 402f98b), took 32.6-32.8 minutes and
+12,665-13,041 CPU-s, over the 12,000 CPU-s budget (on 2 cores about 106-109 minutes, inside the
+120-minute limit but without the budget's margin), all with SIGNOFF PASS on all three. One run
+under the budget out of four is not a margin, so it stays listed in `signoff/pending` (ci_cpu).
+The clean clones of 4ce2444 and
 4196bf2, with the same benches but the samples' sweeps run to their ends, took 13,781 and 12,987
 CPU-s; stopping the samples' sweeps on their trip or past their onset saves about 8 s an otp sample
 and 9 s a derate sample in single runs, but on this machine the same otp sample deck alone took
