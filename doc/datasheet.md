@@ -415,10 +415,11 @@ Two kinds of decision are not right. A trial that follows a tripped one can be t
 because TCLR's single cycle (1 us) is shorter than the comparator's recovery; its bit stays clear,
 so a search can end above the nearest code, on a lower code with a higher trip. The search at
 typical does so with a resolved time step: trial 10011 trips, trial 10001, with the die about
-0.5 C under that code's trim-mode threshold, reads tripped, and the search ends on 10001, whose
-trip at 1.8 V is 130.75 C, 1.7 LSB above 130 C (trim bench at a 20 ns step, sign-off run of
-5f6a57e). And a decision that comes after
-the logic's read (in one of 100 slow mismatch samples run on 4510885, OTP rose 6.3 us after TCLR
+0.5 C under that code's trim-mode threshold (its trip less half an LSB), reads tripped, and the
+search ends on 10001, whose trip at 1.8 V is 130.75 C, 1.7 LSB above 130 C (trim bench at a 20 ns
+step: the code and trip from the sign-off run of 5f6a57e, the trials read from the typical search
+of the clean-clone run of 402f98b, the same circuit and bench). And a decision that comes after the
+logic's read (in one of 100 slow mismatch samples run on 4510885, OTP rose 6.3 us after TCLR
 fell, on a trial within a small part of an LSB of VP) counts as no trip, and its bit is kept. The
 specification sets no accuracy for the trimmed trip; the project's trim_trip row is 128.5-131.5 C.
 The trim bench reads each decision at the same TCLK edge as the logic.
